@@ -1,0 +1,59 @@
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+CELLS := INV_X1 XOR2_X1
+FINGERS := 1 2 4
+BUILD := build
+CORE := $(BUILD)/core
+BAUDGEN := $(CORE)/baudgen
+APT_PACKAGES := cmake g++ make libboost-dev nlohmann-json3-dev catch2 rsync
+
+.PHONY: all deps core cells fingers lef picture test unit pytest signoff clean
+
+all: deps core cells
+
+# install only what is missing
+deps:
+	@missing=""; \
+	for p in $(APT_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $$missing; fi
+	@$(PYTHON_EXE) -c "import pytest" 2>/dev/null || $(PYTHON_EXE) -m pip install --disable-pip-version-check pytest
+
+core:
+	cmake -S core -B $(CORE) -DCMAKE_BUILD_TYPE=Release -Wno-dev
+	cmake --build $(CORE) -j$$(nproc)
+
+cells: core
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef
+	$(BAUDGEN) site -o $(BUILD)/lef
+	@set -e; for c in $(CELLS); do \
+	  $(BAUDGEN) cell $$c --nf 1 -o $(BUILD)/gds; \
+	  mv $(BUILD)/gds/$$c.lef $(BUILD)/lef/$$c.lef; \
+	done
+
+# every cell at nf = 1, 2 and 4 through the own check, with its finger counts
+fingers: core
+	@set -e; for c in $(CELLS); do for k in $(FINGERS); do \
+	  $(BAUDGEN) cell $$c --nf $$k -o $(BUILD)/fingers/nf$$k; \
+	done; done
+
+lef: cells
+	cp $(BUILD)/lef/*.lef lef/
+
+picture: cells
+	@mkdir -p $(BUILD)/picture
+	klayout -zz -r doc/picture.py -rd gds_dir=$(BUILD)/gds -rd out_dir=$(BUILD)/picture -rd cells="$(CELLS)"
+
+unit: core
+	cd $(CORE) && ctest --output-on-failure
+
+pytest: cells
+	$(PYTHON_EXE) -m pytest -q tests/python
+
+signoff: cells
+	signoff run signoff/baud_slice.toml
+
+test: all unit pytest fingers signoff
+
+clean:
+	rm -rf $(BUILD)

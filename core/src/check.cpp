@@ -1,0 +1,169 @@
+#include "check.hpp"
+
+#include <cstdio>
+#include <sstream>
+
+#include "merge.hpp"
+
+namespace baud {
+
+namespace {
+
+std::string rule_name(const std::string& key) {
+    std::string out = key;
+    auto pos = out.find('_');
+    if (pos != std::string::npos) out[pos] = '.';
+    return out;
+}
+
+std::string um(Coord nm) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.3f", nm / 1000.0);
+    return buffer;
+}
+
+std::string at(const Rect& r) {
+    return "(" + um(r.x0) + ", " + um(r.y0) + ")-(" + um(r.x1) + ", " + um(r.y1) + ")";
+}
+
+class Checker {
+public:
+    Checker(const Cell& cell, const Tech& t) : cell_(cell), t_(t) {}
+
+    void report(const std::string& key, const std::string& layer, const std::string& what, const Rect& where) {
+        out.push_back({rule_name(key), layer + " " + rule_name(key) + " " + what + " at " + at(where), where});
+    }
+
+    Region region(const std::string& layer) const { return Region(cell_.rects(layer)); }
+
+    void width(const std::string& layer, const std::string& key) {
+        Coord w = t_.rule(key);
+        for (const auto& r : region(layer).narrower_than(w).boxes())
+            report(key, layer, "width below " + um(w) + " um", r);
+    }
+
+    void space(const std::string& layer, const std::string& key) {
+        Coord s = t_.rule(key);
+        for (const auto& r : region(layer).gaps_narrower_than(s).boxes())
+            report(key, layer, "space below " + um(s) + " um", r);
+    }
+
+    void area(const std::string& layer, const std::string& key) {
+        double minimum = t_.value(key) * 1e6;
+        Region reg = region(layer);
+        auto areas = reg.polygon_areas_nm2();
+        auto bounds = reg.polygon_bounds();
+        for (std::size_t i = 0; i < areas.size(); ++i)
+            if (areas[i] + 0.5 < minimum) {
+                char buffer[64];
+                std::snprintf(buffer, sizeof buffer, "area %.4f um2 below %.4f um2", areas[i] / 1e6, minimum / 1e6);
+                report(key, layer, buffer, bounds[i]);
+            }
+    }
+
+    void exact_size(const std::string& layer, const std::string& key) {
+        Coord a = t_.rule(key);
+        for (const auto& r : cell_.rects(layer))
+            if (r.width() != a || r.height() != a) report(key, layer, "cut is not " + um(a) + " um square", r);
+    }
+
+    // outer covers inner by side on all sides and by end on two opposite sides
+    void enclosure(const std::string& inner, const std::string& outer, const std::string& side_key, const std::string& end_key) {
+        Region o = region(outer);
+        Coord side = t_.rule(side_key);
+        Coord end = t_.rule(end_key);
+        for (const auto& r : cell_.rects(inner)) {
+            if (!o.covers(r.grown(side, side))) {
+                report(side_key, outer, "enclosure of " + inner + " below " + um(side) + " um", r);
+                continue;
+            }
+            if (!o.covers(r.grown(end, side)) && !o.covers(r.grown(side, end)))
+                report(end_key, outer, "endcap enclosure of " + inner + " below " + um(end) + " um", r);
+        }
+    }
+
+    void contacts() {
+        Region activ = region("Activ");
+        Region poly = region("GatPoly");
+        Coord activ_enclosure = t_.rule("Cnt_c");
+        Coord poly_enclosure = t_.rule("Cnt_d");
+        Coord to_poly = t_.rule("Cnt_f");
+        Coord to_activ = t_.rule("Cnt_e");
+        for (const auto& r : cell_.rects("Cont")) {
+            Region cut({r});
+            bool on_activ = !(cut & activ).empty();
+            bool on_poly = !(cut & poly).empty();
+            if (on_activ && on_poly) {
+                report("Cnt_j", "Cont", "on GatPoly over Activ", r);
+            } else if (on_activ) {
+                if (!activ.covers(r.grown(activ_enclosure, activ_enclosure)))
+                    report("Cnt_c", "Activ", "enclosure of Cont below " + um(activ_enclosure) + " um", r);
+                if (!(Region({r.grown(to_poly - 1, to_poly - 1)}) & poly).empty())
+                    report("Cnt_f", "Cont", "on Activ closer than " + um(to_poly) + " um to GatPoly", r);
+            } else if (on_poly) {
+                if (!poly.covers(r.grown(poly_enclosure, poly_enclosure)))
+                    report("Cnt_d", "GatPoly", "enclosure of Cont below " + um(poly_enclosure) + " um", r);
+                if (!(Region({r.grown(to_activ - 1, to_activ - 1)}) & activ).empty())
+                    report("Cnt_e", "Cont", "on GatPoly closer than " + um(to_activ) + " um to Activ", r);
+            } else {
+                report("Cnt_g", "Cont", "outside Activ and GatPoly", r);
+            }
+        }
+    }
+
+    void grid() {
+        for (const auto& s : cell_.shapes) {
+            const Rect& r = s.box;
+            if (!t_.on_grid(r.x0) || !t_.on_grid(r.y0) || !t_.on_grid(r.x1) || !t_.on_grid(r.y1))
+                report("grid", s.layer, "off the " + um(t_.grid()) + " um grid", r);
+        }
+    }
+
+    std::vector<Violation> out;
+
+private:
+    const Cell& cell_;
+    const Tech& t_;
+};
+
+}
+
+std::vector<Violation> check_cell(const Cell& cell, const Tech& t) {
+    Checker c(cell, t);
+    c.grid();
+
+    c.width("Activ", "Act_a");
+    c.space("Activ", "Act_b");
+    c.area("Activ", "Act_d");
+
+    c.width("GatPoly", "Gat_a");
+    c.space("GatPoly", "Gat_b");
+    c.area("GatPoly", "Gat_e");
+
+    c.exact_size("Cont", "Cnt_a");
+    c.space("Cont", "Cnt_b");
+    c.contacts();
+
+    c.width("Metal1", "M1_a");
+    c.space("Metal1", "M1_b");
+    c.area("Metal1", "M1_d");
+    c.enclosure("Cont", "Metal1", "M1_c", "M1_c1");
+
+    c.exact_size("Via1", "V1_a");
+    c.space("Via1", "V1_b");
+    c.enclosure("Via1", "Metal1", "V1_c", "V1_c1");
+
+    c.width("Metal2", "Mn_a");
+    c.space("Metal2", "Mn_b");
+    c.area("Metal2", "Mn_d");
+    c.enclosure("Via1", "Metal2", "Mn_c", "Mn_c1");
+    return c.out;
+}
+
+std::string describe(const std::vector<Violation>& violations) {
+    std::ostringstream s;
+    for (const auto& v : violations) s << v.message << "\n";
+    return s.str();
+}
+
+}

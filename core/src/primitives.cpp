@@ -1,0 +1,260 @@
+#include "primitives.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <map>
+
+namespace baud {
+
+namespace {
+
+std::string um(Coord nm) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.3f", nm / 1000.0);
+    return buffer;
+}
+
+Coord dogbone_pad(const Tech& t) { return t.rule("Cnt_a") + 2 * t.rule("Cnt_c"); }
+
+}
+
+void Chain::append(const Chain& other) {
+    if (nodes.empty()) {
+        *this = other;
+        return;
+    }
+    if (nodes.back().net != other.nodes.front().net)
+        throw ParameterError("chains meet on different nets " + nodes.back().net + " and " + other.nodes.front().net);
+    gates.insert(gates.end(), other.gates.begin(), other.gates.end());
+    nodes.insert(nodes.end(), other.nodes.begin() + 1, other.nodes.end());
+}
+
+bool is_pmos(const std::string& device) { return device == "sg13_lv_pmos"; }
+
+bool dogbone(const Tech& t, Coord finger) { return finger < dogbone_pad(t); }
+
+Coord contacted_gap(const Tech& t, Coord finger) {
+    if (dogbone(t, finger)) return 2 * t.rule("Gat_d") + dogbone_pad(t);
+    return 2 * t.rule("Cnt_f") + t.rule("Cnt_a");
+}
+
+Coord end_extension(const Tech& t, Coord finger) {
+    if (dogbone(t, finger)) return t.rule("Gat_d") + dogbone_pad(t);
+    return t.rule("Cnt_c") + t.rule("Cnt_a") + t.rule("Cnt_f");
+}
+
+Coord MosStack::finger() const { return nf > 0 ? w / nf : 0; }
+
+void MosStack::validate(const Tech& t) const {
+    if (device != "sg13_lv_nmos" && device != "sg13_lv_pmos")
+        throw ParameterError("device " + device + " is not sg13_lv_nmos or sg13_lv_pmos");
+    if (nf < 1) throw ParameterError("nf = " + std::to_string(nf) + " must be at least 1");
+    if (l < t.rule("Gat_a")) throw ParameterError("l = " + um(l) + " um is below Gat.a " + um(t.rule("Gat_a")) + " um");
+    if (!t.on_grid(l)) throw ParameterError("l = " + um(l) + " um is off the " + um(t.grid()) + " um grid");
+    if (w % nf != 0 || !t.on_grid(w / nf))
+        throw ParameterError("w/nf = " + um(w) + "/" + std::to_string(nf) + " um gives a finger off the " + um(t.grid()) + " um grid");
+    Coord f = w / nf;
+    if (f < t.rule("Act_a"))
+        throw ParameterError("w/nf = " + um(f) + " um is below the smallest finger that can be contacted, " + um(t.rule("Act_a")) + " um");
+    if (row_height > 0 && f > row_height)
+        throw ParameterError("w/nf = " + um(f) + " um is taller than the " + (is_pmos(device) ? std::string("PMOS") : std::string("NMOS")) + " row, " + um(row_height) + " um");
+    std::size_t need_gates = mode == StackMode::parallel ? 1 : gates.size();
+    if (gates.empty() || (mode == StackMode::parallel && gates.size() != 1))
+        throw ParameterError("gates: a parallel stack takes one gate net, a series stack one or more");
+    if (need_gates < 1 || diffusion.size() != 2)
+        throw ParameterError("diffusion: give the two outer nets, source then drain");
+}
+
+Chain MosStack::chain(const Tech& t) const {
+    validate(t);
+    Chain c;
+    c.device = device;
+    c.finger = finger();
+    const std::string& s = diffusion[0];
+    const std::string& d = diffusion[1];
+    if (mode == StackMode::parallel) {
+        c.nodes.push_back({s, true});
+        for (int i = 0; i < nf; ++i) {
+            c.gates.push_back({gates[0], l});
+            c.nodes.push_back({i % 2 == 0 ? d : s, true});
+        }
+        return c;
+    }
+
+    // series: nf branches, every other one mirrored so that ends are shared
+    const std::size_t k = gates.size();
+    c.nodes.push_back({s, true});
+    for (int b = 0; b < nf; ++b) {
+        bool forward = b % 2 == 0;
+        for (std::size_t g = 0; g < k; ++g) {
+            std::size_t index = forward ? g : k - 1 - g;
+            c.gates.push_back({gates[index], l});
+            if (g + 1 < k) {
+                std::size_t inner = forward ? g + 1 : k - 1 - g;
+                c.nodes.push_back({s + "_" + d + "_" + std::to_string(inner), nf > 1});
+            } else {
+                c.nodes.push_back({forward ? d : s, true});
+            }
+        }
+    }
+    return c;
+}
+
+std::vector<Coord> shared_gaps(const Tech& t, const std::vector<const Chain*>& rows) {
+    std::size_t gates = rows.front()->gates.size();
+    for (const Chain* r : rows)
+        if (r->gates.size() != gates) throw ParameterError("rows that share gates need the same gate count");
+    std::vector<Coord> gaps(gates + 1, 0);
+    for (const Chain* r : rows) {
+        gaps[0] = std::max(gaps[0], end_extension(t, r->finger));
+        gaps[gates] = std::max(gaps[gates], end_extension(t, r->finger));
+        for (std::size_t i = 1; i < gates; ++i) {
+            Coord need = r->nodes[i].contacted ? contacted_gap(t, r->finger) : t.rule("Gat_b");
+            gaps[i] = std::max(gaps[i], need);
+        }
+    }
+    return gaps;
+}
+
+Coord chain_length(const Tech&, const Chain& chain, const std::vector<Coord>& gaps) {
+    Coord length = 0;
+    for (Coord g : gaps) length += g;
+    for (const auto& g : chain.gates) length += g.l;
+    return length;
+}
+
+ChainPlace place_chain(const Tech& t, const Chain& chain, Coord activ_left, const std::vector<Coord>& gaps, Coord y0, Coord y1) {
+    ChainPlace p;
+    p.activ_left = activ_left;
+    p.y0 = y0;
+    p.y1 = y1;
+    const Coord half_pad = dogbone_pad(t) / 2;
+    Coord x = activ_left + gaps[0];
+    p.node_x.push_back(activ_left + half_pad);
+    for (std::size_t i = 0; i < chain.gates.size(); ++i) {
+        p.gate_left.push_back(x);
+        x += chain.gates[i].l;
+        if (i + 1 < chain.gates.size()) {
+            p.node_x.push_back(x + gaps[i + 1] / 2);
+            x += gaps[i + 1];
+        }
+    }
+    p.activ_right = x + gaps.back();
+    p.node_x.push_back(p.activ_right - half_pad);
+    return p;
+}
+
+void contact_column(Cell& cell, const Tech& t, const std::string& bottom, const std::string&, Coord x, Coord y0, Coord y1, const std::string& net) {
+    const Coord cut = t.rule("Cnt_a");
+    const Coord space = t.rule("Cnt_b");
+    const Coord enclosure = bottom == "Activ" ? t.rule("Cnt_c") : t.rule("Cnt_d");
+    const Coord end = t.rule("M1_c1");
+    Coord usable = y1 - y0 - 2 * enclosure;
+    if (usable < cut) throw ParameterError("contact column on " + bottom + " is " + um(y1 - y0) + " um long, below one cut with its enclosure");
+    long count = std::max<long>(1, (usable + space) / (cut + space));
+    Coord total = count * cut + (count - 1) * space;
+    Coord start = y0 + enclosure + (usable - total) / 2;
+    start -= start % t.grid();
+    for (long i = 0; i < count; ++i) {
+        Coord cy = start + i * (cut + space);
+        cell.add("Cont", {x - cut / 2, cy, x - cut / 2 + cut, cy + cut}, net);
+    }
+    cell.add("Metal1", {x - cut / 2, start - end, x - cut / 2 + cut, start + total + end}, net);
+}
+
+void draw_chain(Cell& cell, const Tech& t, const Chain& chain, ChainPlace& place, bool align_top) {
+    const Coord pad = dogbone_pad(t);
+    const bool bone = dogbone(t, chain.finger);
+    cell.add("Activ", {place.activ_left, place.y0, place.activ_right, place.y1});
+
+    ChainPlace& p = place;
+    p.node_metal.assign(chain.nodes.size(), Rect{});
+    for (std::size_t i = 0; i < chain.nodes.size(); ++i) {
+        const auto& node = chain.nodes[i];
+        Coord left = i == 0 ? place.activ_left : place.gate_left[i - 1] + chain.gates[i - 1].l;
+        Coord right = i + 1 == chain.nodes.size() ? place.activ_right : place.gate_left[i];
+        double area = static_cast<double>((right - left) * chain.finger);
+        if (node.contacted) {
+            if (bone) {
+                Coord y0 = align_top ? place.y1 - pad : place.y0;
+                Rect pad_box{place.node_x[i] - pad / 2, y0, place.node_x[i] - pad / 2 + pad, y0 + pad};
+                cell.add("Activ", pad_box);
+                area += static_cast<double>(pad * (pad - chain.finger));
+                contact_column(cell, t, "Activ", "Metal1", place.node_x[i], pad_box.y0, pad_box.y1, node.net);
+            } else {
+                contact_column(cell, t, "Activ", "Metal1", place.node_x[i], place.y0, place.y1, node.net);
+            }
+            p.node_metal[i] = cell.shapes.back().box;
+        }
+        cell.diffusion_um2[node.net] += area / 1e6;
+    }
+    for (std::size_t i = 0; i < chain.gates.size(); ++i) {
+        Device d;
+        d.kind = chain.device;
+        d.gate = chain.gates[i].net;
+        d.source = chain.nodes[i].net;
+        d.drain = chain.nodes[i + 1].net;
+        d.w = chain.finger;
+        d.l = chain.gates[i].l;
+        cell.devices.push_back(d);
+    }
+}
+
+void tap_strip(Cell& cell, const Tech& t, TapKind kind, Coord x0, Coord length, Coord y_centre, Coord site) {
+    const Coord half = 150;
+    const Coord cut = t.rule("Cnt_a");
+    const std::string net = kind == TapKind::ptap1 ? "VSS" : "VDD";
+    cell.add("Activ", {x0, y_centre - half, x0 + length, y_centre + half});
+    for (Coord x = x0 + site / 2; x + cut / 2 <= x0 + length; x += site)
+        cell.add("Cont", centred(x, y_centre, cut, cut), net);
+    cell.add("Metal1", {x0, y_centre - cut / 2, x0 + length, y_centre + cut / 2}, net);
+
+    // pSD reaches past the strip's ends so that abutted strips share one implant
+    if (kind == TapKind::ptap1)
+        cell.add("pSD", {x0 - 70, y_centre - half - t.rule("pSD_c1"), x0 + length + 70, y_centre + half + t.rule("pSD_c1")});
+    else
+        cell.add("NWell", {x0 - t.rule("NW_e"), y_centre - half - t.rule("NW_e"), x0 + length + t.rule("NW_e"), y_centre + half + t.rule("NW_e")});
+}
+
+Cell draw_stack(const MosStack& stack, const Tech& t) {
+    Chain chain = stack.chain(t);
+    std::vector<Coord> gaps = shared_gaps(t, {&chain});
+    Cell cell;
+    cell.name = "MosStack";
+    const Coord f = chain.finger;
+    ChainPlace place = place_chain(t, chain, 0, gaps, 0, f);
+    draw_chain(cell, t, chain, place, false);
+
+    const Coord cap = t.rule("Gat_c");
+    for (std::size_t i = 0; i < chain.gates.size(); ++i)
+        cell.add("GatPoly", {place.gate_left[i], -cap, place.gate_left[i] + chain.gates[i].l, f + cap}, chain.gates[i].net);
+
+    // series branches: strap every inner node above the fingers
+    std::map<std::string, std::vector<std::size_t>> inner;
+    for (std::size_t i = 1; i + 1 < chain.nodes.size(); ++i)
+        if (stack.mode == StackMode::series && stack.nf > 1 && chain.nodes[i].net != stack.diffusion[0] && chain.nodes[i].net != stack.diffusion[1])
+            inner[chain.nodes[i].net].push_back(i);
+    const Coord m1 = t.rule("M1_a");
+    const Coord m1_space = t.rule("M1_b");
+    Coord strap_y = f + cap + m1_space;
+    for (const auto& [net, nodes] : inner) {
+        Coord x0 = place.node_x[nodes.front()] - m1 / 2;
+        Coord x1 = place.node_x[nodes.back()] + m1 / 2;
+        for (std::size_t i : nodes)
+            cell.add("Metal1", {place.node_x[i] - m1 / 2, place.node_metal[i].y0, place.node_x[i] + m1 / 2, strap_y + m1}, net);
+        cell.add("Metal1", {x0, strap_y, x1, strap_y + m1}, net);
+        strap_y += m1 + m1_space;
+    }
+
+    if (is_pmos(stack.device)) {
+        Coord over = std::max(t.rule("pSD_c"), t.rule("pSD_i"));
+        cell.add("pSD", {place.activ_left - t.rule("pSD_c"), -over, place.activ_right + t.rule("pSD_c"), f + over});
+        Coord well = t.rule("NW_c");
+        cell.add("NWell", {place.activ_left - well, -std::max(well, over), place.activ_right + well, f + std::max(well, over)});
+    }
+    cell.width = place.activ_right;
+    cell.height = f;
+    return cell;
+}
+
+}

@@ -1,0 +1,106 @@
+#include "slice.hpp"
+
+#include <algorithm>
+
+namespace baud {
+
+Slice Slice::make(const Tech& t) {
+    Slice s;
+    // poly end caps keep Gat.d from the tap strips
+    s.nmos_bottom = s.tap_half + t.rule("Gat_d") + t.rule("Gat_c");
+    s.nmos_top = s.nwell_edge - t.rule("NW_d");
+    s.pmos_bottom = std::max(s.nwell_edge + t.rule("NW_c"), s.psd_low + t.rule("pSD_i"));
+    s.pmos_top = std::min(s.psd_high - t.rule("pSD_i"), s.height - s.tap_half - t.rule("Gat_d") - t.rule("Gat_c"));
+    // band Metal1 keeps M1.b from the contact Metal1 of both rows
+    s.band_low = s.nmos_top - t.rule("Cnt_c") + t.rule("M1_c1") + t.rule("M1_b");
+    s.band_high = s.pmos_bottom + t.rule("Cnt_c") - t.rule("M1_c1") - t.rule("M1_b");
+    s.band_centre = (s.band_low + s.band_high) / 2;
+
+    // half of each spacing rule on either side of an abutment
+    s.margin_activ = std::max(t.snap_up(t.rule("Act_b") / 2), t.rule("pSD_c") - s.psd_side);
+    s.margin_poly = t.snap_up(t.rule("Gat_b") / 2);
+    s.margin_metal1 = t.snap_up(t.rule("M1_b") / 2);
+    return s;
+}
+
+Cell start_cell(const std::string& name, int sites, const Tech& t, const Slice& s) {
+    Cell c;
+    c.name = name;
+    c.width = sites * s.site;
+    c.height = s.height;
+    const Coord w = c.width;
+
+    c.add("prBoundary", "boundary", {0, 0, w, s.height});
+
+    // rails
+    c.add("Metal1", {0, -s.rail_half, w, s.rail_half}, "VSS");
+    c.add("Metal1", "pin", {0, -s.rail_half, w, s.rail_half}, "VSS");
+    c.add("Metal1", {0, s.height - s.rail_half, w, s.height + s.rail_half}, "VDD");
+    c.add("Metal1", "pin", {0, s.height - s.rail_half, w, s.height + s.rail_half}, "VDD");
+    c.labels.push_back({"Metal1", "text", w / 2, 0, "VSS"});
+    c.labels.push_back({"Metal1", "text", w / 2, s.height, "VDD"});
+    c.pins.push_back({"VDD", Direction::inout, true});
+    c.pins.push_back({"VSS", Direction::inout, true});
+
+    // taps and wells
+    tap_strip(c, t, TapKind::ptap1, 0, w, 0, s.site);
+    tap_strip(c, t, TapKind::ntap1, 0, w, s.height, s.site);
+    c.add("NWell", {-s.nwell_side, s.nwell_edge, w + s.nwell_side, s.nwell_top});
+    c.add("pSD", {-s.psd_side, s.psd_low, w + s.psd_side, s.psd_high});
+    return c;
+}
+
+Rect band_pad(const Slice& s, Coord x0, Coord x1) { return {x0, s.band_low, x1, s.band_high}; }
+
+Coord pad_half(const Tech& t, const Slice& s) {
+    const Coord area = static_cast<Coord>(t.value("M1_d") * 1e6 + 0.5);
+    const Coord height = s.band_high - s.band_low;
+    Coord width = t.snap_up((area + height - 1) / height);
+    width = std::max(width, t.rule("V1_a") + 2 * t.rule("V1_c"));
+    return t.snap_up(width / 2);
+}
+
+void band_metal(Cell& cell, const Tech&, const Slice& s, Coord x0, Coord x1, const std::string& net) {
+    cell.add("Metal1", band_pad(s, x0, x1), net);
+}
+
+void gate_contact(Cell& cell, const Tech& t, const Slice& s, Coord x, const std::string& net) {
+    const Coord cut = t.rule("Cnt_a");
+    const Coord pad = cut + 2 * t.rule("Cnt_d");
+    cell.add("GatPoly", centred(x, s.band_centre, pad, pad), net);
+    cell.add("Cont", centred(x, s.band_centre, cut, cut), net);
+    const Coord half = pad_half(t, s);
+    band_metal(cell, t, s, x - half, x + half, net);
+}
+
+void signal_pin(Cell& cell, const Tech& t, const Slice& s, const std::string& net, Direction direction, int k) {
+    const Coord x = s.track(k);
+    const Coord via = t.rule("V1_a");
+    const Coord width = t.rule("Mn_a");
+    const Coord area = static_cast<Coord>(t.value("Mn_d") * 1e6 + 0.5);
+    const Coord pin_length = t.snap_up((area + width - 1) / width);
+    cell.add("Via1", centred(x, s.band_centre, via, via), net);
+    band_metal(cell, t, s, x - via / 2 - t.rule("V1_c"), x + via / 2 + t.rule("V1_c"), net);
+    if (s.band_high - s.band_low < via + 2 * t.rule("V1_c1"))
+        throw ParameterError("the band is too low for a Via1 with its endcaps");
+    Rect metal2 = centred(x, s.band_centre, width, pin_length);
+    cell.add("Metal2", metal2, net);
+    cell.add("Metal2", "pin", metal2, net);
+    cell.labels.push_back({"Metal2", "text", x, s.band_centre, net});
+    cell.pins.push_back({net, direction, false});
+}
+
+FingerChoice choose_fingers(const Tech& t, Coord w, int base, int request, Coord row) {
+    auto legal = [&](int n) {
+        if (n < 1 || w % n != 0) return false;
+        Coord f = w / n;
+        return t.on_grid(f) && f >= t.rule("Act_a") && f <= row;
+    };
+    int wanted = base * request;
+    if (legal(wanted)) return {wanted, false};
+    for (int n = wanted - 1; n >= base; --n)
+        if (legal(n)) return {n, true};
+    throw ParameterError("nf: no finger count from " + std::to_string(base) + " to " + std::to_string(wanted) + " gives a legal finger for w = " + std::to_string(w) + " nm");
+}
+
+}

@@ -1,0 +1,93 @@
+#include "tech.hpp"
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <memory>
+#include <regex>
+#include <sstream>
+
+#include <nlohmann/json.hpp>
+
+namespace baud {
+
+namespace {
+
+std::string read_file(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw TechError("cannot read kit file " + path);
+    std::stringstream buffer;
+    buffer << in.rdbuf();
+    return buffer.str();
+}
+
+}
+
+Tech Tech::load() {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) throw TechError("PDK_ROOT is not set");
+    return load(root);
+}
+
+Tech Tech::load(const std::string& pdk_root) {
+    const std::string kit = pdk_root + "/ihp-sg13g2/libs.tech/klayout";
+    return from_files(kit + "/python/sg13g2_pycell_lib/sg13g2_tech.json", kit + "/tech/sg13g2.lyp");
+}
+
+Tech Tech::from_files(const std::string& rules_json, const std::string& layer_properties) {
+    Tech t;
+    t.rules_path = rules_json;
+    t.layers_path = layer_properties;
+
+    nlohmann::json doc;
+    try {
+        doc = nlohmann::json::parse(read_file(rules_json));
+    } catch (const nlohmann::json::exception& e) {
+        throw TechError("cannot parse kit file " + rules_json + ": " + e.what());
+    }
+    if (!doc.contains("techParams") || !doc["techParams"].is_object())
+        throw TechError("key techParams missing in " + rules_json);
+    for (auto& [key, item] : doc["techParams"].items())
+        if (item.is_number()) t.values_[key] = item.get<double>();
+
+    // layer properties pair each <name>LAYER.purpose</name> with <source>L/D</source>
+    const std::string xml = read_file(layer_properties);
+    const std::regex entry(R"(<name>([^<]+)</name>\s*<source>(\d+)/(\d+)(@\d+)?</source>)");
+    for (auto it = std::sregex_iterator(xml.begin(), xml.end(), entry); it != std::sregex_iterator(); ++it)
+        t.layers_[(*it)[1]] = LayerNumber{std::stoi((*it)[2]), std::stoi((*it)[3])};
+    if (t.layers_.empty()) throw TechError("no layers found in kit file " + layer_properties);
+
+    t.grid_ = t.rule("grid");
+    if (t.grid_ <= 0) throw TechError("grid in " + rules_json + " is not positive");
+    return t;
+}
+
+double Tech::value(const std::string& name) const {
+    auto it = values_.find(name);
+    if (it == values_.end()) throw TechError("rule " + name + " missing in " + rules_path);
+    return it->second;
+}
+
+Coord Tech::rule(const std::string& name) const {
+    return static_cast<Coord>(std::llround(value(name) * 1000.0));
+}
+
+LayerNumber Tech::layer(const std::string& name, const std::string& purpose) const {
+    auto it = layers_.find(name + "." + purpose);
+    if (it == layers_.end()) throw TechError("layer " + name + "." + purpose + " missing in " + layers_path);
+    return it->second;
+}
+
+Coord Tech::snap_up(Coord value) const {
+    Coord r = value % grid_;
+    if (r == 0) return value;
+    return value >= 0 ? value + grid_ - r : value - r;
+}
+
+const Tech& tech() {
+    static std::unique_ptr<Tech> instance;
+    if (!instance) instance = std::make_unique<Tech>(Tech::load());
+    return *instance;
+}
+
+}

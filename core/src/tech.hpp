@@ -1,0 +1,47 @@
+#pragma once
+
+#include <cstdint>
+#include <map>
+#include <stdexcept>
+#include <string>
+
+namespace baud {
+
+using Coord = std::int64_t;
+
+struct LayerNumber {
+    int layer = 0;
+    int datatype = 0;
+};
+
+class TechError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// Rule values come from the kit's tech JSON in um and are held in nm.
+class Tech {
+public:
+    static Tech load();
+    static Tech load(const std::string& pdk_root);
+    static Tech from_files(const std::string& rules_json, const std::string& layer_properties);
+
+    Coord rule(const std::string& name) const;
+    double value(const std::string& name) const;
+    LayerNumber layer(const std::string& name, const std::string& purpose = "drawing") const;
+    Coord grid() const { return grid_; }
+    Coord snap_up(Coord value) const;
+    bool on_grid(Coord value) const { return value % grid_ == 0; }
+
+    std::string rules_path;
+    std::string layers_path;
+
+private:
+    std::map<std::string, double> values_;
+    std::map<std::string, LayerNumber> layers_;
+    Coord grid_ = 5;
+};
+
+const Tech& tech();
+
+}

@@ -1,0 +1,101 @@
+Design review
+=============
+
+This table records each finding of the Design review of the baud-slice plan (R1 to R13) and each case of the issue "Cases from a second review of the plan" (I1 to I4), with the fix now in the plan and the test or run that covers it. The severities of I1 to I4 are the project's own, because the second review gave none. A part that is not built yet keeps its planned fix and says so in the last column.
+
+The layout engine, INV_X1 and XOR2_X1 are built. R2, R3 and I3 are covered by tests of that work, and R5 and R9 bear on it but wait for the fault builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - The fingered LVS compare stage exits 0 on a mismatch, because run_lvs.py only logs the verdict and falls back to extraction when no reference is given.
+     - high
+     - The compare stage passes both netlists with --no_simplify, and a match counts only when the log holds the deck's line "Congratulations! Netlists match.".
+     - Not built yet. A unit test with a known mismatched pair is planned.
+   * - R2
+     - Once the kit's cell LEF is replaced, no LEF defines CoreSite and the routed block cannot be floorplanned.
+     - high
+     - lef/site.lef defines CoreSite and comes first in every LEF list, and every MACRO has SYMMETRY X Y.
+     - signoff's lef check, and the ctest case "LEF of INV_X1".
+   * - R3
+     - Wide devices do not fit the 3.78 um row at nf = 1 or 2, and INV_X1's NMOS at nf = 4 is too narrow for a contact placed by Cnt.f without breaking Gat.d.
+     - high
+     - Each device has a base count, a cell at nf = k draws k times that count and falls back to the largest legal count, and the primitive refuses a finger that is off grid, too narrow or taller than its row. A dogbone contact sits 0.14 um from the gate.
+     - The ctest refusal cases, and ``baudgen cell INV_X1 --nf 4``.
+   * - R4
+     - CI takes well over 60 minutes on a 2-core machine.
+     - high
+     - The budget is set and measured for 2 cores, and constraints use a 2 x 2 slew grid with each search started from its neighbour's result. Grid sizes never depend on the core count.
+     - Not built yet (characterisation). .ci/run prints the wall time of each step.
+   * - R5
+     - A fault build in signoff's copy reuses a CMake tree that names the original sources, so it fails to build or builds the unpatched code.
+     - high
+     - Each fault configures a fresh tree at the relative path build/fault with testing off, builds only baudgen, regenerates only the patched cell and runs the fingered LVS of that cell alone.
+     - Not built yet.
+   * - R6
+     - SER2_X1 with a latch transparent while CLK is high sends a stale bit at the start of the high phase.
+     - medium
+     - The D0 path runs through a latch transparent while CLK is low, and the D1 path is the flop itself. A bench at the fast corner shows that both clock-to-Q delays exceed the mux select delay.
+     - Not built yet.
+   * - R7
+     - A constraint search to 1 ps can report a value for which the point 30 % short still passes.
+     - medium
+     - The search stops below 0.1 ps or 5 % of the value, whichever is smaller, and reports the passing side.
+     - Not built yet. A unit test with a 2 ps setup that must be disturbed at 1.4 ps is planned.
+   * - R8
+     - A corners configuration with only the three extra corners is refused, and so is res = "typical".
+     - medium
+     - The corners configuration includes both limits files and judges all five corners, the typical corner uses res = "typ", and CI rebuilds only the two CI Liberty files.
+     - Not built yet (corners configuration).
+   * - R9
+     - A fault that shortens one gate is caught only as a failed build, which signoff does not count as a catch.
+     - medium
+     - The L fault lengthens one finger to 0.135 um, which both LVS flows reject. The own check refuses any gate shorter than Gat.a allows, so the fault must lengthen.
+     - Not built yet.
+   * - R10
+     - SER4 fails in a band of rates below its highest passing rate, so a bisection can report a rate at which the block fails.
+     - medium
+     - The divided clock is buffered, and the bench steps up from a low rate, checks the latency at every step and stops at the first failure.
+     - Not built yet.
+   * - R11
+     - ngspice starts two threads by default, so a pool of one worker per core oversubscribes the machine.
+     - low
+     - Every run sets num_threads=1 in its .spiceinit.
+     - Not built yet. A test that a deck reports one thread is planned.
+   * - R12
+     - The PRBS rate hand check counts the XOR delay twice and ignores the real loads.
+     - low
+     - The check uses the clock-to-Q and setup of PRBS_SLICE_X1's own Liberty at the loop's loads and slews, within 15 %.
+     - Not built yet.
+   * - R13
+     - PRBS_SLICE_X1 has QN, so comparing it with dfrbpq_1 understates the kit's area.
+     - low
+     - The comparison and the area goal are those of dfrbp_1 and xor2_1.
+     - Not built yet.
+   * - I1
+     - The PRBS7 rate bench stops at 20 clocks, before the XOR's second falling case first produces bit 27, so a rate can pass at which every run fails there.
+     - medium
+     - A rate is accepted only when the extracted PRBS7 matches the software LFSR for at least 134 clocks after reset. The 20-clock run only rejects rates quickly.
+     - Not built yet.
+   * - I2
+     - SER4 gives its user no word clock, so an input word launched from CLK can change inside the capture window of the divided clock.
+     - high
+     - SER4 gets an output WCLK, the buffered divided clock. The bench and the routed block launch the input word from WCLK through DFFR_X1.
+     - Not built yet.
+   * - I3
+     - The LEF has no antenna areas, so a router can neither report nor repair an antenna violation on a cell's pins.
+     - medium
+     - The LEF writer writes ANTENNAGATEAREA for input pins and ANTENNADIFFAREA for output pins from the drawn devices.
+     - The ctest case "antenna areas of INV_X1", against values worked out by hand from the drawn gates and diffusions. The long routed net that shows repair is not built yet.
+   * - I4
+     - CI rebuilds only two of the five corners, so the other three can describe an old layout at release while every check passes.
+     - high
+     - The three extra-corner Liberty files will carry a digest of each cell's sources, CI fails on a mismatch unless a pending row lists it, and ``make corners`` must pass on a release commit.
+     - Not built yet.

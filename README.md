@@ -1,0 +1,65 @@
+# baud-slice
+
+baud-slice is a cell library for the IHP SG13G2 kit (`ihp-sg13g2`), drawn with the low-voltage devices sg13_lv_nmos and sg13_lv_pmos at 1.2 V. It is planned to hold serialiser, deserialiser and PRBS bit-slices that tile at a fixed pitch, and the leaf cells they are built from. Every layout is generated from source by a C++17 geometry core and is signed off by `signoff` against the kit's own DRC and LVS.
+
+Every cell sits on the kit's CoreSite of 0.48 um by 3.78 um, with Metal1 VSS and VDD rails on its lower and upper edges and a tap strip under each rail, so it abuts the kit's sg13g2_stdcell cells in flipped rows. Devices stand in two rows with vertical gates, PMOS above the NWell edge and NMOS below it, and pins lie on vertical Metal2 tracks while inner wiring stays in GatPoly and Metal1. The edges and dimensions are fixed in the Slice template document in doc/.
+
+The library now holds the layout engine with its command-line tool `baudgen` and two cells, INV_X1 and XOR2_X1, each with its reference CDL, LEF and Verilog function model. Every other part of the plan is not built yet and has a row in signoff/pending.
+
+## Getting started
+
+Two commands do all the set-up on a fresh machine.
+
+```
+make
+make test
+```
+
+`make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, and generates every cell and its LEF into build/. `make test` runs the ctest unit tests of the core and the pytest tests of the Python code, then `signoff run signoff/baud_slice.toml`.
+
+PDK_ROOT names the folder that holds `ihp-sg13g2`, and PYTHON_EXE a Python 3 interpreter with KLayout's `klayout.db` module. The core reads the kit's rule values and layer numbers at run time, so a missing PDK_ROOT, kit file or key stops it with that name and a non-zero exit.
+
+The project needs `signoff`, which is installed on the machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+| tool | used for |
+|---|---|
+| cmake, make | building the core |
+| g++ with C++17 | compiling the core |
+| Boost.Polygon (libboost-dev) | merging and sizing in the own check and the LEF obstructions |
+| nlohmann-json (nlohmann-json3-dev) | reading the kit's tech JSON |
+| Catch2 (catch2) | unit tests of the core under ctest |
+| KLayout's Python module in $PYTHON_EXE | reading written GDS back in tests |
+| pytest | tests of the Python code |
+| signoff | sign-off of every cell |
+| Magic, netgen, KLayout | DRC, LVS and extraction, run by signoff |
+
+## Other targets
+
+| target | result |
+|---|---|
+| `make picture` | renders INV_X1 and XOR2_X1 into build/ with `klayout -zz` |
+| `make lef` | regenerates the committed LEF in lef/ from the core |
+
+signoff's rebuilt check compares lef/ with the LEF just built, so a change to the core or to a generator is committed together with the output of `make lef`.
+
+## baudgen
+
+```
+baudgen cell NAME --nf K -o DIR
+```
+
+This writes DIR/NAME.gds and DIR/NAME.lef. Each device of the cell is drawn with K times its base count of fingers, the fewest that fit its row, and keeps its total W. Where that count would give a finger narrower than the smallest contactable width or off the 5 nm grid, the device takes the largest legal count between its base count and K. baudgen prints the finger count that each device took. Every cell passes the engine's own spacing check before it is written, and a parameter that cannot be drawn is refused with a message that names it, with nothing written.
+
+## Repository
+
+| folder | content |
+|---|---|
+| core/ | C++17 layout engine, `baudgen`, CMake, Catch2 tests |
+| cells/NAME/ | generator source, hand-written reference CDL with split fingers, cell description (pins, directions, function) |
+| lef/ | committed LEF of every cell, with site.lef defining CoreSite |
+| verilog/ | committed function models |
+| doc/ | slice template, design review table, descriptions of parts not built yet |
+| signoff/ | signoff configuration, locked limits, pending list |
+| tests/cases | the project's own test inputs |
+| tests/fixtures | test inputs taken from elsewhere |
+| tests/faults | deliberate faults that signoff plants in a copy of the project |
