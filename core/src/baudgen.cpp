@@ -1,5 +1,6 @@
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -14,7 +15,7 @@
 namespace {
 
 int usage() {
-    std::cerr << "usage: baudgen cell NAME [--nf K] -o DIR\n"
+    std::cerr << "usage: baudgen cell NAME [--nf K] [--shapes FILE] -o DIR\n"
                  "       baudgen site -o DIR\n"
                  "       baudgen list\n";
     return 2;
@@ -55,9 +56,11 @@ int main(int argc, char** argv) {
         std::string name = args[1];
         int nf = 1;
         std::string dir;
+        std::string shapes;
         for (std::size_t i = 2; i < args.size(); ++i) {
             if (args[i] == "--nf" && i + 1 < args.size()) nf = parse_nf(args[++i]);
             else if (args[i] == "-o" && i + 1 < args.size()) dir = args[++i];
+            else if (args[i] == "--shapes" && i + 1 < args.size()) shapes = args[++i];
             else return usage();
         }
         if (dir.empty()) return usage();
@@ -75,6 +78,18 @@ int main(int argc, char** argv) {
         std::string command = "baudgen cell " + name + " --nf " + std::to_string(nf);
         baud::write_gds(cell, t, dir + "/" + name + ".gds");
         baud::write_lef(cell, command, dir + "/" + name + ".lef");
+        if (!shapes.empty()) {
+            std::ofstream out(shapes);
+            for (const auto& shape : cell.shapes) {
+                auto n = t.layer(shape.layer, shape.purpose);
+                out << n.layer << "/" << n.datatype << " " << shape.box.x0 << " " << shape.box.y0 << " " << shape.box.x1 << " " << shape.box.y1 << "\n";
+            }
+            for (const auto& label : cell.labels) {
+                auto n = t.layer(label.layer, label.purpose);
+                out << n.layer << "/" << n.datatype << " text " << label.x << " " << label.y << " " << label.text << "\n";
+            }
+            if (!out) throw std::runtime_error("cannot write " + shapes);
+        }
         for (const auto& note : cell.notes) std::cout << note << "\n";
         std::cout << name << " nf=" << nf << ": " << cell.width / 1000.0 << " x " << cell.height / 1000.0 << " um, own check clean\n";
         return 0;

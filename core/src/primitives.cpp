@@ -182,7 +182,9 @@ void draw_chain(Cell& cell, const Tech& t, const Chain& chain, ChainPlace& place
                 area += static_cast<double>(pad * (pad - chain.finger));
                 contact_column(cell, t, "Activ", "Metal1", place.node_x[i], pad_box.y0, pad_box.y1, node.net);
             } else {
-                contact_column(cell, t, "Activ", "Metal1", place.node_x[i], place.y0, place.y1, node.net);
+                Coord low = node.contact_low ? std::max(place.y0, node.contact_low) : place.y0;
+                Coord high = node.contact_high ? std::min(place.y1, node.contact_high) : place.y1;
+                contact_column(cell, t, "Activ", "Metal1", place.node_x[i], low, high, node.net);
             }
             p.node_metal[i] = cell.shapes.back().box;
         }

@@ -15,6 +15,8 @@ public:
 struct ChainNode {
     std::string net;
     bool contacted = true;
+    // contacts kept inside this span when set, to free Metal1 above or below
+    Coord contact_low = 0, contact_high = 0;
 };
 
 struct ChainGate {

@@ -6,8 +6,8 @@ namespace baud {
 
 Slice Slice::make(const Tech& t) {
     Slice s;
-    // poly end caps keep Gat.d from the tap strips
-    s.nmos_bottom = s.tap_half + t.rule("Gat_d") + t.rule("Gat_c");
+    // poly end caps keep Gat.d from the tap strips, and NMOS gates pSD.j from the ptap implant
+    s.nmos_bottom = std::max(s.tap_half + t.rule("Gat_d") + t.rule("Gat_c"), s.tap_half + t.rule("pSD_c1") + t.rule("pSD_j"));
     s.nmos_top = s.nwell_edge - t.rule("NW_d");
     s.pmos_bottom = std::max(s.nwell_edge + t.rule("NW_c"), s.psd_low + t.rule("pSD_i"));
     s.pmos_top = std::min(s.psd_high - t.rule("pSD_i"), s.height - s.tap_half - t.rule("Gat_d") - t.rule("Gat_c"));
@@ -64,13 +64,19 @@ void band_metal(Cell& cell, const Tech&, const Slice& s, Coord x0, Coord x1, con
     cell.add("Metal1", band_pad(s, x0, x1), net);
 }
 
-void gate_contact(Cell& cell, const Tech& t, const Slice& s, Coord x, const std::string& net) {
+void gate_contact(Cell& cell, const Tech& t, const Slice& s, Coord x, const std::string& net, Coord half_width) {
     const Coord cut = t.rule("Cnt_a");
     const Coord pad = cut + 2 * t.rule("Cnt_d");
     cell.add("GatPoly", centred(x, s.band_centre, pad, pad), net);
     cell.add("Cont", centred(x, s.band_centre, cut, cut), net);
-    const Coord half = pad_half(t, s);
-    band_metal(cell, t, s, x - half, x + half, net);
+    if (half_width == 0) {
+        const Coord half = pad_half(t, s);
+        band_metal(cell, t, s, x - half, x + half, net);
+        return;
+    }
+    const Coord area = static_cast<Coord>(t.value("M1_d") * 1e6 + 0.5);
+    const Coord height = std::max(s.band_high - s.band_low, t.snap_up((area + 2 * half_width - 1) / (2 * half_width)));
+    cell.add("Metal1", centred(x, s.band_centre, 2 * half_width, t.snap_up(height)), net);
 }
 
 void signal_pin(Cell& cell, const Tech& t, const Slice& s, const std::string& net, Direction direction, int k) {

@@ -34,8 +34,9 @@ struct Slice {
 
 Cell start_cell(const std::string& name, int sites, const Tech& t, const Slice& s);
 
-// poly pad with one contact and its Metal1 pad, centred in the band
-void gate_contact(Cell& cell, const Tech& t, const Slice& s, Coord x, const std::string& net);
+// poly pad with one contact and its Metal1 pad, centred in the band; a
+// narrower pad grows taller to keep M1.d, where no row Metal1 is beside it
+void gate_contact(Cell& cell, const Tech& t, const Slice& s, Coord x, const std::string& net, Coord half_width = 0);
 // Metal1 in the band from x0 to x1, tall enough to land a Via1
 void band_metal(Cell& cell, const Tech& t, const Slice& s, Coord x0, Coord x1, const std::string& net);
 Rect band_pad(const Slice& s, Coord x0, Coord x1);
