@@ -10,7 +10,7 @@ namespace {
 
 std::string finger_note(const std::string& name, const std::string& device, const FingerChoice& choice, Coord w, int request, int base) {
     char buffer[200];
-    std::snprintf(buffer, sizeof buffer, "%s %s w=%.3f um: %d fingers of %.3f um (requested %d x base %d%s)",
+    std::snprintf(buffer, sizeof buffer, "%s %s w=%.3f um: nf %d, finger %.3f um (requested %d x base %d%s)",
                   name.c_str(), device.c_str(), w / 1000.0, choice.count, w / 1000.0 / choice.count, request, base,
                   choice.fell_back ? ", fell back to the largest legal count" : "");
     return buffer;

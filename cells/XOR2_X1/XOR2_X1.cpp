@@ -170,7 +170,7 @@ Cell build_xor2(const Tech& t, int nf) {
     if (s.track(y_track) != y_x) throw ParameterError("XOR2_X1 output column is off its Metal2 track");
 
     char buffer[120];
-    std::snprintf(buffer, sizeof buffer, "XOR2_X1 all ten devices: 1 finger each (requested %d x base 1)", nf);
+    std::snprintf(buffer, sizeof buffer, "XOR2_X1 all ten devices: nf 1 (requested %d x base 1)", nf);
     c.notes.push_back(buffer);
     return c;
 }

@@ -15,7 +15,7 @@
 namespace {
 
 int usage() {
-    std::cerr << "usage: baudgen cell NAME [--nf K] [--shapes FILE] -o DIR\n"
+    std::cerr << "usage: baudgen cell NAME [--nf K] [--shapes FILE] [-o DIR]\n"
                  "       baudgen site -o DIR\n"
                  "       baudgen list\n";
     return 2;
@@ -55,7 +55,7 @@ int main(int argc, char** argv) {
 
         std::string name = args[1];
         int nf = 1;
-        std::string dir;
+        std::string dir = ".";
         std::string shapes;
         for (std::size_t i = 2; i < args.size(); ++i) {
             if (args[i] == "--nf" && i + 1 < args.size()) nf = parse_nf(args[++i]);
@@ -63,7 +63,6 @@ int main(int argc, char** argv) {
             else if (args[i] == "--shapes" && i + 1 < args.size()) shapes = args[++i];
             else return usage();
         }
-        if (dir.empty()) return usage();
 
         const baud::Tech& t = baud::tech();
         baud::Cell cell = baud::generate(name, nf, t);
@@ -74,21 +73,35 @@ int main(int argc, char** argv) {
             return 1;
         }
 
+        // every file goes to a temporary name first, so that a failure leaves nothing behind
+        const bool made_dir = !std::filesystem::exists(dir);
         std::filesystem::create_directories(dir);
-        std::string command = "baudgen cell " + name + " --nf " + std::to_string(nf);
-        baud::write_gds(cell, t, dir + "/" + name + ".gds");
-        baud::write_lef(cell, command, dir + "/" + name + ".lef");
-        if (!shapes.empty()) {
-            std::ofstream out(shapes);
-            for (const auto& shape : cell.shapes) {
-                auto n = t.layer(shape.layer, shape.purpose);
-                out << n.layer << "/" << n.datatype << " " << shape.box.x0 << " " << shape.box.y0 << " " << shape.box.x1 << " " << shape.box.y1 << "\n";
+        const std::string command = "baudgen cell " + name + " --nf " + std::to_string(nf);
+        std::vector<std::pair<std::string, std::string>> files{{dir + "/" + name + ".gds", ""}, {dir + "/" + name + ".lef", ""}};
+        if (!shapes.empty()) files.push_back({shapes, ""});
+        for (auto& f : files) f.second = f.first + ".partial";
+        try {
+            baud::write_gds(cell, t, files[0].second);
+            baud::write_lef(cell, command, files[1].second);
+            if (!shapes.empty()) {
+                std::ofstream out(files[2].second);
+                for (const auto& shape : cell.shapes) {
+                    auto n = t.layer(shape.layer, shape.purpose);
+                    out << n.layer << "/" << n.datatype << " " << shape.box.x0 << " " << shape.box.y0 << " " << shape.box.x1 << " " << shape.box.y1 << "\n";
+                }
+                for (const auto& label : cell.labels) {
+                    auto n = t.layer(label.layer, label.purpose);
+                    out << n.layer << "/" << n.datatype << " text " << label.x << " " << label.y << " " << label.text << "\n";
+                }
+                out.close();
+                if (!out) throw std::runtime_error("cannot write " + shapes);
             }
-            for (const auto& label : cell.labels) {
-                auto n = t.layer(label.layer, label.purpose);
-                out << n.layer << "/" << n.datatype << " text " << label.x << " " << label.y << " " << label.text << "\n";
-            }
-            if (!out) throw std::runtime_error("cannot write " + shapes);
+            for (const auto& f : files) std::filesystem::rename(f.second, f.first);
+        } catch (...) {
+            std::error_code ignored;
+            for (const auto& f : files) std::filesystem::remove(f.second, ignored);
+            if (made_dir && std::filesystem::is_empty(dir, ignored)) std::filesystem::remove(dir, ignored);
+            throw;
         }
         for (const auto& note : cell.notes) std::cout << note << "\n";
         std::cout << name << " nf=" << nf << ": " << cell.width / 1000.0 << " x " << cell.height / 1000.0 << " um, own check clean\n";

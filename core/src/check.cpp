@@ -1,5 +1,6 @@
 #include "check.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <sstream>
 
@@ -9,8 +10,9 @@ namespace baud {
 
 namespace {
 
+// the tech JSON names the Metal2 rules Mn_*, the kit's deck reports them as M2.*
 std::string rule_name(const std::string& key) {
-    std::string out = key;
+    std::string out = key.rfind("Mn_", 0) == 0 ? "M2" + key.substr(2) : key;
     auto pos = out.find('_');
     if (pos != std::string::npos) out[pos] = '.';
     return out;
@@ -44,8 +46,22 @@ public:
 
     void space(const std::string& layer, const std::string& key) {
         Coord s = t_.rule(key);
-        for (const auto& r : region(layer).gaps_narrower_than(s).boxes())
+        Region reg = region(layer);
+        for (const auto& r : reg.gaps_narrower_than(s).boxes())
             report(key, layer, "space below " + um(s) + " um", r);
+
+        // corners of separate polygons are measured along the diagonal, as the kit's deck does
+        auto polygons = reg.polygon_boxes();
+        for (std::size_t i = 0; i < polygons.size(); ++i)
+            for (std::size_t j = i + 1; j < polygons.size(); ++j)
+                for (const auto& a : polygons[i])
+                    for (const auto& b : polygons[j]) {
+                        Coord dx = std::max(a.x0 - b.x1, b.x0 - a.x1);
+                        Coord dy = std::max(a.y0 - b.y1, b.y0 - a.y1);
+                        if (dx > 0 && dy > 0 && dx * dx + dy * dy < s * s)
+                            report(key, layer, "corner space below " + um(s) + " um",
+                                   {std::min(a.x1, b.x1), std::min(a.y1, b.y1), std::max(a.x0, b.x0), std::max(a.y0, b.y0)});
+                    }
     }
 
     void area(const std::string& layer, const std::string& key) {

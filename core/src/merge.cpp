@@ -129,4 +129,18 @@ std::vector<Rect> Region::polygon_bounds() const {
     return out;
 }
 
+std::vector<std::vector<Rect>> Region::polygon_boxes() const {
+    std::vector<Poly> polys;
+    to_set(doubled_).get(polys);
+    std::vector<std::vector<Rect>> out;
+    for (const auto& p : polys) {
+        Set one;
+        one.insert(p);
+        std::vector<Rect> boxes;
+        for (const auto& r : from_set(one)) boxes.push_back({r.x0 / 2, r.y0 / 2, (r.x1 + 1) / 2, (r.y1 + 1) / 2});
+        out.push_back(boxes);
+    }
+    return out;
+}
+
 }

@@ -30,6 +30,7 @@ public:
     std::vector<Rect> boxes() const;
     std::vector<double> polygon_areas_nm2() const;
     std::vector<Rect> polygon_bounds() const;
+    std::vector<std::vector<Rect>> polygon_boxes() const;
 
 private:
     std::vector<Rect> doubled_;

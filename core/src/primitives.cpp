@@ -227,9 +227,24 @@ Cell draw_stack(const MosStack& stack, const Tech& t) {
     ChainPlace place = place_chain(t, chain, 0, gaps, 0, f);
     draw_chain(cell, t, chain, place, false);
 
+    // alone, a short gate or a one-cut column grows its ends to the kit's minimum areas
     const Coord cap = t.rule("Gat_c");
-    for (std::size_t i = 0; i < chain.gates.size(); ++i)
-        cell.add("GatPoly", {place.gate_left[i], -cap, place.gate_left[i] + chain.gates[i].l, f + cap}, chain.gates[i].net);
+    for (std::size_t i = 0; i < chain.gates.size(); ++i) {
+        const Coord l = chain.gates[i].l;
+        const Coord need = t.snap_up((static_cast<Coord>(t.value("Gat_e") * 1e6 + 0.5) + l - 1) / l);
+        const Coord extra = t.snap_up(std::max<Coord>(0, need - (f + 2 * cap)) / 2 + 1);
+        const Coord grow = need > f + 2 * cap ? extra : 0;
+        cell.add("GatPoly", {place.gate_left[i], -cap - grow, place.gate_left[i] + l, f + cap + grow}, chain.gates[i].net);
+    }
+    const Coord metal_area = static_cast<Coord>(t.value("M1_d") * 1e6 + 0.5);
+    for (auto& r : place.node_metal) {
+        if (r.empty() || r.area_nm2() >= metal_area) continue;
+        const Coord need = t.snap_up((metal_area + r.width() - 1) / r.width());
+        const Coord grow = t.snap_up((need - r.height() + 1) / 2);
+        Rect longer{r.x0, r.y0 - grow, r.x1, r.y1 + grow};
+        cell.add("Metal1", longer);
+        r = longer;
+    }
 
     // series branches: strap every inner node above the fingers
     std::map<std::string, std::vector<std::size_t>> inner;
@@ -239,6 +254,8 @@ Cell draw_stack(const MosStack& stack, const Tech& t) {
     const Coord m1 = t.rule("M1_a");
     const Coord m1_space = t.rule("M1_b");
     Coord strap_y = f + cap + m1_space;
+    for (const auto& r : place.node_metal)
+        if (!r.empty()) strap_y = std::max(strap_y, r.y1 + m1_space);
     for (const auto& [net, nodes] : inner) {
         Coord x0 = place.node_x[nodes.front()] - m1 / 2;
         Coord x1 = place.node_x[nodes.back()] + m1 / 2;

@@ -36,7 +36,7 @@ Rect bounds(const Rect& a, const Rect& b) {
     return {std::min(a.x0, b.x0), std::min(a.y0, b.y0), std::max(a.x1, b.x1), std::max(a.y1, b.y1)};
 }
 
-// a rectangle on the grid whose area is exactly the rule, at least min_width wide
+// a rectangle on the grid whose area is exactly the rule, no narrower than the width rule
 Rect exact_area(const std::string& width_key, const std::string& area_key) {
     const Coord area = static_cast<Coord>(kit().value(area_key) * 1e6 + 0.5);
     for (Coord w = rule(width_key); w <= area; w += step())
@@ -86,33 +86,62 @@ Rect square(Coord side) { return {0, 0, side, side}; }
 
 Sides even(Coord side) { return {side, side, side, side}; }
 
-}
-
 // a width rule at the limit and one grid step below it, on a long strip
 void width_case(const std::string& layer, const std::string& key, const std::string& name, const std::string& area_key) {
+    INFO(name);
     const Coord w = rule(key);
     const Coord length = roomy_length(w - step(), area_key);
-    SECTION(name + " at the limit passes") { passes(with({{layer, {0, 0, w, length}}})); }
-    SECTION(name + " 5 nm narrower fails") { fails_only(with({{layer, {0, 0, w - step(), length}}}), name); }
+
+    passes(with({{layer, {0, 0, w, length}}}));
+    fails_only(with({{layer, {0, 0, w - step(), length}}}), name);
 }
 
 void space_case(const std::string& layer, const std::string& key, const std::string& name, const std::string& width_key, const std::string& area_key) {
+    INFO(name);
     const Coord s = rule(key);
     const Coord w = rule(width_key);
-    const Coord length = roomy_length(w, area_key);
-    const Rect left{0, 0, w, length};
-    SECTION(name + " at the limit passes") { passes(with({{layer, left}, {layer, left.moved(w + s, 0)}})); }
-    SECTION(name + " 5 nm closer fails") { fails_only(with({{layer, left}, {layer, left.moved(w + s - step(), 0)}}), name); }
+    const Rect left{0, 0, w, roomy_length(w, area_key)};
+
+    passes(with({{layer, left}, {layer, left.moved(w + s, 0)}}));
+    fails_only(with({{layer, left}, {layer, left.moved(w + s - step(), 0)}}), name);
 }
 
 void area_case(const std::string& layer, const std::string& width_key, const std::string& key, const std::string& name) {
+    INFO(name);
     const Rect exact = exact_area(width_key, key);
-    SECTION(name + " at the limit passes") { passes(with({{layer, exact}})); }
-    SECTION(name + " 5 nm shorter fails") {
-        Rect short_box = exact;
-        short_box.y1 -= step();
-        fails_only(with({{layer, short_box}}), name);
-    }
+    Rect short_box = exact;
+    short_box.y1 -= step();
+
+    passes(with({{layer, exact}}));
+    fails_only(with({{layer, short_box}}), name);
+}
+
+// a cut on a GatPoly pad away from any Activ, Metal1 endcaps above and below
+Cell contact_on_poly(const Rect& cut, Sides poly) {
+    const Coord end = rule("M1_c1");
+    const Coord tail = roomy_length(cut.width(), "M1_d");
+    return with({{"GatPoly", around(cut, poly)},
+                 {"Cont", cut},
+                 {"Metal1", around(cut, {rule("M1_c"), end, rule("M1_c"), end + tail})}});
+}
+
+Cell via(const Rect& cut, const Rect& metal1, const Rect& metal2) {
+    return with({{"Via1", cut}, {"Metal1", metal1}, {"Metal2", metal2}});
+}
+
+// Metal1 and Metal2 over a Via1 with their rules met and room for the area
+Rect clean_metal1(const Rect& cut) {
+    const Coord side = rule("V1_c");
+    const Coord end = rule("V1_c1");
+    return around(cut, {side, end, side, end + roomy_length(cut.width() + 2 * side, "M1_d")});
+}
+
+Rect clean_metal2(const Rect& cut) {
+    const Coord side = rule("Mn_c");
+    const Coord end = rule("Mn_c1");
+    return around(cut, {side, end, side, end + roomy_length(cut.width() + 2 * side, "Mn_d")});
+}
+
 }
 
 TEST_CASE("Activ width, space and area", "[check]") {
@@ -134,9 +163,9 @@ TEST_CASE("Metal1 width, space and area", "[check]") {
 }
 
 TEST_CASE("Metal2 width, space and area", "[check]") {
-    width_case("Metal2", "Mn_a", "Mn.a", "Mn_d");
-    space_case("Metal2", "Mn_b", "Mn.b", "Mn_a", "Mn_d");
-    area_case("Metal2", "Mn_a", "Mn_d", "Mn.d");
+    width_case("Metal2", "Mn_a", "M2.a", "Mn_d");
+    space_case("Metal2", "Mn_b", "M2.b", "Mn_a", "Mn_d");
+    area_case("Metal2", "Mn_a", "Mn_d", "M2.d");
 }
 
 TEST_CASE("a notch narrower than the space in one polygon fails", "[check]") {
@@ -252,15 +281,6 @@ TEST_CASE("Cnt.c: Activ enclosure of a cut, on each side", "[check]") {
     fails_only(cell_for(c - step()), "Cnt.c");
 }
 
-// a cut on a GatPoly pad away from any Activ, Metal1 endcaps above and below
-Cell contact_on_poly(const Rect& cut, Sides poly) {
-    const Coord end = rule("M1_c1");
-    const Coord tail = roomy_length(cut.width(), "M1_d");
-    return with({{"GatPoly", around(cut, poly)},
-                 {"Cont", cut},
-                 {"Metal1", around(cut, {rule("M1_c"), end, rule("M1_c"), end + tail})}});
-}
-
 TEST_CASE("Cnt.d: GatPoly enclosure of a cut", "[check]") {
     const Coord d = rule("Cnt_d");
     const Rect cut = square(rule("Cnt_a"));
@@ -297,7 +317,7 @@ TEST_CASE("Cnt.f: a cut on Activ keeps its space to GatPoly", "[check]") {
     auto cell_for = [&](Coord space) {
         Cell cell = contact_on_activ(cut, {c, c, c, c});
         const Coord x0 = cut.x1 + space;
-        cell.add("GatPoly", {x0, cut.y0 - poly_length / 2, x0 + l, cut.y0 + poly_length / 2});
+        cell.add("GatPoly", {x0, cut.y0 - poly_length, x0 + l, cut.y1 + poly_length});
         return cell;
     };
 
@@ -369,23 +389,6 @@ TEST_CASE("M1.c and M1.c1: Metal1 enclosure of Cont", "[check]") {
     }
 }
 
-// a Via1 with its Metal1 and Metal2, each long enough for its area rule
-Cell via(const Rect& cut, Sides metal1, Sides metal2) {
-    return with({{"Via1", cut}, {"Metal1", around(cut, metal1)}, {"Metal2", around(cut, metal2)}});
-}
-
-Sides clean_metal1(const Rect& cut) {
-    const Coord side = rule("V1_c");
-    const Coord end = rule("V1_c1");
-    return {side, end, side, end + roomy_length(cut.width() + 2 * side, "M1_d")};
-}
-
-Sides clean_metal2(const Rect& cut) {
-    const Coord side = rule("Mn_c");
-    const Coord end = rule("Mn_c1");
-    return {side, end, side, end + roomy_length(cut.width() + 2 * side, "Mn_d")};
-}
-
 TEST_CASE("V1.a: a Via1 must be exactly the square size", "[check]") {
     const Coord v = rule("V1_a");
     const Rect exact = square(v);
@@ -395,9 +398,9 @@ TEST_CASE("V1.a: a Via1 must be exactly the square size", "[check]") {
     passes(via(exact, clean_metal1(exact), clean_metal2(exact)));
     fails_only(via(wide, clean_metal1(wide), clean_metal2(wide)), "V1.a");
 
-    // a narrow cut keeps Metal2 at its width rule by a wider side enclosure
-    Sides metal2 = clean_metal2(narrow);
-    metal2.right += step();
+    // Metal2 keeps its width rule over a narrow cut by a wider right side
+    Rect metal2 = clean_metal2(narrow);
+    metal2.x1 += step();
     fails_only(via(narrow, clean_metal1(narrow), metal2), "V1.a");
 }
 
@@ -420,25 +423,29 @@ TEST_CASE("V1.c and V1.c1: Metal1 enclosure of Via1", "[check]") {
     const Coord side = rule("V1_c");
     const Coord end = rule("V1_c1");
     const Coord tail = roomy_length(cut.width(), "M1_d");
-    const Sides metal2 = clean_metal2(cut);
+    const Rect metal2 = clean_metal2(cut);
+    auto cell_for = [&](Sides metal1) { return via(cut, around(cut, metal1), metal2); };
 
-    SECTION("endcaps above and below pass") { passes(via(cut, {side, end, side, end + tail}, metal2)); }
-    SECTION("endcaps left and right pass") { passes(via(cut, {end, side, end + tail, side}, metal2)); }
-    SECTION("a side 5 nm short fails V1.c") { fails_only(via(cut, {side - step(), end, side + step(), end + tail}, metal2), "V1.c"); }
-    SECTION("an endcap 5 nm short fails V1.c1") { fails_only(via(cut, {side, end - step(), side, end + tail}, metal2), "V1.c1"); }
+    SECTION("endcaps above and below pass") { passes(cell_for({side, end, side, end + tail})); }
+    SECTION("endcaps left and right pass") { passes(cell_for({end, side, end + tail, side})); }
+    SECTION("a side 5 nm short fails V1.c") { fails_only(cell_for({side - step(), end, side + step(), end + tail}), "V1.c"); }
+    SECTION("an endcap 5 nm short fails V1.c1") { fails_only(cell_for({side, end - step(), side, end + tail}), "V1.c1"); }
+    SECTION("an endcap 5 nm short on the other axis fails V1.c1") { fails_only(cell_for({end + tail, side, end - step(), side}), "V1.c1"); }
 }
 
-TEST_CASE("Mn.c and Mn.c1: Metal2 enclosure of Via1", "[check]") {
+TEST_CASE("M2.c and M2.c1: Metal2 enclosure of Via1", "[check]") {
     const Rect cut = square(rule("V1_a"));
     const Coord side = rule("Mn_c");
     const Coord end = rule("Mn_c1");
     const Coord tail = roomy_length(cut.width(), "Mn_d");
-    const Sides metal1 = clean_metal1(cut);
+    const Rect metal1 = clean_metal1(cut);
+    auto cell_for = [&](Sides metal2) { return via(cut, metal1, around(cut, metal2)); };
 
-    SECTION("endcaps above and below pass") { passes(via(cut, metal1, {side, end, side, end + tail})); }
-    SECTION("endcaps left and right pass") { passes(via(cut, metal1, {end, side, end + tail, side})); }
-    SECTION("a side 5 nm short fails Mn.c") { fails_only(via(cut, metal1, {side - step(), end, side + step(), end + tail}), "Mn.c"); }
-    SECTION("an endcap 5 nm short fails Mn.c1") { fails_only(via(cut, metal1, {side, end - step(), side, end + tail}), "Mn.c1"); }
+    SECTION("endcaps above and below pass") { passes(cell_for({side, end, side, end + tail})); }
+    SECTION("endcaps left and right pass") { passes(cell_for({end, side, end + tail, side})); }
+    SECTION("a side 5 nm short fails M2.c") { fails_only(cell_for({side - step(), end, side + step(), end + tail}), "M2.c"); }
+    SECTION("an endcap 5 nm short fails M2.c1") { fails_only(cell_for({side, end - step(), side, end + tail}), "M2.c1"); }
+    SECTION("an endcap 5 nm short on the other axis fails M2.c1") { fails_only(cell_for({end + tail, side, end - step(), side}), "M2.c1"); }
 }
 
 TEST_CASE("every edge lies on the 5 nm grid", "[check]") {
