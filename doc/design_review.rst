@@ -23,12 +23,12 @@ The layout engine, INV_X1 and XOR2_X1 are built. R2, R3 and I3 are covered by te
      - Once the kit's cell LEF is replaced, no LEF defines CoreSite and the routed block cannot be floorplanned.
      - high
      - lef/site.lef defines CoreSite and comes first in every LEF list, and every MACRO has SYMMETRY X Y.
-     - signoff's lef check, and the ctest case "LEF of INV_X1".
+     - signoff's lef check, and the ctest cases "the LEF of INV_X1 gives the macro's size, site and symmetry" and "the LEF of every cell lists each pin on its own net's metal".
    * - R3
      - Wide devices do not fit the 3.78 um row at nf = 1 or 2, and INV_X1's NMOS at nf = 4 is too narrow for a contact placed by Cnt.f without breaking Gat.d.
      - high
      - Each device has a base count, a cell at nf = k draws k times that count and falls back to the largest legal count, and the primitive refuses a finger that is off grid, too narrow or taller than its row. A dogbone contact sits 0.14 um from the gate.
-     - The ctest refusal cases, and ``baudgen cell INV_X1 --nf 4``.
+     - The ctest cases "MosStack refuses a finger off the grid", "... below the smallest it can contact", "... taller than its row", "MosStack refuses nf below one" and "a dogbone contact widens the contacted pitch", and ``make fingers``, which draws INV_X1 at nf = 1, 2 and 4 through the own check. The template's rows are 0.96 um (NMOS) and 1.24 um (PMOS), shorter than the plan's figures, because pSD.j and pSD.i also bind. XOR2_X1 is drawn at nf = 1 only and its 2 and 4 finger forms stand in signoff/pending.
    * - R4
      - CI takes well over 60 minutes on a 2-core machine.
      - high
@@ -93,7 +93,7 @@ The layout engine, INV_X1 and XOR2_X1 are built. R2, R3 and I3 are covered by te
      - The LEF has no antenna areas, so a router can neither report nor repair an antenna violation on a cell's pins.
      - medium
      - The LEF writer writes ANTENNAGATEAREA for input pins and ANTENNADIFFAREA for output pins from the drawn devices.
-     - The ctest case "antenna areas of INV_X1", against values worked out by hand from the drawn gates and diffusions. The long routed net that shows repair is not built yet.
+     - The ctest case "the antenna areas of INV_X1 match the hand values": (0.74 + 1.12) x 0.13 = 0.2418 um2 of gate on A and 0.34 x (0.74 + 1.12) = 0.6324 um2 of drain on Y. The long routed net that shows repair is not built yet.
    * - I4
      - CI rebuilds only two of the five corners, so the other three can describe an old layout at release while every check passes.
      - high

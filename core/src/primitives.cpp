@@ -144,13 +144,15 @@ ChainPlace place_chain(const Tech& t, const Chain& chain, Coord activ_left, cons
     return p;
 }
 
-void contact_column(Cell& cell, const Tech& t, const std::string& bottom, const std::string&, Coord x, Coord y0, Coord y1, const std::string& net) {
+void contact_column(Cell& cell, const Tech& t, const std::string& bottom, const std::string& top, Coord x, Coord y0, Coord y1, const std::string& net) {
+    if (bottom != "Activ" && bottom != "GatPoly") throw ParameterError("bottom layer " + bottom + " is not Activ or GatPoly");
+    if (top != "Metal1" && top != "Metal2") throw ParameterError("top layer " + top + " is not Metal1 or Metal2");
     const Coord cut = t.rule("Cnt_a");
     const Coord space = t.rule("Cnt_b");
     const Coord enclosure = bottom == "Activ" ? t.rule("Cnt_c") : t.rule("Cnt_d");
     const Coord end = t.rule("M1_c1");
     Coord usable = y1 - y0 - 2 * enclosure;
-    if (usable < cut) throw ParameterError("contact column on " + bottom + " is " + um(y1 - y0) + " um long, below one cut with its enclosure");
+    if (usable < cut) throw ParameterError("length: the contact column on " + bottom + " is " + um(y1 - y0) + " um, below one cut with its enclosure");
     long count = std::max<long>(1, (usable + space) / (cut + space));
     Coord total = count * cut + (count - 1) * space;
     Coord start = y0 + enclosure + (usable - total) / 2;
@@ -159,7 +161,34 @@ void contact_column(Cell& cell, const Tech& t, const std::string& bottom, const 
         Coord cy = start + i * (cut + space);
         cell.add("Cont", {x - cut / 2, cy, x - cut / 2 + cut, cy + cut}, net);
     }
-    cell.add("Metal1", {x - cut / 2, start - end, x - cut / 2 + cut, start + total + end}, net);
+    const Rect metal1{x - cut / 2, start - end, x - cut / 2 + cut, start + total + end};
+    cell.add("Metal1", metal1, net);
+    if (top == "Metal1") return;
+
+    // Via1 column over the same span, with Metal1 widened for V1.c and Metal2 over it
+    const Coord via = t.rule("V1_a");
+    const Coord via_space = t.rule("V1_b");
+    const Coord via_end = std::max(t.rule("V1_c1"), t.rule("Mn_c1"));
+    // a short column still takes one Via1, its Metal1 grown past the contacts
+    const Coord span = std::max(metal1.height() - 2 * via_end, via);
+    long vias = std::max<long>(1, (span + via_space) / (via + via_space));
+    Coord via_total = vias * via + (vias - 1) * via_space;
+    Coord via_start = (metal1.y0 + metal1.y1) / 2 - via_total / 2;
+    via_start -= via_start % t.grid();
+    for (long i = 0; i < vias; ++i) {
+        Coord vy = via_start + i * (via + via_space);
+        cell.add("Via1", {x - via / 2, vy, x - via / 2 + via, vy + via}, net);
+    }
+    const Coord side1 = via / 2 + t.rule("V1_c");
+    const Coord side2 = std::max(via / 2 + t.rule("Mn_c"), t.rule("Mn_a") / 2);
+    auto to_area = [&](Rect r, const char* rule) {
+        const Coord area = static_cast<Coord>(t.value(rule) * 1e6 + 0.5);
+        if (r.area_nm2() >= area) return r;
+        const Coord grow = t.snap_up(((area + r.width() - 1) / r.width() - r.height() + 1) / 2);
+        return Rect{r.x0, r.y0 - grow, r.x1, r.y1 + grow};
+    };
+    cell.add("Metal1", to_area({x - side1, via_start - via_end, x + side1, via_start + via_total + via_end}, "M1_d"), net);
+    cell.add("Metal2", to_area({x - side2, via_start - via_end, x + side2, via_start + via_total + via_end}, "Mn_d"), net);
 }
 
 void draw_chain(Cell& cell, const Tech& t, const Chain& chain, ChainPlace& place, bool align_top) {

@@ -256,3 +256,26 @@ TEST_CASE("choose_fingers takes the request or the largest legal count below it"
         REQUIRE_THROWS_MATCHES(baud::choose_fingers(kit(), row + kit().grid(), 1, 1, row), ParameterError, MessageMatches(ContainsSubstring("nf")));
     }
 }
+
+TEST_CASE("a contact column up to Metal2 carries Via1 and passes the own check", "[primitives]") {
+    const baud::Tech& t = baud::tech();
+    for (Coord length : {Coord(300), Coord(740), Coord(1040)}) {
+        INFO("length " << length);
+        baud::Cell cell;
+        cell.add("Activ", {0, 0, 600, length});
+        baud::contact_column(cell, t, "Activ", "Metal2", 300, 0, length, "S");
+        CHECK_FALSE(cell.rects("Via1").empty());
+        CHECK_FALSE(cell.rects("Metal2").empty());
+        auto violations = baud::check_cell(cell, t);
+        INFO(baud::describe(violations));
+        CHECK(violations.empty());
+    }
+}
+
+TEST_CASE("a contact column refuses a layer it does not draw and a span below one cut", "[primitives]") {
+    const baud::Tech& t = baud::tech();
+    baud::Cell cell;
+    CHECK_THROWS_WITH(baud::contact_column(cell, t, "Metal1", "Metal2", 0, 0, 500, "S"), Catch::Matchers::ContainsSubstring("bottom layer Metal1"));
+    CHECK_THROWS_WITH(baud::contact_column(cell, t, "Activ", "Metal3", 0, 0, 500, "S"), Catch::Matchers::ContainsSubstring("top layer Metal3"));
+    CHECK_THROWS_WITH(baud::contact_column(cell, t, "Activ", "Metal1", 0, 0, 295, "S"), Catch::Matchers::ContainsSubstring("length"));
+}

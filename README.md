@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, and generates every cell and its LEF into build/. `make test` runs the ctest unit tests of the core and the pytest tests of the Python code, then `signoff run signoff/baud_slice.toml`.
+`make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, and generates every cell and its LEF into build/. `make test` runs the ctest unit tests of the core, the pytest tests in tests/python, `make fingers`, and then `signoff run signoff/baud_slice.toml`.
 
 PDK_ROOT names the folder that holds `ihp-sg13g2`, and PYTHON_EXE a Python 3 interpreter with KLayout's `klayout.db` module. The core reads the kit's rule values and layer numbers at run time, so a missing PDK_ROOT, kit file or key stops it with that name and a non-zero exit.
 
@@ -39,16 +39,28 @@ The project needs `signoff`, which is installed on the machine and is not part o
 |---|---|
 | `make picture` | renders INV_X1 and XOR2_X1 into build/ with `klayout -zz` |
 | `make lef` | regenerates the committed LEF in lef/ from the core |
+| `make fingers` | draws every cell at nf = 1, 2 and 4 where built, through the own check |
 
 signoff's rebuilt check compares lef/ with the LEF just built, so a change to the core or to a generator is committed together with the output of `make lef`.
 
 ## baudgen
 
 ```
-baudgen cell NAME --nf K -o DIR
+baudgen cell NAME [--nf K] [--shapes FILE] [-o DIR]
+baudgen site [-o DIR]
+baudgen list
 ```
 
-This writes DIR/NAME.gds and DIR/NAME.lef. Each device of the cell is drawn with K times its base count of fingers, the fewest that fit its row, and keeps its total W. Where that count would give a finger narrower than the smallest contactable width or off the 5 nm grid, the device takes the largest legal count between its base count and K. baudgen prints the finger count that each device took. Every cell passes the engine's own spacing check before it is written, and a parameter that cannot be drawn is refused with a message that names it, with nothing written.
+`baudgen cell` writes DIR/NAME.gds and DIR/NAME.lef, in the current folder when no DIR is given. Each device of the cell is drawn with K times its base count of fingers, the fewest that fit its row, and keeps its total W. Where that count would give a finger narrower than the smallest contactable width or off the 5 nm grid, the device takes the largest legal count between its base count and K. baudgen prints the finger count that each device took. Every cell passes the engine's own spacing check before it is written, and a parameter that cannot be drawn is refused with a message that names it, with nothing written. `--shapes` also lists every drawn shape as text, for the GDS read-back test. `baudgen site` writes site.lef, and `baudgen list` names the cells.
+
+| cell | function | sites | area (um2) | finger counts built |
+|---|---|---|---|---|
+| INV_X1 | Y = !A | 3 | 5.4432 | 1, 2, 4 |
+| XOR2_X1 | Y = A ^ B, as AOI21(A, B, NOR(A, B)) | 8 | 14.5152 | 1 |
+
+The areas are those that `signoff run signoff/baud_slice.toml` measured on the committed generators, and equal those of sg13g2_inv_1 and sg13g2_xor2_1. XOR2_X1 at 2 and 4 fingers is not built yet and has rows in signoff/pending.
+
+`make fingers` draws every cell at each finger count it has built, through the own check, and prints the counts.
 
 ## Repository
 
