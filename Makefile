@@ -3,8 +3,6 @@ export PYTHON_EXE
 
 CELLS := INV_X1 XOR2_X1
 FINGERS := 1 2 4
-# XOR2_X1 at 2 and 4 fingers is not built yet and stands in signoff/pending
-FINGERS_XOR2_X1 := 1
 BUILD := build
 CORE := $(BUILD)/core
 BAUDGEN := $(CORE)/baudgen
@@ -35,9 +33,9 @@ cells: core
 
 # every cell at nf = 1, 2 and 4 through the own check, with its finger counts
 fingers: core
-	@set -e; $(foreach c,$(CELLS),for k in $(or $(FINGERS_$(c)),$(FINGERS)); do \
-	  $(BAUDGEN) cell $(c) --nf $$k -o $(BUILD)/fingers/nf$$k; \
-	done;)
+	@set -e; for c in $(CELLS); do for k in $(FINGERS); do \
+	  $(BAUDGEN) cell $$c --nf $$k -o $(BUILD)/fingers/nf$$k; \
+	done; done
 
 lef: cells
 	cp $(BUILD)/lef/*.lef lef/

@@ -28,7 +28,7 @@ The layout engine, INV_X1 and XOR2_X1 are built. R2, R3 and I3 are covered by te
      - Wide devices do not fit the 3.78 um row at nf = 1 or 2, and INV_X1's NMOS at nf = 4 is too narrow for a contact placed by Cnt.f without breaking Gat.d.
      - high
      - Each device has a base count, a cell at nf = k draws k times that count and falls back to the largest legal count, and the primitive refuses a finger that is off grid, too narrow or taller than its row. A dogbone contact sits 0.14 um from the gate.
-     - The ctest cases "MosStack refuses a finger off the grid", "... below the smallest it can contact", "... taller than its row", "MosStack refuses nf below one" and "a dogbone contact widens the contacted pitch", and ``make fingers``, which draws INV_X1 at nf = 1, 2 and 4 through the own check. The template's rows are 0.96 um (NMOS) and 1.24 um (PMOS), shorter than the plan's figures, because pSD.j and pSD.i also bind. XOR2_X1 is drawn at nf = 1 only and its 2 and 4 finger forms stand in signoff/pending.
+     - The ctest cases "MosStack refuses a finger off the grid", "... below the smallest it can contact", "... taller than its row", "MosStack refuses nf below one" and "a dogbone contact widens the contacted pitch", and ``make fingers``, which draws every cell at nf = 1, 2 and 4 through the own check. The template's rows are 0.96 um (NMOS) and 1.24 um (PMOS), shorter than the plan's figures, because pSD.j and pSD.i also bind. XOR2_X1's devices share gate columns and take one count, so its nf = 4 falls back to 2.
    * - R4
      - CI takes well over 60 minutes on a 2-core machine.
      - high

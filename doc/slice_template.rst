@@ -113,6 +113,11 @@ The band between the rows carries gate contacts and the Metal1 that joins NMOS a
 
 Supply nodes connect straight down to VSS or up to VDD, and every other node reaches the band. A cell whose wiring needs two tracks in the band shortens the contact column under the lower track, as XOR2_X1 does.
 
+Cells at more fingers
+---------------------
+
+Fingers at nf = 2 and above are short, which leaves room outside the rows. XOR2_X1 then stands its NMOS fingers above a GatPoly line that joins its B gates, hangs its PMOS fingers below a line that joins its A gates, and straps the inner nodes of its series branches in Metal1 between each row and its rail. Those straps keep M1.e (0.22 um) from the 0.44 um rails, which they run beside for more than 1 um. The band between the rows then holds three Metal1 tracks.
+
 Picture
 -------
 

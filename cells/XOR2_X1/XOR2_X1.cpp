@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cstdio>
+#include <tuple>
 
 #include "cells.hpp"
 #include "slice.hpp"
@@ -14,27 +15,43 @@ namespace {
 // tracks: the upper one holds n1 and the PMOS node p2, the lower one Y and
 // the B contact. The AOI's NMOS stands low enough for a contact on the lower
 // track, and its supply contacts stop below that track.
+const Coord nor_n = 550, aoi_n = 550, all_p = 1000;
+
+// rule values both forms of the cell draw with
+struct Rules {
+    explicit Rules(const Tech& t)
+        : l(t.rule("Gat_a")), cap(t.rule("Gat_c")), poly_space(t.rule("Gat_b")), poly_activ(t.rule("Gat_d")),
+          m1(t.rule("M1_a")), m1_space(t.rule("M1_b")), end(t.rule("M1_c1")), cut(t.rule("Cnt_a")),
+          poly_pad(cut + 2 * t.rule("Cnt_d")), via(t.rule("V1_a")), via_side(t.rule("V1_c")), via_end(t.rule("V1_c1")),
+          half_contact(cut / 2 + end), half_via(via / 2 + via_end) {}
+    Coord l, cap, poly_space, poly_activ, m1, m1_space, end, cut, poly_pad, via, via_side, via_end, half_contact, half_via;
+};
+
+
+Cell build_fingered(const Tech& t, int nf, int fingers);
+
+// The ten devices share gate columns, so they take one finger count: the
+// largest up to the request that is legal for every device.
+int shared_fingers(const Tech& t, const Slice& s, int nf) {
+    for (int n = nf; n > 1; --n) {
+        bool legal = true;
+        for (auto [w, row] : {std::pair<Coord, Coord>{nor_n, s.nmos_row()}, {aoi_n, s.nmos_row()}, {all_p, s.pmos_row()}})
+            legal = legal && w % n == 0 && t.on_grid(w / n) && w / n >= t.rule("Act_a") && w / n <= row;
+        if (legal) return n;
+    }
+    return 1;
+}
+
 Cell build_xor2(const Tech& t, int nf) {
-    if (nf != 1)
-        throw ParameterError("nf = " + std::to_string(nf) + ": XOR2_X1 is drawn at nf = 1 only, because its ten devices at more fingers need more band tracks than the template's GatPoly and Metal1 give");
-
+    if (nf < 1) throw ParameterError("nf = " + std::to_string(nf) + " must be at least 1");
     const Slice s = Slice::make(t);
-    const Coord l = t.rule("Gat_a");
-    const Coord cap = t.rule("Gat_c");
-    const Coord poly_space = t.rule("Gat_b");
-    const Coord poly_activ = t.rule("Gat_d");
-    const Coord m1 = t.rule("M1_a");
-    const Coord m1_space = t.rule("M1_b");
-    const Coord end = t.rule("M1_c1");
-    const Coord cut = t.rule("Cnt_a");
-    const Coord poly_pad = cut + 2 * t.rule("Cnt_d");
-    const Coord via = t.rule("V1_a");
-    const Coord via_side = t.rule("V1_c");
-    const Coord via_end = t.rule("V1_c1");
-    const Coord half_contact = cut / 2 + end;
-    const Coord half_via = via / 2 + via_end;
+    const int fingers = shared_fingers(t, s, nf);
+    if (fingers == 2) return build_fingered(t, nf, fingers);
+    if (fingers != 1) throw ParameterError("nf = " + std::to_string(nf) + " gives " + std::to_string(fingers) + " fingers, and XOR2_X1 is drawn with 1 or 2");
 
-    const Coord nor_n = 550, aoi_n = 550, all_p = 1000;
+    const Rules r(t);
+    const auto [l, cap, poly_space, poly_activ, m1, m1_space, end, cut, poly_pad, via, via_side, via_end, half_contact, half_via] =
+        std::tuple{r.l, r.cap, r.poly_space, r.poly_activ, r.m1, r.m1_space, r.end, r.cut, r.poly_pad, r.via, r.via_side, r.via_end, r.half_contact, r.half_via};
 
     // band tracks: the upper one under the PMOS contacts, the lower one tall enough for a Via1
     const Rect upper{0, s.band_high - m1, 0, s.band_high};
@@ -189,7 +206,187 @@ Cell build_xor2(const Tech& t, int nf) {
     c.pins.push_back({"Y", Direction::output, false});
 
     char buffer[120];
-    std::snprintf(buffer, sizeof buffer, "XOR2_X1 all ten devices: nf 1 (requested %d x base 1)", nf);
+    std::snprintf(buffer, sizeof buffer, "XOR2_X1 all ten devices: nf 1 (requested %d x base 1%s)", nf, nf > 1 ? ", fell back to the largest count legal for every device" : "");
+    c.notes.push_back(buffer);
+    return c;
+}
+
+// Two fingers leave the rows short. The NMOS fingers stand above the B poly
+// line with a Metal1 strap for the series node x below them, the PMOS fingers
+// hang below the A poly line with a strap for the series node p1 above them,
+// and the band holds three tracks: Y lowest, n1 in the middle and p2 on top.
+// Y leaves the PMOS row upwards and reaches the band through its Metal2 pin.
+Cell build_fingered(const Tech& t, int nf, int fingers) {
+    const Slice s = Slice::make(t);
+    const Rules r(t);
+    const auto [l, cap, poly_space, poly_activ, m1, m1_space, end, cut, poly_pad, via, via_side, via_end, half_contact, half_via] =
+        std::tuple{r.l, r.cap, r.poly_space, r.poly_activ, r.m1, r.m1_space, r.end, r.cut, r.poly_pad, r.via, r.via_side, r.via_end, r.half_contact, r.half_via};
+    const Coord track_height = via + 2 * via_side;
+    const Coord pitch = track_height + m1_space;
+    const Coord metal_area = static_cast<Coord>(t.value("M1_d") * 1e6 + 0.5);
+    const Coord long_pad = t.snap_up((metal_area + track_height - 1) / track_height);
+    const Coord fn = nor_n / fingers, fa = aoi_n / fingers, fp = all_p / fingers;
+
+    // poly lines and straps outside the rows
+    const Rect bottom_line{0, s.tap_half + poly_activ, 0, s.tap_half + poly_activ + l};
+    const Rect top_line{0, s.height - s.tap_half - poly_activ - l, 0, s.height - s.tap_half - poly_activ};
+    // straps run beside the wide rails for over a micron, so they keep M1.e from them
+    const Coord rail_space = t.rule("M1_e");
+    const Rect low_strap{0, s.rail_half + rail_space, 0, s.rail_half + rail_space + m1};
+    const Rect high_strap{0, s.height - s.rail_half - rail_space - m1, 0, s.height - s.rail_half - rail_space};
+
+    // NMOS bottom clears the B line by its end caps and the x strap by M1.b
+    const Coord pad = cut + 2 * t.rule("Cnt_c");
+    auto contact_inset = [&](Coord finger) { return finger < pad ? (pad - cut) / 2 : t.rule("Cnt_c") + (finger - 2 * t.rule("Cnt_c") - cut) % (cut + t.rule("Cnt_b")) / 2; };
+    const Coord n_bottom = t.snap_up(std::max({bottom_line.y1 + poly_space + cap, low_strap.y1 + m1_space + end - contact_inset(fn),
+                                              low_strap.y1 + m1_space + end - contact_inset(fa), s.nmos_bottom}));
+    const Coord p_top = std::min(top_line.y0 - poly_space - cap, s.pmos_top);
+
+    Chain nor_nmos{"sg13_lv_nmos", fn, {{"VSS"}, {"n1"}, {"VSS"}, {"n1"}, {"VSS"}}, {{"A", l}, {"B", l}, {"B", l}, {"A", l}}};
+    Chain nor_pmos{"sg13_lv_pmos", fp, {{"VDD"}, {"p1"}, {"n1"}, {"p1"}, {"VDD"}}, {{"A", l}, {"B", l}, {"B", l}, {"A", l}}};
+    Chain aoi_nmos{"sg13_lv_nmos", fa, {{"VSS"}, {"Y"}, {"VSS"}, {"x"}, {"Y"}, {"x"}, {"VSS"}},
+                   {{"n1", l}, {"n1", l}, {"B", l}, {"A", l}, {"A", l}, {"B", l}}};
+    Chain aoi_pmos{"sg13_lv_pmos", fp, {{"p2"}, {"Y"}, {"p2"}, {"VDD"}, {"p2"}, {"VDD"}, {"p2"}},
+                   {{"n1", l}, {"n1", l}, {"B", l}, {"A", l}, {"A", l}, {"B", l}}};
+
+    std::vector<Coord> nor_gaps = shared_gaps(t, {&nor_nmos, &nor_pmos});
+    std::vector<Coord> aoi_gaps = shared_gaps(t, {&aoi_nmos, &aoi_pmos});
+
+    // input A pad on the lowest track left of the NOR, clear of the n1 drop
+    const Coord a_x = s.track(0);
+    const Coord a_right = std::max(a_x + half_via, a_x - half_via + long_pad);
+    ChainPlace trial = place_chain(t, nor_nmos, 0, nor_gaps, 0, fn);
+    const Coord left = t.snap_up(std::max(s.margin_activ, a_right + m1_space + m1 / 2 - trial.node_x[1]));
+    const Coord aoi_left = left + chain_length(t, nor_nmos, nor_gaps) + t.rule("Act_b");
+
+    ChainPlace nor_np = place_chain(t, nor_nmos, left, nor_gaps, n_bottom, n_bottom + fn);
+    ChainPlace nor_pp = place_chain(t, nor_pmos, left, nor_gaps, p_top - fp, p_top);
+    ChainPlace aoi_np = place_chain(t, aoi_nmos, aoi_left, aoi_gaps, n_bottom, n_bottom + fa);
+    ChainPlace aoi_pp = place_chain(t, aoi_pmos, aoi_left, aoi_gaps, p_top - fp, p_top);
+
+    // input B on its last gate column, its pad reaching a free Metal2 track
+    const Coord b_gate = aoi_np.gate_left[5] + l / 2;
+    int b_track = 0;
+    while (s.track(b_track) - half_via < b_gate - half_contact) ++b_track;
+    const Coord b_x = s.track(b_track);
+    const Coord b_left = b_gate - half_contact;
+    const Coord b_right = std::max({b_x + half_via, b_left + long_pad});
+
+    const Coord right = std::max(aoi_pp.activ_right + s.margin_activ, b_right + s.margin_metal1);
+    const int sites = static_cast<int>((right + s.site - 1) / s.site);
+
+    Cell c = start_cell("XOR2_X1", sites, t, s);
+    draw_chain(c, t, nor_nmos, nor_np, false);
+    draw_chain(c, t, nor_pmos, nor_pp, true);
+    draw_chain(c, t, aoi_nmos, aoi_np, false);
+    draw_chain(c, t, aoi_pmos, aoi_pp, true);
+
+    // band tracks
+    Coord band_low = 0, band_high = s.height;
+    for (const ChainPlace* p : {&nor_np, &aoi_np})
+        for (const auto& r : p->node_metal)
+            if (!r.empty()) band_low = std::max(band_low, r.y1 + m1_space);
+    for (const ChainPlace* p : {&nor_pp, &aoi_pp})
+        for (const auto& r : p->node_metal)
+            if (!r.empty()) band_high = std::min(band_high, r.y0 - m1_space);
+    auto track = [&](int k) { return Rect{0, band_low + k * pitch, 0, band_low + k * pitch + track_height}; };
+    if (track(2).y1 > band_high) throw ParameterError("the band of XOR2_X1 at nf = " + std::to_string(nf) + " holds fewer than three tracks");
+    const Rect y_track = track(0), n1_track = track(1), p2_track = track(2);
+    auto centre = [](const Rect& r) { return (r.y0 + r.y1) / 2; };
+
+    // gates, with A joined over the top line and B under the bottom line
+    for (const auto* pair : {&nor_np, &aoi_np}) {
+        const Chain& chain = pair == &nor_np ? nor_nmos : aoi_nmos;
+        for (std::size_t g = 0; g < chain.gates.size(); ++g) {
+            const std::string& net = chain.gates[g].net;
+            Coord y0 = net == "B" ? bottom_line.y0 : n_bottom - cap;
+            Coord y1 = net == "A" ? top_line.y1 : p_top + cap;
+            c.add("GatPoly", {pair->gate_left[g], y0, pair->gate_left[g] + l, y1}, net);
+        }
+    }
+    c.add("GatPoly", {nor_np.gate_left[0], top_line.y0, aoi_np.gate_left[4] + l, top_line.y1}, "A");
+    c.add("GatPoly", {nor_np.gate_left[1], bottom_line.y0, aoi_np.gate_left[5] + l, bottom_line.y1}, "B");
+
+    auto contact = [&](Coord x, const Rect& on, const std::string& net) {
+        c.add("GatPoly", centred(x, centre(on), poly_pad, poly_pad), net);
+        c.add("Cont", centred(x, centre(on), cut, cut), net);
+    };
+    auto metal = [&](Coord x0, Coord x1, const Rect& on, const std::string& net) { c.add("Metal1", {x0, on.y0, x1, on.y1}, net); };
+    auto vertical = [&](Coord x, Coord y0, Coord y1, const std::string& net) { c.add("Metal1", {x - m1 / 2, y0, x + m1 / 2, y1}, net); };
+
+    // supplies straight to the rails
+    for (const auto* pair : {&nor_np, &aoi_np}) {
+        const Chain& chain = pair == &nor_np ? nor_nmos : aoi_nmos;
+        for (std::size_t i = 0; i < chain.nodes.size(); ++i)
+            if (chain.nodes[i].net == "VSS") vertical(pair->node_x[i], 0, pair->node_metal[i].y1, "VSS");
+    }
+    for (const auto* pair : {&nor_pp, &aoi_pp}) {
+        const Chain& chain = pair == &nor_pp ? nor_pmos : aoi_pmos;
+        for (std::size_t i = 0; i < chain.nodes.size(); ++i)
+            if (chain.nodes[i].net == "VDD") vertical(pair->node_x[i], pair->node_metal[i].y0, s.height, "VDD");
+    }
+
+    // p1 strapped above the NOR's PMOS, x below the AOI's NMOS
+    for (std::size_t i : {1u, 3u}) vertical(nor_pp.node_x[i], nor_pp.node_metal[i].y0, high_strap.y1, "p1");
+    metal(nor_pp.node_x[1] - m1 / 2, nor_pp.node_x[3] + m1 / 2, high_strap, "p1");
+    for (std::size_t i : {3u, 5u}) vertical(aoi_np.node_x[i], low_strap.y0, aoi_np.node_metal[i].y1, "x");
+    metal(aoi_np.node_x[3] - m1 / 2, aoi_np.node_x[5] + m1 / 2, low_strap, "x");
+
+    // n1 on the middle track, with contacts on both AOI n1 gates
+    for (std::size_t i : {1u, 3u}) vertical(nor_np.node_x[i], nor_np.node_metal[i].y0, n1_track.y1, "n1");
+    vertical(nor_pp.node_x[2], n1_track.y0, nor_pp.node_metal[2].y1, "n1");
+    const Coord c0 = aoi_np.gate_left[0] + l / 2, c1 = aoi_np.gate_left[1] + l / 2;
+    contact(c0, n1_track, "n1");
+    contact(c1, n1_track, "n1");
+    metal(nor_np.node_x[1] - m1 / 2, c1 + half_contact, n1_track, "n1");
+
+    // p2 on the top track
+    for (std::size_t i : {0u, 2u, 4u, 6u}) vertical(aoi_pp.node_x[i], p2_track.y0, aoi_pp.node_metal[i].y1, "p2");
+    metal(aoi_pp.node_x[0] - m1 / 2, aoi_pp.node_x[6] + m1 / 2, p2_track, "p2");
+
+    // Y on the lowest track from the NMOS, over the PMOS from its own node
+    const Coord y_node = aoi_np.node_x[1];
+    int y_pin = 0;
+    while (s.track(y_pin + 1) <= y_node) ++y_pin;
+    if (y_node - s.track(y_pin) > s.track(y_pin + 1) - y_node) ++y_pin;
+    const Coord y_x = s.track(y_pin);
+    for (std::size_t i : {1u, 4u}) vertical(aoi_np.node_x[i], aoi_np.node_metal[i].y0, y_track.y1, "Y");
+    metal(std::min(y_x - half_via, y_node - m1 / 2), aoi_np.node_x[4] + m1 / 2, y_track, "Y");
+    const Rect y_high{0, high_strap.y1 - track_height, 0, high_strap.y1};
+    vertical(y_node, aoi_pp.node_metal[1].y0, y_high.y1, "Y");
+    metal(std::min(y_x - half_via, y_node - m1 / 2), std::max(y_x + half_via, y_node + m1 / 2), y_high, "Y");
+    const Coord metal2 = t.rule("Mn_a");
+    Rect y_pin_shape{y_x - metal2 / 2, centre(y_track) - via / 2 - via_end, y_x - metal2 / 2 + metal2, centre(y_high) + via / 2 + via_end};
+    for (Coord y : {centre(y_track), centre(y_high)}) c.add("Via1", centred(y_x, y, via, via), "Y");
+
+    // input A left of the NOR, poly bar to its first gate
+    contact(a_x, y_track, "A");
+    c.add("GatPoly", {a_x, centre(y_track) - poly_pad / 2, nor_np.gate_left[0] + l, centre(y_track) - poly_pad / 2 + poly_pad}, "A");
+    metal(a_x - half_via, a_right, y_track, "A");
+
+    // input B on its last gate column
+    contact(b_gate, y_track, "B");
+    metal(b_left, b_right, y_track, "B");
+
+    // pins
+    const Coord pin_length = t.snap_up((static_cast<Coord>(t.value("Mn_d") * 1e6 + 0.5) + metal2 - 1) / metal2);
+    for (const auto& [net, x] : {std::pair<std::string, Coord>{"A", a_x}, {"B", b_x}}) {
+        c.add("Via1", centred(x, centre(y_track), via, via), net);
+        Rect pin = centred(x, centre(y_track), metal2, pin_length);
+        c.add("Metal2", pin, net);
+        c.add("Metal2", "pin", pin, net);
+        c.labels.push_back({"Metal2", "text", x, centre(y_track), net});
+    }
+    c.add("Metal2", y_pin_shape, "Y");
+    c.add("Metal2", "pin", y_pin_shape, "Y");
+    c.labels.push_back({"Metal2", "text", y_x, centre(y_track), "Y"});
+    c.pins.push_back({"A", Direction::input, false});
+    c.pins.push_back({"B", Direction::input, false});
+    c.pins.push_back({"Y", Direction::output, false});
+
+    char buffer[160];
+    std::snprintf(buffer, sizeof buffer, "XOR2_X1 all ten devices: nf %d (requested %d x base 1%s)", fingers, nf,
+                  fingers < nf ? ", fell back to the largest count legal for every device" : "");
     c.notes.push_back(buffer);
     return c;
 }

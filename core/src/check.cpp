@@ -64,6 +64,29 @@ public:
                     }
     }
 
+    // wide-line space: a part wider than width_key that runs beside other metal for more than run_key
+    void wide_space(const std::string& layer, const std::string& key, const std::string& width_key, const std::string& run_key) {
+        const Coord s = t_.rule(key);
+        const Coord wide = t_.rule(width_key);
+        const Coord run = t_.rule(run_key);
+        Region reg = region(layer);
+        Region opened = reg - reg.narrower_than(wide + t_.grid());
+        auto all = reg.polygon_boxes();
+        for (const auto& a : opened.boxes())
+            for (const auto& polygon : all)
+                for (const auto& b : polygon) {
+                    Coord gap_x = std::max(a.x0 - b.x1, b.x0 - a.x1);
+                    Coord gap_y = std::max(a.y0 - b.y1, b.y0 - a.y1);
+                    Coord run_x = std::min(a.x1, b.x1) - std::max(a.x0, b.x0);
+                    Coord run_y = std::min(a.y1, b.y1) - std::max(a.y0, b.y0);
+                    bool beside_y = gap_y > 0 && gap_y < s && run_x > run;
+                    bool beside_x = gap_x > 0 && gap_x < s && run_y > run;
+                    if (beside_x || beside_y)
+                        report(key, layer, "space below " + um(s) + " um beside a line wider than " + um(wide) + " um",
+                               {std::max(a.x0, b.x0), std::min(a.y1, b.y1), std::min(a.x1, b.x1), std::max(a.y0, b.y0)});
+                }
+    }
+
     void area(const std::string& layer, const std::string& key) {
         double minimum = t_.value(key) * 1e6;
         Region reg = region(layer);
@@ -162,6 +185,7 @@ std::vector<Violation> check_cell(const Cell& cell, const Tech& t) {
 
     c.width("Metal1", "M1_a");
     c.space("Metal1", "M1_b");
+    c.wide_space("Metal1", "M1_e", "M1_e_w", "M1_e_cr");
     c.area("Metal1", "M1_d");
     c.enclosure("Cont", "Metal1", "M1_c", "M1_c1");
 
@@ -171,6 +195,7 @@ std::vector<Violation> check_cell(const Cell& cell, const Tech& t) {
 
     c.width("Metal2", "Mn_a");
     c.space("Metal2", "Mn_b");
+    c.wide_space("Metal2", "Mn_e", "Mn_e_w", "Mn_e_cr");
     c.area("Metal2", "Mn_d");
     c.enclosure("Via1", "Metal2", "Mn_c", "Mn_c1");
     return c.out;

@@ -64,16 +64,7 @@ void check_built(const std::string& name, int nf) {
 TEST_CASE("every cell at nf = 1, 2 and 4 passes the own check on whole sites", "[cells]") {
     const std::string name = GENERATE(from_range(registered()));
     const int nf = GENERATE(1, 2, 4);
-    if (name == "XOR2_X1" && nf > 1) return;
     check_built(name, nf);
-}
-
-// A listed miss: XOR2_X1 at 2 and 4 fingers stands in signoff/pending as
-// plan:cell:XOR2_X1/nf2 and plan:cell:XOR2_X1/nf4, and this case reports it
-// without failing CI.
-TEST_CASE("XOR2_X1 at nf = 2 and 4 passes the own check on whole sites", "[cells][!mayfail]") {
-    const int nf = GENERATE(2, 4);
-    check_built("XOR2_X1", nf);
 }
 
 TEST_CASE("INV_X1 at nf = 1 takes the area of the kit's sg13g2_inv_1", "[cells]") {

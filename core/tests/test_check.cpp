@@ -2,6 +2,7 @@
 #include <catch2/generators/catch_generators.hpp>
 
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "check.hpp"
@@ -456,4 +457,25 @@ TEST_CASE("every edge lies on the 5 nm grid", "[check]") {
     passes(with({{"Metal1", strip.moved(kit().grid(), kit().grid())}}));
     fails_only(with({{"Metal1", strip.moved(1, 0)}}), "grid");
     fails_only(with({{"Metal1", strip.moved(0, 2)}}), "grid");
+}
+
+TEST_CASE("M1.e and M2.e: space beside a wide line over a long run", "[check]") {
+    for (auto [layer, prefix, name] : {std::tuple<std::string, std::string, std::string>{"Metal1", "M1_", "M1.e"}, {"Metal2", "Mn_", "M2.e"}}) {
+        INFO(layer);
+        const Coord wide = rule(prefix + "e_w") + step();
+        const Coord run = rule(prefix + "e_cr");
+        const Coord space = rule(prefix + "e");
+        const Coord thin = rule(prefix == "M1_" ? "M1_a" : "Mn_a");
+        const Rect rail{0, 0, 3 * run, wide};
+        auto strap = [&](Coord gap, Coord length) { return Rect{0, wide + gap, length, wide + gap + thin}; };
+
+        SECTION("at the wide space over a long run passes") { passes(with({{layer, rail}, {layer, strap(space, run + step())}})); }
+        SECTION("5 nm closer over a long run fails") { fails_only(with({{layer, rail}, {layer, strap(space - step(), run + step())}}), name); }
+        SECTION("a run of exactly the limit needs only the plain space") {
+            passes(with({{layer, rail}, {layer, strap(rule(prefix == "M1_" ? "M1_b" : "Mn_b"), run)}}));
+        }
+        SECTION("a line exactly at the width limit is not wide") {
+            passes(with({{layer, {0, 0, 3 * run, wide - step()}}, {layer, {0, wide - step() + rule(prefix == "M1_" ? "M1_b" : "Mn_b"), run + step(), wide - step() + rule(prefix == "M1_" ? "M1_b" : "Mn_b") + thin}}}));
+        }
+    }
 }

@@ -65,15 +65,7 @@ def generate(run, tmp_path, cell, nf):
     return out / f"{cell}.gds", listing
 
 
-# XOR2_X1 at 2 and 4 fingers is a listed miss, rows plan:cell:XOR2_X1/nf2 and nf4 of signoff/pending
-not_built = pytest.mark.xfail(strict=True, reason="XOR2_X1 is drawn at nf = 1 only, listed in signoff/pending")
-
-
-@pytest.mark.parametrize(
-    "cell, nf",
-    [("INV_X1", 1), ("INV_X1", 2), ("INV_X1", 4), ("XOR2_X1", 1),
-     pytest.param("XOR2_X1", 2, marks=not_built), pytest.param("XOR2_X1", 4, marks=not_built)],
-)
+@pytest.mark.parametrize("cell, nf", [("INV_X1", 1), ("INV_X1", 2), ("INV_X1", 4), ("XOR2_X1", 1), ("XOR2_X1", 2), ("XOR2_X1", 4)])
 def test_gds_holds_exactly_the_generated_shapes(run, listed_cells, tmp_path, cell, nf):
     assert cell in listed_cells
     gds, listing = generate(run, tmp_path, cell, nf)

@@ -39,7 +39,7 @@ The project needs `signoff`, which is installed on the machine and is not part o
 |---|---|
 | `make picture` | renders INV_X1 and XOR2_X1 into build/ with `klayout -zz` |
 | `make lef` | regenerates the committed LEF in lef/ from the core |
-| `make fingers` | draws every cell at nf = 1, 2 and 4 where built, through the own check |
+| `make fingers` | draws every cell at nf = 1, 2 and 4 through the own check |
 
 signoff's rebuilt check compares lef/ with the LEF just built, so a change to the core or to a generator is committed together with the output of `make lef`.
 
@@ -56,11 +56,11 @@ baudgen list
 | cell | function | sites | area (um2) | finger counts built |
 |---|---|---|---|---|
 | INV_X1 | Y = !A | 3 | 5.4432 | 1, 2, 4 |
-| XOR2_X1 | Y = A ^ B, as AOI21(A, B, NOR(A, B)) | 8 | 14.5152 | 1 |
+| XOR2_X1 | Y = A ^ B, as AOI21(A, B, NOR(A, B)) | 8 | 14.5152 | 1, 2 |
 
-The areas are those that `signoff run signoff/baud_slice.toml` measured on the committed generators, and equal those of sg13g2_inv_1 and sg13g2_xor2_1. XOR2_X1 at 2 and 4 fingers is not built yet and has rows in signoff/pending.
+The areas are those that `signoff run signoff/baud_slice.toml` measured on the committed generators at nf = 1, and equal those of sg13g2_inv_1 and sg13g2_xor2_1. The ten devices of XOR2_X1 share gate columns, so they take one finger count, the largest up to the request that is legal for every device. Its 0.55 um NMOS cannot be split in four on the 5 nm grid, so nf = 4 falls back to 2 fingers, in 15 sites.
 
-`make fingers` draws every cell at each finger count it has built, through the own check, and prints the counts.
+`make fingers` draws every cell at nf = 1, 2 and 4 through the own check and prints the counts.
 
 ## Repository
 
