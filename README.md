@@ -72,6 +72,6 @@ The areas are those that `signoff run signoff/baud_slice.toml` measured on the c
 | verilog/ | committed function models |
 | doc/ | slice template, design review table, descriptions of parts not built yet |
 | signoff/ | signoff configuration, locked limits, pending list |
-| tests/cases | the project's own test inputs |
-| tests/fixtures | test inputs taken from elsewhere |
-| tests/faults | deliberate faults that signoff plants in a copy of the project |
+| tests/python | pytest tests of baudgen, the GDS read-back and the picture script |
+
+The Catch2 tests write their own inputs to a temporary folder. tests/cases (the project's own inputs), tests/fixtures (inputs from elsewhere) and tests/faults (deliberate faults for signoff) come with the first tests that need them.
