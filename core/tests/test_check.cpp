@@ -479,3 +479,18 @@ TEST_CASE("M1.e and M2.e: space beside a wide line over a long run", "[check]") 
         }
     }
 }
+
+// A listed miss: the wide-line check measures the run between single
+// rectangles of the merged shapes, so a run split by a side branch of the
+// thin line can go unseen. The cells keep their straps straight.
+TEST_CASE("M1.e over a run split by a side branch", "[check][!mayfail]") {
+    const Coord wide = rule("M1_e_w") + step();
+    const Coord run = rule("M1_e_cr");
+    const Coord gap = rule("M1_e") - step();
+    const Coord thin = rule("M1_a");
+    const Coord x = wide + gap;
+    Cell cell = with({{"Metal1", {0, 0, wide, 3 * run}},
+                      {"Metal1", {x, 0, x + thin, run + 10 * step()}},
+                      {"Metal1", {x, run / 2, x + 3 * thin, run / 2 + thin}}});
+    fails_only(cell, "M1.e");
+}
