@@ -115,8 +115,7 @@ Cell build_xor2(const Tech& t, int nf) {
     const Coord b_x = s.track(b_track);
     const Coord b_left = std::min(b_gate - half_contact, b_x - half_via);
     Coord b_right = std::max(b_gate + half_contact, b_x + half_via);
-    const Coord metal_area = static_cast<Coord>(t.value("M1_d") * 1e6 + 0.5);
-    b_right = std::max(b_right, b_left + t.snap_up((metal_area + lower.height() - 1) / lower.height()));
+    b_right = std::max(b_right, b_left + t.length_for_area("M1_d", lower.height()));
     if (b_left < aoi_np.node_x[1] + m1 / 2 + m1_space) throw ParameterError("XOR2_X1 input B pad meets the Y track");
 
     const Coord right = std::max({aoi_pp.activ_right + s.margin_activ, b_right + s.margin_metal1});
@@ -192,18 +191,9 @@ Cell build_xor2(const Tech& t, int nf) {
     c.add("Metal1", {b_left, lower.y0, b_right, lower.y1}, "B");
 
     // pins on the lower track
-    const Coord metal2 = t.rule("Mn_a");
-    const Coord pin_length = t.snap_up((static_cast<Coord>(t.value("Mn_d") * 1e6 + 0.5) + metal2 - 1) / metal2);
     const Coord lower_centre = (lower.y0 + lower.y1) / 2;
-    for (const auto& [net, x] : {std::pair<std::string, Coord>{"B", b_x}, {"Y", s.track(y_track)}}) {
-        c.add("Via1", centred(x, lower_centre, via, via), net);
-        Rect pin = centred(x, lower_centre, metal2, pin_length);
-        c.add("Metal2", pin, net);
-        c.add("Metal2", "pin", pin, net);
-        c.labels.push_back({"Metal2", "text", x, lower_centre, net});
-    }
-    c.pins.push_back({"B", Direction::input, false});
-    c.pins.push_back({"Y", Direction::output, false});
+    via_pin(c, t, "B", Direction::input, b_x, lower_centre);
+    via_pin(c, t, "Y", Direction::output, s.track(y_track), lower_centre);
 
     char buffer[120];
     std::snprintf(buffer, sizeof buffer, "XOR2_X1 all ten devices: nf 1 (requested %d x base 1%s)", nf, nf > 1 ? ", fell back to the largest count legal for every device" : "");
@@ -223,8 +213,7 @@ Cell build_fingered(const Tech& t, int nf, int fingers) {
         std::tuple{r.l, r.cap, r.poly_space, r.poly_activ, r.m1, r.m1_space, r.end, r.cut, r.poly_pad, r.via, r.via_side, r.via_end, r.half_contact, r.half_via};
     const Coord track_height = via + 2 * via_side;
     const Coord pitch = track_height + m1_space;
-    const Coord metal_area = static_cast<Coord>(t.value("M1_d") * 1e6 + 0.5);
-    const Coord long_pad = t.snap_up((metal_area + track_height - 1) / track_height);
+    const Coord long_pad = t.length_for_area("M1_d", track_height);
     const Coord fn = nor_n / fingers, fa = aoi_n / fingers, fp = all_p / fingers;
 
     // poly lines and straps outside the rows
@@ -368,21 +357,10 @@ Cell build_fingered(const Tech& t, int nf, int fingers) {
     contact(b_gate, y_track, "B");
     metal(b_left, b_right, y_track, "B");
 
-    // pins
-    const Coord pin_length = t.snap_up((static_cast<Coord>(t.value("Mn_d") * 1e6 + 0.5) + metal2 - 1) / metal2);
-    for (const auto& [net, x] : {std::pair<std::string, Coord>{"A", a_x}, {"B", b_x}}) {
-        c.add("Via1", centred(x, centre(y_track), via, via), net);
-        Rect pin = centred(x, centre(y_track), metal2, pin_length);
-        c.add("Metal2", pin, net);
-        c.add("Metal2", "pin", pin, net);
-        c.labels.push_back({"Metal2", "text", x, centre(y_track), net});
-    }
-    c.add("Metal2", y_pin_shape, "Y");
-    c.add("Metal2", "pin", y_pin_shape, "Y");
-    c.labels.push_back({"Metal2", "text", y_x, centre(y_track), "Y"});
-    c.pins.push_back({"A", Direction::input, false});
-    c.pins.push_back({"B", Direction::input, false});
-    c.pins.push_back({"Y", Direction::output, false});
+    // pins, Y's reaching from the band to its pad over the PMOS row
+    via_pin(c, t, "A", Direction::input, a_x, centre(y_track));
+    via_pin(c, t, "B", Direction::input, b_x, centre(y_track));
+    metal2_pin(c, "Y", Direction::output, y_pin_shape, centre(y_track));
 
     char buffer[160];
     std::snprintf(buffer, sizeof buffer, "XOR2_X1 all ten devices: nf %d (requested %d x base 1%s)", fingers, nf,

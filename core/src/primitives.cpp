@@ -182,9 +182,9 @@ void contact_column(Cell& cell, const Tech& t, const std::string& bottom, const 
     const Coord side1 = via / 2 + t.rule("V1_c");
     const Coord side2 = std::max(via / 2 + t.rule("Mn_c"), t.rule("Mn_a") / 2);
     auto to_area = [&](Rect r, const char* rule) {
-        const Coord area = static_cast<Coord>(t.value(rule) * 1e6 + 0.5);
-        if (r.area_nm2() >= area) return r;
-        const Coord grow = t.snap_up(((area + r.width() - 1) / r.width() - r.height() + 1) / 2);
+        const Coord need = t.length_for_area(rule, r.width());
+        if (r.height() >= need) return r;
+        const Coord grow = t.snap_up((need - r.height() + 1) / 2);
         return Rect{r.x0, r.y0 - grow, r.x1, r.y1 + grow};
     };
     cell.add("Metal1", to_area({x - side1, via_start - via_end, x + side1, via_start + via_total + via_end}, "M1_d"), net);
@@ -260,15 +260,14 @@ Cell draw_stack(const MosStack& stack, const Tech& t) {
     const Coord cap = t.rule("Gat_c");
     for (std::size_t i = 0; i < chain.gates.size(); ++i) {
         const Coord l = chain.gates[i].l;
-        const Coord need = t.snap_up((static_cast<Coord>(t.value("Gat_e") * 1e6 + 0.5) + l - 1) / l);
-        const Coord extra = t.snap_up(std::max<Coord>(0, need - (f + 2 * cap)) / 2 + 1);
-        const Coord grow = need > f + 2 * cap ? extra : 0;
+        const Coord need = t.length_for_area("Gat_e", l);
+        const Coord grow = need > f + 2 * cap ? t.snap_up((need - f - 2 * cap + 1) / 2) : 0;
         cell.add("GatPoly", {place.gate_left[i], -cap - grow, place.gate_left[i] + l, f + cap + grow}, chain.gates[i].net);
     }
-    const Coord metal_area = static_cast<Coord>(t.value("M1_d") * 1e6 + 0.5);
     for (auto& r : place.node_metal) {
-        if (r.empty() || r.area_nm2() >= metal_area) continue;
-        const Coord need = t.snap_up((metal_area + r.width() - 1) / r.width());
+        if (r.empty()) continue;
+        const Coord need = t.length_for_area("M1_d", r.width());
+        if (r.height() >= need) continue;
         const Coord grow = t.snap_up((need - r.height() + 1) / 2);
         Rect longer{r.x0, r.y0 - grow, r.x1, r.y1 + grow};
         cell.add("Metal1", longer);

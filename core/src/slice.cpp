@@ -53,10 +53,7 @@ Cell start_cell(const std::string& name, int sites, const Tech& t, const Slice& 
 Rect band_pad(const Slice& s, Coord x0, Coord x1) { return {x0, s.band_low, x1, s.band_high}; }
 
 Coord pad_half(const Tech& t, const Slice& s) {
-    const Coord area = static_cast<Coord>(t.value("M1_d") * 1e6 + 0.5);
-    const Coord height = s.band_high - s.band_low;
-    Coord width = t.snap_up((area + height - 1) / height);
-    width = std::max(width, t.rule("V1_a") + 2 * t.rule("V1_c"));
+    Coord width = std::max(t.length_for_area("M1_d", s.band_high - s.band_low), t.rule("V1_a") + 2 * t.rule("V1_c"));
     return t.snap_up(width / 2);
 }
 
@@ -74,26 +71,31 @@ void gate_contact(Cell& cell, const Tech& t, const Slice& s, Coord x, const std:
         band_metal(cell, t, s, x - half, x + half, net);
         return;
     }
-    const Coord area = static_cast<Coord>(t.value("M1_d") * 1e6 + 0.5);
-    const Coord height = std::max(s.band_high - s.band_low, t.snap_up((area + 2 * half_width - 1) / (2 * half_width)));
-    cell.add("Metal1", centred(x, s.band_centre, 2 * half_width, t.snap_up(height)), net);
+    const Coord height = std::max(s.band_high - s.band_low, t.length_for_area("M1_d", 2 * half_width));
+    cell.add("Metal1", centred(x, s.band_centre, 2 * half_width, height), net);
+}
+
+void metal2_pin(Cell& cell, const std::string& net, Direction direction, const Rect& shape, Coord label_y) {
+    cell.add("Metal2", shape, net);
+    cell.add("Metal2", "pin", shape, net);
+    cell.labels.push_back({"Metal2", "text", (shape.x0 + shape.x1) / 2, label_y, net});
+    cell.pins.push_back({net, direction, false});
+}
+
+void via_pin(Cell& cell, const Tech& t, const std::string& net, Direction direction, Coord x, Coord y) {
+    const Coord via = t.rule("V1_a");
+    const Coord width = t.rule("Mn_a");
+    cell.add("Via1", centred(x, y, via, via), net);
+    metal2_pin(cell, net, direction, centred(x, y, width, t.length_for_area("Mn_d", width)), y);
 }
 
 void signal_pin(Cell& cell, const Tech& t, const Slice& s, const std::string& net, Direction direction, int k) {
     const Coord x = s.track(k);
     const Coord via = t.rule("V1_a");
-    const Coord width = t.rule("Mn_a");
-    const Coord area = static_cast<Coord>(t.value("Mn_d") * 1e6 + 0.5);
-    const Coord pin_length = t.snap_up((area + width - 1) / width);
-    cell.add("Via1", centred(x, s.band_centre, via, via), net);
-    band_metal(cell, t, s, x - via / 2 - t.rule("V1_c"), x + via / 2 + t.rule("V1_c"), net);
     if (s.band_high - s.band_low < via + 2 * t.rule("V1_c1"))
         throw ParameterError("the band is too low for a Via1 with its endcaps");
-    Rect metal2 = centred(x, s.band_centre, width, pin_length);
-    cell.add("Metal2", metal2, net);
-    cell.add("Metal2", "pin", metal2, net);
-    cell.labels.push_back({"Metal2", "text", x, s.band_centre, net});
-    cell.pins.push_back({net, direction, false});
+    band_metal(cell, t, s, x - via / 2 - t.rule("V1_c"), x + via / 2 + t.rule("V1_c"), net);
+    via_pin(cell, t, net, direction, x, s.band_centre);
 }
 
 FingerChoice choose_fingers(const Tech& t, Coord w, int base, int request, Coord row) {

@@ -42,6 +42,10 @@ void band_metal(Cell& cell, const Tech& t, const Slice& s, Coord x0, Coord x1, c
 Rect band_pad(const Slice& s, Coord x0, Coord x1);
 // half width of a square Metal1 pad in the band that meets M1.d alone
 Coord pad_half(const Tech& t, const Slice& s);
+// a Metal2 pin shape with its label, listed as a pin of the cell
+void metal2_pin(Cell& cell, const std::string& net, Direction direction, const Rect& shape, Coord label_y);
+// Via1 at (x, y) under a Metal2 pin of the least length, on Metal1 the caller draws
+void via_pin(Cell& cell, const Tech& t, const std::string& net, Direction direction, Coord x, Coord y);
 // Via1 on the band and a vertical Metal2 pin on track k
 void signal_pin(Cell& cell, const Tech& t, const Slice& s, const std::string& net, Direction direction, int k);
 

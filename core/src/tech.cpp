@@ -84,6 +84,11 @@ Coord Tech::snap_up(Coord value) const {
     return value >= 0 ? value + grid_ - r : value - r;
 }
 
+Coord Tech::length_for_area(const std::string& area_rule, Coord width) const {
+    const Coord area = static_cast<Coord>(std::llround(value(area_rule) * 1e6));
+    return snap_up((area + width - 1) / width);
+}
+
 const Tech& tech() {
     static std::unique_ptr<Tech> instance;
     if (!instance) instance = std::make_unique<Tech>(Tech::load());

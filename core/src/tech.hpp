@@ -31,6 +31,8 @@ public:
     LayerNumber layer(const std::string& name, const std::string& purpose = "drawing") const;
     Coord grid() const { return grid_; }
     Coord snap_up(Coord value) const;
+    // the shortest length on the grid that gives a shape of this width the area rule
+    Coord length_for_area(const std::string& area_rule, Coord width) const;
     bool on_grid(Coord value) const { return value % grid_ == 0; }
 
     std::string rules_path;

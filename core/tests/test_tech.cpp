@@ -201,3 +201,14 @@ TEST_CASE("layer numbers come from the kit", "[tech]") {
 TEST_CASE("the kit's grid is 5 nm", "[tech]") {
     CHECK(baud::tech().grid() == 5);
 }
+
+TEST_CASE("length_for_area gives the shortest grid length that meets the area rule", "[tech]") {
+    const baud::Tech& t = baud::tech();
+    // Metal2 0.20 um wide needs 0.144 / 0.20 = 0.72 um, exactly on the grid
+    CHECK(t.length_for_area("Mn_d", 200) == 720);
+    // Metal1 0.21 um wide needs 0.09 / 0.21 = 0.4286 um, rounded up to 0.43
+    CHECK(t.length_for_area("M1_d", 210) == 430);
+    CHECK(430 * 210 >= 90000);
+    CHECK(425 * 210 < 90000);
+    CHECK_THROWS_AS(t.length_for_area("NoSuchRule", 200), baud::TechError);
+}
