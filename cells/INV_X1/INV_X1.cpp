@@ -9,10 +9,10 @@ namespace baud {
 namespace {
 
 std::string finger_note(const std::string& name, const std::string& device, const FingerChoice& choice, Coord w, int request, int base) {
-    char buffer[200];
+    char buffer[240];
     std::snprintf(buffer, sizeof buffer, "%s %s w=%.3f um: nf %d, finger %.3f um (requested %d x base %d%s)",
                   name.c_str(), device.c_str(), w / 1000.0, choice.count, w / 1000.0 / choice.count, request, base,
-                  choice.fell_back ? ", fell back to the largest legal count" : "");
+                  choice.fell_back ? ", fell back to the largest count legal for both devices" : "");
     return buffer;
 }
 
@@ -22,11 +22,10 @@ Cell build_inverter(const std::string& name, const Tech& t, int nf, Coord wn, Co
     const Slice s = Slice::make(t);
     const Coord l = t.rule("Gat_a");
 
-    FingerChoice fn = choose_fingers(t, wn, base_n, nf, s.nmos_row());
-    FingerChoice fp = choose_fingers(t, wp, base_p, nf, s.pmos_row());
-    if (fn.count != fp.count)
-        throw ParameterError("nf = " + std::to_string(nf) + " gives " + std::to_string(fn.count) + " NMOS and " +
-                             std::to_string(fp.count) + " PMOS fingers, which cannot share gates");
+    // both devices share every gate column
+    const FingerChoice fingers = choose_group_fingers(t, {{"MN", wn, base_n, s.nmos_row()}, {"MP", wp, base_p, s.pmos_row()}}, nf);
+    const FingerChoice& fn = fingers;
+    const FingerChoice& fp = fingers;
 
     MosStack nmos{"sg13_lv_nmos", wn, l, fn.count, StackMode::parallel, {"A"}, {"VSS", "Y"}, s.nmos_row()};
     MosStack pmos{"sg13_lv_pmos", wp, l, fp.count, StackMode::parallel, {"A"}, {"VDD", "Y"}, s.pmos_row()};
@@ -85,6 +84,7 @@ Cell build_inverter(const std::string& name, const Tech& t, int nf, Coord wn, Co
     signal_pin(c, t, s, "A", Direction::input, 0);
     signal_pin(c, t, s, "Y", Direction::output, output_track);
 
+    c.drawn_nf = (fingers.count + base_n - 1) / base_n;
     c.notes.push_back(finger_note(name, "MN sg13_lv_nmos", fn, wn, nf, base_n));
     c.notes.push_back(finger_note(name, "MP sg13_lv_pmos", fp, wp, nf, base_p));
     return c;

@@ -30,16 +30,9 @@ struct Rules {
 
 Cell build_fingered(const Tech& t, int nf, int fingers);
 
-// The ten devices share gate columns, so they take one finger count: the
-// largest up to the request that is legal for every device.
+// The ten devices share gate columns, so they take one finger count.
 int shared_fingers(const Tech& t, const Slice& s, int nf) {
-    for (int n = nf; n > 1; --n) {
-        bool legal = true;
-        for (auto [w, row] : {std::pair<Coord, Coord>{nor_n, s.nmos_row()}, {aoi_n, s.nmos_row()}, {all_p, s.pmos_row()}})
-            legal = legal && w % n == 0 && t.on_grid(w / n) && w / n >= t.rule("Act_a") && w / n <= row;
-        if (legal) return n;
-    }
-    return 1;
+    return choose_group_fingers(t, {{"NOR NMOS", nor_n, 1, s.nmos_row()}, {"AOI NMOS", aoi_n, 1, s.nmos_row()}, {"PMOS", all_p, 1, s.pmos_row()}}, nf).count;
 }
 
 Cell build_xor2(const Tech& t, int nf) {
@@ -366,6 +359,7 @@ Cell build_fingered(const Tech& t, int nf, int fingers) {
     std::snprintf(buffer, sizeof buffer, "XOR2_X1 all ten devices: nf %d (requested %d x base 1%s)", fingers, nf,
                   fingers < nf ? ", fell back to the largest count legal for every device" : "");
     c.notes.push_back(buffer);
+    c.drawn_nf = fingers;
     return c;
 }
 

@@ -109,8 +109,8 @@ public:
     // outer covers inner by side on all sides and by end on two opposite sides
     void enclosure(const std::string& inner, const std::string& outer, const std::string& side_key, const std::string& end_key) {
         Region o = region(outer);
-        Coord side = t_.rule(side_key);
-        Coord end = t_.rule(end_key);
+        Coord side = t_.enclosure(side_key);
+        Coord end = t_.enclosure(end_key);
         for (const auto& r : cell_.rects(inner)) {
             if (!o.covers(r.grown(side, side))) {
                 report(side_key, outer, "enclosure of " + inner + " below " + um(side) + " um", r);

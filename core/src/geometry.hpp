@@ -64,6 +64,8 @@ struct Cell {
     std::vector<Device> devices;
     std::map<std::string, double> diffusion_um2;
     std::vector<std::string> notes;
+    // the smallest nf that draws this form again, recorded in the LEF
+    int drawn_nf = 1;
 
     void add(const std::string& layer, const Rect& box, const std::string& net = "") { shapes.push_back({layer, "drawing", box, net}); }
     void add(const std::string& layer, const std::string& purpose, const Rect& box, const std::string& net = "") { shapes.push_back({layer, purpose, box, net}); }

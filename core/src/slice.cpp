@@ -99,16 +99,38 @@ void signal_pin(Cell& cell, const Tech& t, const Slice& s, const std::string& ne
 }
 
 FingerChoice choose_fingers(const Tech& t, Coord w, int base, int request, Coord row) {
-    auto legal = [&](int n) {
-        if (n < 1 || w % n != 0) return false;
-        Coord f = w / n;
-        return t.on_grid(f) && f >= t.rule("Act_a") && f <= row;
+    return choose_group_fingers(t, {{"device", w, base, row}}, request);
+}
+
+FingerChoice choose_group_fingers(const Tech& t, const std::vector<FingerDevice>& group, int request) {
+    if (group.empty()) throw ParameterError("a finger group needs at least one device");
+    if (request < 1) throw ParameterError("nf = " + std::to_string(request) + " must be at least 1");
+    const int base = group.front().base;
+    for (const auto& d : group) {
+        if (d.base != base)
+            throw ParameterError("devices " + group.front().name + " and " + d.name + " share gates but have base counts " +
+                                 std::to_string(base) + " and " + std::to_string(d.base));
+        if (d.w <= 0 || d.base < 1) throw ParameterError("device " + d.name + " needs a positive width and base count");
+    }
+
+    auto legal = [&](long long n) {
+        for (const auto& d : group) {
+            if (d.w % n != 0) return false;
+            const Coord f = d.w / n;
+            if (!t.on_grid(f) || f < t.rule("Act_a") || f > d.row) return false;
+        }
+        return true;
     };
-    int wanted = base * request;
-    if (legal(wanted)) return {wanted, false};
-    for (int n = wanted - 1; n >= base; --n)
-        if (legal(n)) return {n, true};
-    throw ParameterError("nf: no finger count from " + std::to_string(base) + " to " + std::to_string(wanted) + " gives a legal finger for w = " + std::to_string(w) + " nm");
+    // no finger is narrower than Act.a, which bounds the search for a large request
+    const long long wanted = static_cast<long long>(base) * request;
+    long long top = wanted;
+    for (const auto& d : group) top = std::min<long long>(top, d.w / t.rule("Act_a"));
+    for (long long n = top; n >= base; --n)
+        if (legal(n)) return {static_cast<int>(n), n != wanted};
+
+    std::string names;
+    for (const auto& d : group) names += (names.empty() ? "" : ", ") + d.name + " w = " + std::to_string(d.w) + " nm";
+    throw ParameterError("nf: no finger count from " + std::to_string(base) + " to " + std::to_string(wanted) + " is legal for every device of " + names);
 }
 
 }

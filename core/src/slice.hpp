@@ -1,6 +1,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "geometry.hpp"
 #include "primitives.hpp"
@@ -55,5 +56,15 @@ struct FingerChoice {
     bool fell_back = false;
 };
 FingerChoice choose_fingers(const Tech& t, Coord w, int base, int request, Coord row);
+
+// Devices that share gate columns or diffusion take one count, the largest
+// from their common base count up to nf times it that is legal for every one.
+struct FingerDevice {
+    std::string name;
+    Coord w = 0;
+    int base = 1;
+    Coord row = 0;
+};
+FingerChoice choose_group_fingers(const Tech& t, const std::vector<FingerDevice>& group, int request);
 
 }

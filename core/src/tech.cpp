@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <memory>
 #include <regex>
@@ -14,11 +15,19 @@ namespace baud {
 namespace {
 
 std::string read_file(const std::string& path) {
+    std::error_code ignored;
+    if (std::filesystem::is_directory(path, ignored)) throw TechError("kit file " + path + " is a folder, not a file");
     std::ifstream in(path);
     if (!in) throw TechError("cannot read kit file " + path);
     std::stringstream buffer;
     buffer << in.rdbuf();
     return buffer.str();
+}
+
+std::string format_number(double v) {
+    std::ostringstream s;
+    s << v;
+    return s.str();
 }
 
 }
@@ -49,6 +58,7 @@ Tech Tech::from_files(const std::string& rules_json, const std::string& layer_pr
         throw TechError("key techParams missing in " + rules_json);
     for (auto& [key, item] : doc["techParams"].items())
         if (item.is_number()) t.values_[key] = item.get<double>();
+        else t.texts_[key] = item.dump();
 
     // layer properties pair each <name>LAYER.purpose</name> with <source>L/D</source>
     const std::string xml = read_file(layer_properties);
@@ -58,18 +68,33 @@ Tech Tech::from_files(const std::string& rules_json, const std::string& layer_pr
     if (t.layers_.empty()) throw TechError("no layers found in kit file " + layer_properties);
 
     t.grid_ = t.rule("grid");
-    if (t.grid_ <= 0) throw TechError("grid in " + rules_json + " is not positive");
     return t;
 }
 
-double Tech::value(const std::string& name) const {
+double Tech::number(const std::string& name) const {
+    auto text = texts_.find(name);
+    if (text != texts_.end()) throw TechError("rule " + name + " in " + rules_path + " is not a number: " + text->second);
     auto it = values_.find(name);
     if (it == values_.end()) throw TechError("rule " + name + " missing in " + rules_path);
     return it->second;
 }
 
+double Tech::value(const std::string& name) const {
+    const double v = number(name);
+    if (!(v > 0)) throw TechError("rule " + name + " = " + format_number(v) + " in " + rules_path + " is not a positive number");
+    return v;
+}
+
 Coord Tech::rule(const std::string& name) const {
-    return static_cast<Coord>(std::llround(value(name) * 1000.0));
+    const Coord nm = static_cast<Coord>(std::llround(value(name) * 1000.0));
+    if (nm <= 0) throw TechError("rule " + name + " in " + rules_path + " is below 1 nm");
+    return nm;
+}
+
+Coord Tech::enclosure(const std::string& name) const {
+    const double v = number(name);
+    if (v < 0) throw TechError("rule " + name + " = " + format_number(v) + " in " + rules_path + " is negative");
+    return static_cast<Coord>(std::llround(v * 1000.0));
 }
 
 LayerNumber Tech::layer(const std::string& name, const std::string& purpose) const {

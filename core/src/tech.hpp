@@ -26,7 +26,11 @@ public:
     static Tech load(const std::string& pdk_root);
     static Tech from_files(const std::string& rules_json, const std::string& layer_properties);
 
+    // a rule value that must be positive, in nm
     Coord rule(const std::string& name) const;
+    // an enclosure, which may be zero
+    Coord enclosure(const std::string& name) const;
+    // a positive rule value as the kit gives it, in um or um2
     double value(const std::string& name) const;
     LayerNumber layer(const std::string& name, const std::string& purpose = "drawing") const;
     Coord grid() const { return grid_; }
@@ -39,7 +43,10 @@ public:
     std::string layers_path;
 
 private:
+    double number(const std::string& name) const;
+
     std::map<std::string, double> values_;
+    std::map<std::string, std::string> texts_;
     std::map<std::string, LayerNumber> layers_;
     Coord grid_ = 5;
 };

@@ -96,6 +96,16 @@ TEST_CASE("INV_X1 reports the finger count each device took", "[cells]") {
         CHECK(fingers(cell, "sg13_lv_pmos") == std::vector<Coord>(4, 280));
         CHECK_FALSE(any_note(cell, "fell back"));
     }
+    SECTION("nf = 7, 8 and 16 fall back to the 4 fingers legal for both devices") {
+        // 1.12 um in 7 fingers of 0.16 um is legal alone, but 0.74 um is not, so both take 4
+        const int nf = GENERATE(7, 8, 16);
+        const Cell cell = baud::generate("INV_X1", nf, kit());
+        CHECK(fingers(cell, "sg13_lv_nmos") == std::vector<Coord>(4, 185));
+        CHECK(fingers(cell, "sg13_lv_pmos") == std::vector<Coord>(4, 280));
+        CHECK(cell.drawn_nf == 4);
+        CHECK(any_note(cell, "fell back"));
+        CHECK(baud::check_cell(cell, kit()).empty());
+    }
 }
 
 TEST_CASE("INV_X1 keeps the total width of each device at every finger count", "[cells]") {
@@ -117,7 +127,4 @@ TEST_CASE("generate refuses an unknown cell and nf below one", "[cells]") {
     REQUIRE_THROWS_MATCHES(baud::generate("NOCELL_X1", 1, kit()), ParameterError, MessageMatches(ContainsSubstring("NOCELL_X1")));
     REQUIRE_THROWS_MATCHES(baud::generate("INV_X1", 0, kit()), ParameterError, MessageMatches(ContainsSubstring("nf = 0")));
     REQUIRE_THROWS_MATCHES(baud::generate("INV_X1", -1, kit()), ParameterError, MessageMatches(ContainsSubstring("nf = -1")));
-
-    // at 8 the NMOS falls back to 4 fingers and the PMOS to 7, which share no gates
-    REQUIRE_THROWS_MATCHES(baud::generate("INV_X1", 8, kit()), ParameterError, MessageMatches(ContainsSubstring("nf = 8")));
 }

@@ -74,13 +74,13 @@ Cell with(const std::vector<std::pair<std::string, Rect>>& shapes) {
 // a cut with Metal1 endcaps above and below, on Activ with room to the right
 Cell contact_on_activ(const Rect& cut, Sides activ) {
     const Coord end = rule("M1_c1");
-    const Coord metal_width = cut.width() + 2 * rule("M1_c");
+    const Coord metal_width = cut.width() + 2 * kit().enclosure("M1_c");
     const Coord tail = roomy_length(metal_width, "M1_d");
     Rect activ_box = around(cut, activ);
     activ_box.x1 += roomy_length(activ_box.height(), "Act_d");
     return with({{"Activ", activ_box},
                  {"Cont", cut},
-                 {"Metal1", around(cut, {rule("M1_c"), end, rule("M1_c"), end + tail})}});
+                 {"Metal1", around(cut, {kit().enclosure("M1_c"), end, kit().enclosure("M1_c"), end + tail})}});
 }
 
 Rect square(Coord side) { return {0, 0, side, side}; }
@@ -123,7 +123,7 @@ Cell contact_on_poly(const Rect& cut, Sides poly) {
     const Coord tail = roomy_length(cut.width(), "M1_d");
     return with({{"GatPoly", around(cut, poly)},
                  {"Cont", cut},
-                 {"Metal1", around(cut, {rule("M1_c"), end, rule("M1_c"), end + tail})}});
+                 {"Metal1", around(cut, {kit().enclosure("M1_c"), end, kit().enclosure("M1_c"), end + tail})}});
 }
 
 Cell via(const Rect& cut, const Rect& metal1, const Rect& metal2) {
@@ -249,7 +249,7 @@ TEST_CASE("Cnt.b: space between cuts", "[check]") {
         const Rect upper = lower.moved(0, a + space);
         Cell cell = contact_on_activ(lower, {c, c, c, c + a + space});
         cell.add("Cont", upper);
-        cell.add("Metal1", around(bounds(lower, upper), {rule("M1_c"), rule("M1_c1"), rule("M1_c"), rule("M1_c1")}));
+        cell.add("Metal1", around(bounds(lower, upper), {kit().enclosure("M1_c"), rule("M1_c1"), kit().enclosure("M1_c"), rule("M1_c1")}));
         return cell;
     };
 
@@ -362,7 +362,7 @@ TEST_CASE("Cnt.j: a cut on a gate", "[check]") {
         return with({{"Activ", activ},
                      {"GatPoly", gate},
                      {"Cont", cut},
-                     {"Metal1", around(cut, {rule("M1_c"), end + tail, rule("M1_c"), end})}});
+                     {"Metal1", around(cut, {kit().enclosure("M1_c"), end + tail, kit().enclosure("M1_c"), end})}});
     };
 
     passes(cell_for(activ.y1 + e));
@@ -370,7 +370,7 @@ TEST_CASE("Cnt.j: a cut on a gate", "[check]") {
 }
 
 TEST_CASE("M1.c and M1.c1: Metal1 enclosure of Cont", "[check]") {
-    const Coord side = rule("M1_c");
+    const Coord side = kit().enclosure("M1_c");
     const Coord end = rule("M1_c1");
     const Rect cut = square(rule("Cnt_a"));
     const Coord tail = roomy_length(cut.width(), "M1_d");

@@ -257,6 +257,40 @@ TEST_CASE("choose_fingers takes the request or the largest legal count below it"
     }
 }
 
+TEST_CASE("a finger group takes the largest count legal for every device", "[primitives]") {
+    const baud::Slice slice = baud::Slice::make(kit());
+    const baud::FingerDevice nmos{"MN", 550, 1, slice.nmos_row()};
+    const baud::FingerDevice pmos{"MP", 1000, 1, slice.pmos_row()};
+
+    SECTION("0.55 um and 1.0 um at nf = 4 both take 2, in either order") {
+        // 0.55 um splits on the grid in 1 or 2 only, while 1.0 um alone would take 4
+        CHECK(baud::choose_fingers(kit(), 1000, 1, 4, slice.pmos_row()).count == 4);
+        for (const auto& group : {std::vector<baud::FingerDevice>{nmos, pmos}, std::vector<baud::FingerDevice>{pmos, nmos}}) {
+            const auto choice = baud::choose_group_fingers(kit(), group, 4);
+            CHECK(choice.count == 2);
+            CHECK(choice.fell_back);
+        }
+    }
+    SECTION("a request met by every device does not fall back") {
+        const auto choice = baud::choose_group_fingers(kit(), {nmos, pmos}, 2);
+        CHECK(choice.count == 2);
+        CHECK_FALSE(choice.fell_back);
+    }
+    SECTION("a very large request ends at the narrowest legal finger") {
+        // 0.74 um takes at most 4 fingers of 0.185 um, Act.a being 0.15 um
+        const auto choice = baud::choose_group_fingers(kit(), {{"MN", 740, 1, slice.nmos_row()}, {"MP", 1120, 1, slice.pmos_row()}}, 2147483647);
+        CHECK(choice.count == 4);
+    }
+    SECTION("devices with different base counts are refused by name") {
+        REQUIRE_THROWS_MATCHES(baud::choose_group_fingers(kit(), {nmos, {"MP4", 1000, 4, slice.pmos_row()}}, 1), ParameterError,
+                               MessageMatches(ContainsSubstring("MN") && ContainsSubstring("MP4")));
+    }
+    SECTION("a group with no legal count names its devices") {
+        REQUIRE_THROWS_MATCHES(baud::choose_group_fingers(kit(), {nmos, {"MX", 742, 1, slice.nmos_row()}}, 2), ParameterError,
+                               MessageMatches(ContainsSubstring("nf") && ContainsSubstring("MX")));
+    }
+}
+
 TEST_CASE("a contact column up to Metal2 carries Via1 and passes the own check", "[primitives]") {
     const baud::Tech& t = baud::tech();
     for (Coord length : {Coord(300), Coord(740), Coord(1040)}) {

@@ -143,6 +143,52 @@ TEST_CASE("rule values are read in um and held in nm", "[tech]") {
     REQUIRE_THROWS_MATCHES(t.rule("name"), TechError, MessageMatches(ContainsSubstring("name")));
 }
 
+TEST_CASE("a rule given as text is named as not a number", "[tech]") {
+    Scratch scratch;
+    const std::string rules = scratch.write("text.json", "{\"techParams\": {\"grid\": 0.005, \"Gat_a\": \"0.13\"}}");
+    const Tech t = Tech::from_files(rules, kit_layers());
+    REQUIRE_THROWS_MATCHES(t.rule("Gat_a"), TechError,
+                           MessageMatches(ContainsSubstring("Gat_a") && ContainsSubstring("not a number") && ContainsSubstring(rules)));
+    REQUIRE_THROWS_MATCHES(t.enclosure("Gat_a"), TechError, MessageMatches(ContainsSubstring("not a number")));
+}
+
+TEST_CASE("a zero or negative rule is refused as not positive", "[tech]") {
+    Scratch scratch;
+    const std::string rules = scratch.write("bad.json",
+        "{\"techParams\": {\"grid\": 0.005, \"Cnt_a\": 0, \"Cnt_b\": 0, \"M1_b\": -0.18, \"M1_d\": -0.09, \"Act_a\": 0.001, \"Act_b\": 0.0004}}");
+    const Tech t = Tech::from_files(rules, kit_layers());
+
+    for (const char* key : {"Cnt_a", "Cnt_b", "M1_b"})
+        REQUIRE_THROWS_MATCHES(t.rule(key), TechError,
+                               MessageMatches(ContainsSubstring(key) && ContainsSubstring("not a positive number") && ContainsSubstring(rules)));
+    REQUIRE_THROWS_MATCHES(t.value("M1_d"), TechError, MessageMatches(ContainsSubstring("M1_d") && ContainsSubstring("not a positive number")));
+    REQUIRE_THROWS_MATCHES(t.length_for_area("M1_d", 200), TechError, MessageMatches(ContainsSubstring("M1_d")));
+
+    // 1 nm is the least value held, and 0.4 nm rounds to nothing
+    CHECK(t.rule("Act_a") == 1);
+    REQUIRE_THROWS_MATCHES(t.rule("Act_b"), TechError, MessageMatches(ContainsSubstring("Act_b") && ContainsSubstring("below 1 nm")));
+}
+
+TEST_CASE("an enclosure may be zero but not negative", "[tech]") {
+    Scratch scratch;
+    const std::string rules = scratch.write("enclosure.json", "{\"techParams\": {\"grid\": 0.005, \"M1_c\": 0, \"V1_c\": -0.01, \"Cnt_c\": 0.07}}");
+    const Tech t = Tech::from_files(rules, kit_layers());
+
+    CHECK(t.enclosure("M1_c") == 0);
+    CHECK(t.enclosure("Cnt_c") == 70);
+    REQUIRE_THROWS_MATCHES(t.enclosure("V1_c"), TechError, MessageMatches(ContainsSubstring("V1_c") && ContainsSubstring("negative")));
+    REQUIRE_THROWS_MATCHES(t.rule("M1_c"), TechError, MessageMatches(ContainsSubstring("not a positive number")));
+}
+
+TEST_CASE("a folder in place of a kit file is named as a folder", "[tech]") {
+    Scratch scratch;
+    const std::string folder = fs::path(scratch.write("marker", "")).parent_path().string();
+    REQUIRE_THROWS_MATCHES(Tech::from_files(folder, kit_layers()), TechError,
+                           MessageMatches(ContainsSubstring(folder) && ContainsSubstring("is a folder")));
+    REQUIRE_THROWS_MATCHES(Tech::from_files(kit_rules(), folder), TechError,
+                           MessageMatches(ContainsSubstring(folder) && ContainsSubstring("is a folder")));
+}
+
 TEST_CASE("a layer missing from the layer properties is named with its file", "[tech]") {
     Scratch scratch;
     std::string xml = read(kit_layers());

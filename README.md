@@ -17,7 +17,7 @@ make test
 
 `make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, and generates every cell and its LEF into build/. `make test` runs the ctest unit tests of the core, the pytest tests in tests/python, `make fingers`, and then `signoff run signoff/baud_slice.toml`.
 
-PDK_ROOT names the folder that holds `ihp-sg13g2`, and PYTHON_EXE a Python 3 interpreter with KLayout's `klayout.db` module. The core reads the kit's rule values and layer numbers at run time, so a missing PDK_ROOT, kit file or key stops it with that name and a non-zero exit.
+PDK_ROOT names the folder that holds `ihp-sg13g2`, and PYTHON_EXE a Python 3 interpreter with KLayout's `klayout.db` module. The core reads the kit's rule values and layer numbers at run time, so a missing PDK_ROOT, kit file or key, or a rule value that is not a positive number, stops it with that name and a non-zero exit.
 
 The project needs `signoff`, which is installed on the machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
@@ -51,14 +51,28 @@ baudgen site [-o DIR]
 baudgen list
 ```
 
-`baudgen cell` writes DIR/NAME.gds and DIR/NAME.lef, in the current folder when no DIR is given. Each device of the cell is drawn with K times its base count of fingers, the fewest that fit its row, and keeps its total W. Where that count would give a finger narrower than the smallest contactable width or off the 5 nm grid, the device takes the largest legal count between its base count and K. baudgen prints the finger count that each device took. Every cell passes the engine's own spacing check before it is written, and a parameter that cannot be drawn is refused with a message that names it, with nothing written. `--shapes` also lists every drawn shape as text, for the GDS read-back test. `baudgen site` writes site.lef, and `baudgen list` names the cells.
+`baudgen cell` writes DIR/NAME.gds and DIR/NAME.lef, in the current folder when no DIR is given, and `baudgen site` writes DIR/site.lef in the same way. `--shapes` also lists every drawn shape as text, for the GDS read-back test, and `baudgen list` names the cells.
+
+Each device has a base count, the fewest fingers that fit its row, and keeps its total W at every count. Devices that share gate columns or diffusion take one count as a group, the largest from their base count up to K times it that gives every one of them a finger on the 5 nm grid, no narrower than the smallest contactable width and no taller than its row. Every device of INV_X1 shares its gates with the other, and so does every device of XOR2_X1, so each cell takes one count. baudgen prints the count that each device took, and the first line of the LEF names the `--nf` that draws the same form again.
+
+Every cell passes the engine's own spacing check before it is written. The outputs are written under unique names beside their targets and moved into place together once all are complete, so a run that fails leaves every earlier file as it was, and runs into one folder at the same time do not disturb each other.
+
+| input | refused when | exit |
+|---|---|---|
+| command line | a command or option that baudgen does not take, an option given twice or without a value | 2 |
+| `--nf K` | K is not written in digits alone, is below 1 or is above 2147483647 | 1 |
+| `-o DIR`, `--shapes FILE` | the value is empty, DIR is a file, FILE is a folder or one of the run's outputs, or a target cannot be written | 1 |
+| cell | NAME is not in the library, or no finger count is legal for a group | 1 |
+| kit | PDK_ROOT is unset, a kit file is missing, unreadable or a folder, or a rule is missing, not a number or not positive (an enclosure may be zero) | 1 |
+
+Each refusal names the option, key or file, and writes nothing.
 
 | cell | function | sites | area (um2) | finger counts built |
 |---|---|---|---|---|
-| INV_X1 | Y = !A | 3 | 5.4432 | 1, 2, 4 |
+| INV_X1 | Y = !A | 3 | 5.4432 | 1, 2, 4 (nf = 3 falls back to 2, and nf = 5 and above to 4) |
 | XOR2_X1 | Y = A ^ B, as AOI21(A, B, NOR(A, B)) | 8 | 14.5152 | 1, 2 |
 
-The areas are those that `signoff run signoff/baud_slice.toml` measured on the committed generators at nf = 1, and equal those of sg13g2_inv_1 and sg13g2_xor2_1. The ten devices of XOR2_X1 share gate columns, so they take one finger count, the largest up to the request that is legal for every device. Its 0.55 um NMOS cannot be split in four on the 5 nm grid, so nf = 4 falls back to 2 fingers, in 15 sites.
+The areas are those that `signoff run signoff/baud_slice.toml` measured on the committed generators at nf = 1, and equal those of sg13g2_inv_1 and sg13g2_xor2_1. Its 0.55 um NMOS cannot be split in four on the 5 nm grid, so nf = 4 falls back to 2 fingers, in 15 sites.
 
 `make fingers` draws every cell at nf = 1, 2 and 4 through the own check and prints the counts.
 
