@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table records each finding of the Design review of the baud-slice plan (R1 to R13) and each case of the issue "Cases from a second review of the plan" (I1 to I4), with the fix now in the plan and the test or run that covers it. The severities of I1 to I4 are the project's own, because the second review gave none. A part that is not built yet keeps its planned fix and says so in the last column.
+This table records each finding of the Design review of the baud-slice plan (R1 to R23, from three rounds) and each case of the issue "Cases from a second review of the plan" (I1 to I4), with the fix now in the plan and the test or run that covers it. The severities of I1 to I4 are the project's own, because the second review gave none. A part that is not built yet keeps its planned fix and says so in the last column.
 
-The layout engine, INV_X1 and XOR2_X1 are built. R2, R3 and I3 are covered by tests of that work, and R5 and R9 bear on it but wait for the fault builds.
+The layout engine, INV_X1 and XOR2_X1 are built. R2, R3, R19 and I3 are covered by tests of that work, and R5 and R9 bear on it but wait for the fault builds.
 
 .. list-table::
    :header-rows: 1
@@ -78,6 +78,56 @@ The layout engine, INV_X1 and XOR2_X1 are built. R2, R3 and I3 are covered by te
      - PRBS_SLICE_X1 has QN, so comparing it with dfrbpq_1 understates the kit's area.
      - low
      - The comparison and the area goal are those of dfrbp_1 and xor2_1.
+     - Not built yet.
+   * - R14
+     - Judged by the project's 10 % clock-to-Q push-out rule, the kit's own sg13g2_dfrbpq_1 schematic needs about 205 ps of setup for a rising D at slow 125 C, so a flip-flop copied from the kit misses the 197 ps setup row before any parasitics.
+     - high
+     - The rule stays. The characteriser's constraint search is run once on the kit's dfrbpq_1 and must land within 5 % of 205 ps, and DFFR_X1 is chosen on a schematic bench at slow 125 C with at most 160 ps setup and 240 ps clock-to-Q.
+     - Not built yet (DFFR_X1 study bench and constraint characterisation).
+   * - R15
+     - Seven PRBS slices with a separate XOR in front of every D close their loop at about 1.4 GHz at the kit's speed, short of the 1.6 GHz row.
+     - high
+     - PRBS_SLICE_X1 merges the XOR into its master stage and has a loop figure of at most 560 ps at slow 125 C, shown on a schematic loop of seven slices before layout.
+     - Not built yet.
+   * - R16
+     - At 2.5 Gb/s the SER4 hand-over from the half-rate to the full-rate stage takes 806 to 895 ps against an 800 ps period, inside the failing band of R10.
+     - high
+     - The hand-over has a budget of 680 ps at slow 125 C. The divider drives only its inverter and two buffers, WCLK has its own CLKBUF_X2, SER2_X1's select is one sized stage, and a schematic SER4 is stepped up from 0.5 Gb/s before tiling.
+     - Not built yet.
+   * - R17
+     - ORFS removes buffers during timing-driven global placement, so the routed block would lose the clock and port buffers that the benches assume.
+     - high
+     - Every instance of the block's netlist is marked dont_touch before global placement, and a test checks that each one is still in the final database.
+     - Not built yet.
+   * - R18
+     - Characterisation by the plan's rules needs about 5,000 ngspice runs at two corners, and loading models alone takes more than the 20 minute budget on 2 cores.
+     - high
+     - One run holds many points (a .control loop with alter, the bisection inside the deck), searches stop below 0.5 ps or 2 % with a 0.1 ps floor, and the budget is measured on 2 cores with each characterisation issue.
+     - Not built yet (characteriser).
+   * - R19
+     - Counting fingers device by device breaks shared gate columns. XOR2_X1 at nf = 4 would put 2 NMOS fingers under 4 PMOS fingers, and INV_X1 at nf = 7 was refused because its PMOS alone could take 7.
+     - high
+     - Devices that share gate columns or diffusion form a group and take one count, the largest from their base count up to the request that is legal for every device of the group. INV_X1 and XOR2_X1 both draw with one group.
+     - The ctest cases "a finger group takes the largest count legal for every device" (0.55 um with 1.0 um at nf = 4, in both orders) and "INV_X1 reports the finger count each device took" (nf = 7, 8 and 16 draw 4), and the pytest case test_a_large_nf_draws_the_count_legal_for_both_devices. The LVS report of each group's count comes with the fingered LVS, which is not built yet.
+   * - R20
+     - Repeating a cell's nf = 1 declaration mirrored can move a net across another's track, so XOR2_X1 would have no nf = 2 form from its nf = 1 declaration.
+     - high
+     - Mirrored repetition serves only where the channels still fit. A cell declares each finger count that needs another arrangement, and each declaration is checked against the reference.
+     - XOR2_X1 draws its nf = 2 form from a generator of its own, which signoff's drc and lvs judge through signoff/baud_slice_fingers.toml. The row builder and its declaration check are not built yet.
+   * - R21
+     - One band track and one poly line on each side cannot bring both clock polarities to the NMOS and PMOS sides of a flip-flop's two opposite transmission-gate pairs.
+     - high
+     - A cell has three Metal1 channels (the band and the space between each rail and the devices standing against the band) and two poly lines that a split column may cut into segments. DFFR_X1 is worked out channel by channel on paper before the builder is written.
+     - Not built yet (DFFR_X1 and the row builder).
+   * - R22
+     - Inside one ngspice run, a measure that fails keeps the previous step's value and ngspice still exits 0, so a bisection reads a failed step as a pass and reports too small a setup.
+     - high
+     - Each step sets its measure vectors to a failing value first, decides capture from the output at a fixed time and prints one line, and a search whose printed lines or step count differ from what it ran fails.
+     - Not built yet (constraint characterisation).
+   * - R23
+     - The first routed block has no clock buffer and no tie cell from the library, and ORFS needs both for clock tree synthesis and tie repair.
+     - high
+     - CLKBUF_X2, TIE_X1 and FILL_X1 are built with the first routed block.
      - Not built yet.
    * - I1
      - The PRBS7 rate bench stops at 20 clocks, before the XOR's second falling case first produces bit 27, so a rate can pass at which every run fails there.
