@@ -1,12 +1,14 @@
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-CELLS := INV_X1 XOR2_X1
 FINGERS := 1 2 4
 BUILD := build
 CORE := $(BUILD)/core
 BAUDGEN := $(CORE)/baudgen
 APT_PACKAGES := cmake g++ make libboost-dev nlohmann-json3-dev catch2 rsync
+
+# The cell list is read from baudgen inside each recipe, after the core target has built it.
+READ_CELLS := cells=$$($(BAUDGEN) list); test -n "$$cells" || { echo "$(BAUDGEN) list names no cells" >&2; exit 1; }
 
 .PHONY: all deps core cells fingers lef picture test unit pytest signoff clean
 
@@ -26,14 +28,14 @@ core:
 cells: core
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
 	$(BAUDGEN) site -o $(BUILD)/lef
-	@set -e; for c in $(CELLS); do \
+	@set -e; $(READ_CELLS); for c in $$cells; do \
 	  $(BAUDGEN) cell $$c --nf 1 -o $(BUILD)/gds; \
 	  mv $(BUILD)/gds/$$c.lef $(BUILD)/lef/$$c.lef; \
 	done
 
 # every cell at nf = 1, 2 and 4 through the own check, with its finger counts
 fingers: core
-	@set -e; for c in $(CELLS); do for k in $(FINGERS); do \
+	@set -e; $(READ_CELLS); for c in $$cells; do for k in $(FINGERS); do \
 	  $(BAUDGEN) cell $$c --nf $$k -o $(BUILD)/fingers/nf$$k; \
 	done; done
 
@@ -42,7 +44,8 @@ lef: cells
 
 picture: cells
 	@mkdir -p $(BUILD)/picture
-	klayout -zz -r doc/picture.py -rd gds_dir=$(BUILD)/gds -rd out_dir=$(BUILD)/picture -rd cells="$(CELLS)"
+	set -e; $(READ_CELLS); \
+	klayout -zz -r doc/picture.py -rd gds_dir=$(BUILD)/gds -rd out_dir=$(BUILD)/picture -rd cells="$$cells"
 
 unit: core
 	cd $(CORE) && ctest --output-on-failure --no-tests=error

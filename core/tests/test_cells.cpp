@@ -5,6 +5,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
+#include <filesystem>
 #include <string>
 #include <vector>
 
@@ -17,6 +18,8 @@ using baud::Coord;
 using baud::ParameterError;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::MessageMatches;
+
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -40,10 +43,15 @@ bool any_note(const Cell& cell, const std::string& text) {
 
 }
 
-TEST_CASE("the library registers INV_X1 and XOR2_X1", "[cells]") {
-    auto names = registered();
-    CHECK(std::find(names.begin(), names.end(), "INV_X1") != names.end());
-    CHECK(std::find(names.begin(), names.end(), "XOR2_X1") != names.end());
+TEST_CASE("the library registers the generator of every folder in cells/", "[cells]") {
+    std::vector<std::string> folders;
+    for (const auto& entry : fs::directory_iterator(BAUD_CELLS_DIR))
+        if (entry.is_directory() && fs::exists(entry.path() / (entry.path().filename().string() + ".cpp")))
+            folders.push_back(entry.path().filename().string());
+    std::sort(folders.begin(), folders.end());
+
+    REQUIRE_FALSE(folders.empty());
+    CHECK(registered() == folders);
 }
 
 void check_built(const std::string& name, int nf) {

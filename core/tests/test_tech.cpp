@@ -204,11 +204,15 @@ TEST_CASE("the kit's grid is 5 nm", "[tech]") {
 
 TEST_CASE("length_for_area gives the shortest grid length that meets the area rule", "[tech]") {
     const baud::Tech& t = baud::tech();
-    // Metal2 0.20 um wide needs 0.144 / 0.20 = 0.72 um, exactly on the grid
-    CHECK(t.length_for_area("Mn_d", 200) == 720);
-    // Metal1 0.21 um wide needs 0.09 / 0.21 = 0.4286 um, rounded up to 0.43
-    CHECK(t.length_for_area("M1_d", 210) == 430);
-    CHECK(430 * 210 >= 90000);
-    CHECK(425 * 210 < 90000);
-    CHECK_THROWS_AS(t.length_for_area("NoSuchRule", 200), baud::TechError);
+
+    // Metal2 pin at Mn.a, 0.144 um2 / 0.20 um = 0.72 um, already on the grid
+    CHECK(t.length_for_area("Mn_d", t.rule("Mn_a")) == 720);
+
+    // contact column Metal1 at Cnt.a, 0.09 um2 / 0.16 um = 0.5625 um, up to 0.565 um
+    CHECK(t.length_for_area("M1_d", t.rule("Cnt_a")) == 565);
+
+    // gate at Gat.a, 0.09 um2 / 0.13 um = 0.6923 um, up to 0.695 um
+    CHECK(t.length_for_area("Gat_e", t.rule("Gat_a")) == 695);
+
+    CHECK_THROWS_AS(t.length_for_area("NoSuchRule", t.rule("Mn_a")), baud::TechError);
 }

@@ -1,6 +1,5 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_exception.hpp>
-#include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
@@ -27,7 +26,6 @@ using baud::Coord;
 using baud::Rect;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::MessageMatches;
-using Catch::Matchers::WithinAbs;
 
 namespace fs = std::filesystem;
 
@@ -38,7 +36,6 @@ const baud::Tech& kit() { return baud::tech(); }
 struct LefPin {
     std::string direction;
     std::string use;
-    std::map<std::string, double> antenna;
     std::vector<std::pair<std::string, Rect>> ports;
 };
 
@@ -97,11 +94,19 @@ LefMacro parse_lef(const std::string& text) {
             macro.pins[pin].direction = w.at(1);
         } else if (!pin.empty() && w[0] == "USE") {
             macro.pins[pin].use = w.at(1);
-        } else if (!pin.empty() && w[0].rfind("ANTENNA", 0) == 0 && w[0] != "ANTENNAMODEL") {
-            macro.pins[pin].antenna[w[0]] = std::stod(w.at(1));
         }
     }
     return macro;
+}
+
+// the lines of one PIN block, from PIN to its END
+std::string pin_text(const std::string& lef, const std::string& pin) {
+    const auto from = lef.find("\n  PIN " + pin + "\n");
+    REQUIRE(from != std::string::npos);
+    const std::string end = "\n  END " + pin + "\n";
+    const auto to = lef.find(end, from);
+    REQUIRE(to != std::string::npos);
+    return lef.substr(from, to + end.size() - from);
 }
 
 baud::Region metal(const Cell& cell, const std::string& layer, const std::optional<std::string>& net = std::nullopt) {
@@ -235,31 +240,20 @@ TEST_CASE("the obstructions and pins of INV_X1 cover all its metal", "[writers]"
 }
 
 TEST_CASE("the antenna areas of INV_X1 match the hand values", "[writers]") {
-    const Cell& cell = inverter();
-    const LefMacro lef = parse_lef(baud::lef_macro(cell, "test"));
+    const std::string text = baud::lef_macro(inverter(), "test");
 
-    // A drives the gates of MN0 (w = 0.74 um) and MP0 (w = 1.12 um), l = 0.13 um
-    const double gate_area = (0.74 + 1.12) * 0.13;
-    REQUIRE_THAT(gate_area, WithinAbs(0.2418, 1e-9));
-    REQUIRE(kit().rule("Gat_a") == 130);
+    // A drives the gates of MN0 and MP0, (0.74 + 1.12) x 0.13 = 0.2418 um2
+    const std::string a = pin_text(text, "A");
+    CHECK_THAT(a, ContainsSubstring("\n    ANTENNAGATEAREA 0.2418 ;\n"));
 
-    // Y is the drain of one finger in each row; a single finger's drain
-    // reaches Cnt.c + Cnt.a + Cnt.f = 0.07 + 0.16 + 0.11 = 0.34 um past its gate
-    const double drain_length = 0.34;
-    REQUIRE(kit().rule("Cnt_c") + kit().rule("Cnt_a") + kit().rule("Cnt_f") == 340);
-    const double diffusion_area = drain_length * (0.74 + 1.12);
-    REQUIRE_THAT(diffusion_area, WithinAbs(0.6324, 1e-9));
-
-    const LefPin& a = lef.pins.at("A");
-    const LefPin& y = lef.pins.at("Y");
-    REQUIRE(a.antenna.count("ANTENNAGATEAREA") == 1);
-    REQUIRE(y.antenna.count("ANTENNADIFFAREA") == 1);
-    CHECK_THAT(a.antenna.at("ANTENNAGATEAREA"), WithinAbs(gate_area, 5e-5));
-    CHECK_THAT(y.antenna.at("ANTENNADIFFAREA"), WithinAbs(diffusion_area, 5e-5));
+    // Y is the drain of one finger in each row, which reaches Cnt.c + Cnt.a + Cnt.f
+    // = 0.34 um past its gate, so 0.34 x (0.74 + 1.12) = 0.6324 um2
+    const std::string y = pin_text(text, "Y");
+    CHECK_THAT(y, ContainsSubstring("\n    ANTENNADIFFAREA 0.6324 ;\n"));
 
     // each area belongs to one direction only
-    CHECK(a.antenna.count("ANTENNADIFFAREA") == 0);
-    CHECK(y.antenna.count("ANTENNAGATEAREA") == 0);
+    CHECK_THAT(a, !ContainsSubstring("ANTENNADIFFAREA"));
+    CHECK_THAT(y, !ContainsSubstring("ANTENNAGATEAREA"));
 }
 
 TEST_CASE("write_gds writes whole records from HEADER to ENDLIB", "[writers]") {

@@ -65,35 +65,71 @@ def generate(run, tmp_path, cell, nf):
     return out / f"{cell}.gds", listing
 
 
-@pytest.mark.parametrize("cell, nf", [("INV_X1", 1), ("INV_X1", 2), ("INV_X1", 4), ("XOR2_X1", 1), ("XOR2_X1", 2), ("XOR2_X1", 4)])
-def test_gds_holds_exactly_the_generated_shapes(run, listed_cells, tmp_path, cell, nf):
-    assert cell in listed_cells
+def edited_copy(gds, cell_name, out, edit):
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    edit(layout, layout.cell(cell_name))
+    layout.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("nf", [1, 2, 4])
+def test_gds_holds_exactly_the_generated_shapes(run, tmp_path, cell, nf):
     gds, listing = generate(run, tmp_path, cell, nf)
     compare(gds, listing, cell)
 
 
+def test_inv_x1_gds_holds_its_boundary_and_contacts(run, tmp_path):
+    gds, _ = generate(run, tmp_path, "INV_X1", 1)
+    shapes = gds_shapes(gds, "INV_X1")
+
+    boundary = [shape[3:] for shape in shapes.elements() if shape[:3] == (189, 4, "box")]
+    assert boundary == [(0, 0, 1440, 3780)]
+
+    # Cont is 6/0. Three sites give three tap cuts under each rail, 6 in all. A finger
+    # of width w takes (w - 2 x 0.07 + 0.18) / (0.16 + 0.18) cuts a column, rounded down,
+    # so 2 for the 0.74 um NMOS and 3 for the 1.12 um PMOS. Two columns a row make 10,
+    # and the gate contact adds 1, 17 in all.
+    contacts = sum(count for shape, count in shapes.items() if shape[:3] == (6, 0, "box"))
+    assert contacts == 17
+
+
 def test_missing_gds_fails_the_comparison(run, tmp_path):
-    _, listing = generate(run, tmp_path, "INV_X1", 1)
+    gds, listing = generate(run, tmp_path, "INV_X1", 1)
+    compare(gds, listing, "INV_X1")
+
+    # at nf = 8 baudgen refuses INV_X1 and writes no GDS
+    refused = run("cell", "INV_X1", "--nf", 8, "-o", tmp_path / "refused")
+    assert refused.returncode != 0
     with pytest.raises(FileNotFoundError):
-        compare(tmp_path / "none.gds", listing, "INV_X1")
+        compare(tmp_path / "refused" / "INV_X1.gds", listing, "INV_X1")
 
 
 def test_a_dropped_or_added_shape_fails_the_comparison(run, tmp_path):
     gds, listing = generate(run, tmp_path, "INV_X1", 1)
-    lines = listing.read_text().splitlines()
-    assert len(lines) > 1
+    compare(gds, listing, "INV_X1")
 
-    dropped = tmp_path / "dropped.shapes"
-    dropped.write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(AssertionError):
-        compare(gds, dropped, "INV_X1")
+    boundary_layer = kdb.LayerInfo(189, 4)
+    boundary = kdb.Box(0, 0, 1440, 3780)
 
-    doubled = tmp_path / "doubled.shapes"
-    doubled.write_text("\n".join(lines + lines[:1]) + "\n")
-    with pytest.raises(AssertionError):
-        compare(gds, doubled, "INV_X1")
+    def drop_boundary(layout, top):
+        shapes = top.shapes(layout.layer(boundary_layer))
+        found = [shape for shape in shapes.each() if shape.bbox() == boundary]
+        assert len(found) == 1
+        shapes.erase(found[0])
+
+    dropped = edited_copy(gds, "INV_X1", tmp_path / "dropped.gds", drop_boundary)
+    with pytest.raises(AssertionError, match=r"missing \[\(189, 4, 'box', 0, 0, 1440, 3780\)\], extra \[\]"):
+        compare(dropped, listing, "INV_X1")
+
+    def add_boundary(layout, top):
+        top.shapes(layout.layer(boundary_layer)).insert(boundary)
+
+    added = edited_copy(gds, "INV_X1", tmp_path / "added.gds", add_boundary)
+    with pytest.raises(AssertionError, match=r"missing \[\], extra \[\(189, 4, 'box', 0, 0, 1440, 3780\)\]"):
+        compare(added, listing, "INV_X1")
 
     empty = tmp_path / "empty.shapes"
     empty.write_text("")
-    with pytest.raises(AssertionError):
+    with pytest.raises(AssertionError, match="lists no shapes"):
         compare(gds, empty, "INV_X1")

@@ -5,9 +5,9 @@ from pathlib import Path
 root = Path(__file__).resolve().parents[2]
 
 
-def test_picture_renders_each_cell(tmp_path):
+def test_picture_renders_each_cell(tmp_path, listed_cells):
     gds = root / "build" / "gds"
-    cells = ["INV_X1", "XOR2_X1"]
+    cells = listed_cells
     for cell in cells:
         assert (gds / f"{cell}.gds").is_file(), f"{cell}.gds is missing; run make first"
     result = subprocess.run(

@@ -37,7 +37,7 @@ The project needs `signoff`, which is installed on the machine and is not part o
 
 | target | result |
 |---|---|
-| `make picture` | renders INV_X1 and XOR2_X1 into build/ with `klayout -zz` |
+| `make picture` | renders every cell that `baudgen list` names into build/ with `klayout -zz` |
 | `make lef` | regenerates the committed LEF in lef/ from the core |
 | `make fingers` | draws every cell at nf = 1, 2 and 4 through the own check |
 
@@ -72,6 +72,7 @@ The areas are those that `signoff run signoff/baud_slice.toml` measured on the c
 | verilog/ | committed function models |
 | doc/ | slice template, design review table, descriptions of parts not built yet |
 | signoff/ | signoff configuration, locked limits, pending list |
-| tests/python | pytest tests of baudgen, the GDS read-back and the picture script |
+| tests/python | pytest tests of baudgen, the GDS read-back, the picture script and the cell lists of the signoff configurations |
+| tests/cases | the project's own test inputs, such as signoff configurations with a wrong cell list |
 
-The Catch2 tests write their own inputs to a temporary folder. tests/cases (the project's own inputs), tests/fixtures (inputs from elsewhere) and tests/faults (deliberate faults for signoff) come with the first tests that need them.
+The Catch2 tests write their own inputs to a temporary folder. tests/fixtures (inputs from elsewhere) and tests/faults (deliberate faults for signoff) come with the first tests that need them.
