@@ -8,7 +8,7 @@ CORE := $(BUILD)/core
 BAUDGEN := $(CORE)/baudgen
 APT_PACKAGES := cmake g++ make libboost-dev nlohmann-json3-dev catch2 rsync
 
-.PHONY: all deps core cells fingers lef picture test unit pytest signoff clean
+.PHONY: all deps core cells fingers lef picture test unit pytest signoff signoff-fingers clean
 
 all: deps core cells
 
@@ -53,7 +53,13 @@ pytest: cells
 signoff: cells
 	signoff run signoff/baud_slice.toml
 
-test: all unit pytest fingers signoff
+# Every variant runs even when an earlier one fails, so that one CI run shows all of them.
+signoff-fingers: fingers
+	@status=0; for k in $(filter-out 1,$(FINGERS)); do \
+	  signoff run signoff/baud_slice_fingers.toml -D nf=$$k || status=1; \
+	done; exit $$status
+
+test: all unit pytest fingers signoff signoff-fingers
 
 clean:
 	rm -rf $(BUILD)

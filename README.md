@@ -15,11 +15,13 @@ make
 make test
 ```
 
-`make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, and generates every cell and its LEF into build/. `make test` runs the ctest unit tests of the core, the pytest tests in tests/python, `make fingers`, and then `signoff run signoff/baud_slice.toml`.
+`make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, and generates every cell and its LEF into build/. `make test` runs the ctest unit tests of the core, the pytest tests in tests/python, `make fingers`, `signoff run signoff/baud_slice.toml` and then `make signoff-fingers`.
 
 PDK_ROOT names the folder that holds `ihp-sg13g2`, and PYTHON_EXE a Python 3 interpreter with KLayout's `klayout.db` module. The core reads the kit's rule values and layer numbers at run time, so a missing PDK_ROOT, kit file or key stops it with that name and a non-zero exit.
 
 The project needs `signoff`, which is installed on the machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff/baud_slice_fingers.toml judges the forms that `make fingers` draws at nf = 2, its default, and at nf = 4 with `-D nf=4`. Both take the same cell list, reference CDL and Verilog. The fingered forms go through drc, abutment, lvs, pex, lef, original and logic. The area goals are those of the nf = 1 forms, and the specification benches, the Liberty and the routed block are not built for the fingered forms, so those items stay open with their reasons in signoff/pending under baud_slice_fingers.
 
 | tool | used for |
 |---|---|
@@ -40,6 +42,7 @@ The project needs `signoff`, which is installed on the machine and is not part o
 | `make picture` | renders INV_X1 and XOR2_X1 into build/ with `klayout -zz` |
 | `make lef` | regenerates the committed LEF in lef/ from the core |
 | `make fingers` | draws every cell at nf = 1, 2 and 4 through the own check |
+| `make signoff-fingers` | runs signoff/baud_slice_fingers.toml at nf = 2 and at nf = 4, and fails when either run fails |
 
 signoff's rebuilt check compares lef/ with the LEF just built, so a change to the core or to a generator is committed together with the output of `make lef`.
 
@@ -71,7 +74,7 @@ The areas are those that `signoff run signoff/baud_slice.toml` measured on the c
 | lef/ | committed LEF of every cell, with site.lef defining CoreSite |
 | verilog/ | committed function models |
 | doc/ | slice template, design review table, descriptions of parts not built yet |
-| signoff/ | signoff configuration, locked limits, pending list |
+| signoff/ | signoff configurations at nf = 1 and for the fingered forms, locked limits, pending list |
 | tests/python | pytest tests of baudgen, the GDS read-back and the picture script |
 
 The Catch2 tests write their own inputs to a temporary folder. tests/cases (the project's own inputs), tests/fixtures (inputs from elsewhere) and tests/faults (deliberate faults for signoff) come with the first tests that need them.
