@@ -10,7 +10,7 @@ APT_PACKAGES := cmake g++ make libboost-dev nlohmann-json3-dev catch2 rsync
 # The cell list is read from baudgen inside each recipe, after the core target has built it.
 READ_CELLS := cells=$$($(BAUDGEN) list); test -n "$$cells" || { echo "$(BAUDGEN) list names no cells" >&2; exit 1; }
 
-.PHONY: all deps core cells fingers lef picture test unit pytest signoff clean
+.PHONY: all deps core cells fingers lef picture test unit pytest signoff signoff-fingers clean
 
 all: deps core cells
 
@@ -56,7 +56,13 @@ pytest: cells
 signoff: cells
 	signoff run signoff/baud_slice.toml
 
-test: all unit pytest fingers signoff
+# Every variant runs even when an earlier one fails, so that one CI run shows all of them.
+signoff-fingers: fingers
+	@status=0; for k in $(filter-out 1,$(FINGERS)); do \
+	  signoff run signoff/baud_slice_fingers.toml -D nf=$$k || status=1; \
+	done; exit $$status
+
+test: all unit pytest fingers signoff signoff-fingers
 
 clean:
 	rm -rf $(BUILD)
