@@ -110,6 +110,7 @@ Coord Tech::snap_up(Coord value) const {
 }
 
 Coord Tech::length_for_area(const std::string& area_rule, Coord width) const {
+    if (width <= 0) throw std::invalid_argument("length_for_area: width " + std::to_string(width) + " nm is not positive");
     const Coord area = static_cast<Coord>(std::llround(value(area_rule) * 1e6));
     return snap_up((area + width - 1) / width);
 }

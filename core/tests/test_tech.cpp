@@ -261,4 +261,6 @@ TEST_CASE("length_for_area gives the shortest grid length that meets the area ru
     CHECK(t.length_for_area("Gat_e", t.rule("Gat_a")) == 695);
 
     CHECK_THROWS_AS(t.length_for_area("NoSuchRule", t.rule("Mn_a")), baud::TechError);
+    CHECK_THROWS_AS(t.length_for_area("M1_d", 0), std::invalid_argument);
+    CHECK_THROWS_AS(t.length_for_area("M1_d", -160), std::invalid_argument);
 }

@@ -98,8 +98,8 @@ def test_missing_gds_fails_the_comparison(run, tmp_path):
     gds, listing = generate(run, tmp_path, "INV_X1", 1)
     compare(gds, listing, "INV_X1")
 
-    # at nf = 8 baudgen refuses INV_X1 and writes no GDS
-    refused = run("cell", "INV_X1", "--nf", 8, "-o", tmp_path / "refused")
+    # at nf = 0 baudgen refuses INV_X1 and writes no GDS
+    refused = run("cell", "INV_X1", "--nf", 0, "-o", tmp_path / "refused")
     assert refused.returncode != 0
     with pytest.raises(FileNotFoundError):
         compare(tmp_path / "refused" / "INV_X1.gds", listing, "INV_X1")
