@@ -24,11 +24,9 @@ Cell build_inverter(const std::string& name, const Tech& t, int nf, Coord wn, Co
 
     // both devices share every gate column
     const FingerChoice fingers = choose_group_fingers(t, {{"MN", wn, base_n, s.nmos_row()}, {"MP", wp, base_p, s.pmos_row()}}, nf);
-    const FingerChoice& fn = fingers;
-    const FingerChoice& fp = fingers;
 
-    MosStack nmos{"sg13_lv_nmos", wn, l, fn.count, StackMode::parallel, {"A"}, {"VSS", "Y"}, s.nmos_row()};
-    MosStack pmos{"sg13_lv_pmos", wp, l, fp.count, StackMode::parallel, {"A"}, {"VDD", "Y"}, s.pmos_row()};
+    MosStack nmos{"sg13_lv_nmos", wn, l, fingers.count, StackMode::parallel, {"A"}, {"VSS", "Y"}, s.nmos_row()};
+    MosStack pmos{"sg13_lv_pmos", wp, l, fingers.count, StackMode::parallel, {"A"}, {"VDD", "Y"}, s.pmos_row()};
     Chain n = nmos.chain(t);
     Chain p = pmos.chain(t);
     std::vector<Coord> gaps = shared_gaps(t, {&n, &p});
@@ -85,8 +83,8 @@ Cell build_inverter(const std::string& name, const Tech& t, int nf, Coord wn, Co
     signal_pin(c, t, s, "Y", Direction::output, output_track);
 
     c.drawn_nf = (fingers.count + base_n - 1) / base_n;
-    c.notes.push_back(finger_note(name, "MN sg13_lv_nmos", fn, wn, nf, base_n));
-    c.notes.push_back(finger_note(name, "MP sg13_lv_pmos", fp, wp, nf, base_p));
+    c.notes.push_back(finger_note(name, "MN sg13_lv_nmos", fingers, wn, nf, base_n));
+    c.notes.push_back(finger_note(name, "MP sg13_lv_pmos", fingers, wp, nf, base_p));
     return c;
 }
 

@@ -122,6 +122,11 @@ public:
 
     void commit() {
         std::vector<fs::path> backups(outputs_.size());
+        auto drop_backups = [&] {
+            std::error_code ignored;
+            for (const auto& b : backups)
+                if (!b.empty()) fs::remove(b, ignored);
+        };
         std::size_t placed = 0;
         try {
             for (std::size_t i = 0; i < outputs_.size(); ++i) {
@@ -140,13 +145,10 @@ public:
                 if (backups[i].empty()) fs::remove(outputs_[i].target, ignored);
                 else fs::rename(backups[i], outputs_[i].target, ignored);
             }
-            for (const auto& b : backups)
-                if (!b.empty()) fs::remove(b, ignored);
+            drop_backups();
             throw;
         }
-        std::error_code ignored;
-        for (const auto& b : backups)
-            if (!b.empty()) fs::remove(b, ignored);
+        drop_backups();
         committed_ = true;
     }
 
