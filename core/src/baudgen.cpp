@@ -18,6 +18,7 @@
 #include "check.hpp"
 #include "gds.hpp"
 #include "lef.hpp"
+#include "primitive_cells.hpp"
 #include "primitives.hpp"
 #include "slice.hpp"
 
@@ -27,6 +28,7 @@ namespace {
 
 const char* const usage_text =
     "usage: baudgen cell NAME [--nf K] [--shapes FILE] [-o DIR]\n"
+    "       baudgen primitive NAME [--PARAMETER VALUE ...] [--shapes FILE] [-o DIR]\n"
     "       baudgen site [-o DIR]\n"
     "       baudgen list\n";
 
@@ -196,6 +198,37 @@ int site(const std::vector<std::string>& args) {
     return 0;
 }
 
+// The written primitive carries Metal1 labels on its pins so that it can be extracted on its own.
+int primitive(const std::vector<std::string>& args) {
+    if (args.size() < 2 || args[1].empty() || args[1][0] == '-') throw UsageError("primitive needs a primitive name");
+    const std::string name = args[1];
+    std::set<std::string> known = {"-o", "--shapes"};
+    for (const auto& spec : baud::primitive_parameters(name)) known.insert("--" + spec.name);
+    auto options = parse_options(args, 2, known, "primitive " + name);
+    const fs::path dir = options.count("-o") ? options["-o"] : ".";
+    const std::string shapes = options.count("--shapes") ? options["--shapes"] : "";
+    baud::Parameters parameters;
+    for (const auto& [option, value] : options)
+        if (option != "-o" && option != "--shapes") parameters[option.substr(2)] = value;
+
+    const baud::Tech& t = baud::tech();
+    baud::Cell cell = baud::draw_primitive(name, parameters, t);
+    cell.name = name;
+    baud::label_pins(cell);
+
+    Outputs outputs;
+    outputs.check(dir / (name + ".gds"), "output");
+    if (!shapes.empty()) outputs.check(shapes, "--shapes:");
+    outputs.folder(dir);
+    outputs.stage();
+    baud::write_gds(cell, t, outputs.staged(0));
+    if (!shapes.empty()) write_shapes(cell, t, outputs.staged(1), shapes);
+    outputs.commit();
+
+    std::cout << name << ": " << cell.width / 1000.0 << " x " << cell.height / 1000.0 << " um, own check clean\n";
+    return 0;
+}
+
 int cell(const std::vector<std::string>& args) {
     if (args.size() < 2 || args[1].empty() || args[1][0] == '-') throw UsageError("cell needs a cell name");
     const std::string name = args[1];
@@ -239,6 +272,7 @@ int main(int argc, char** argv) {
         if (args[0] == "list") return list(args);
         if (args[0] == "site") return site(args);
         if (args[0] == "cell") return cell(args);
+        if (args[0] == "primitive") return primitive(args);
         throw UsageError("unknown command '" + args[0] + "'");
     } catch (const UsageError& e) {
         std::cerr << "baudgen: " << e.what() << "\n" << usage_text;
