@@ -50,9 +50,12 @@ signoff's rebuilt check compares lef/ with the LEF just built, so a change to th
 
 ```
 baudgen cell NAME [--nf K] [--shapes FILE] [-o DIR]
+baudgen primitive NAME [--PARAMETER VALUE ...] [--shapes FILE] [-o DIR]
 baudgen site [-o DIR]
 baudgen list
 ```
+
+`baudgen primitive` writes DIR/NAME.gds for one primitive (MosStack, ContactColumn or TapStrip) drawn alone, with the parameters that the PCells show. Lengths are in um and must be whole nm. Every Metal1 piece of a pin net carries a Metal1 text label with the net's name, so that an extraction that joins same-named nets sees one net for each name.
 
 `baudgen cell` writes DIR/NAME.gds and DIR/NAME.lef, in the current folder when no DIR is given, and `baudgen site` writes DIR/site.lef in the same way. `--shapes` also lists every drawn shape as text, for the GDS read-back test, and `baudgen list` names the cells.
 
