@@ -5,12 +5,17 @@ FINGERS := 1 2 4
 BUILD := build
 CORE := $(BUILD)/core
 BAUDGEN := $(CORE)/baudgen
+LVS := $(BUILD)/lvs
 APT_PACKAGES := cmake g++ make libboost-dev nlohmann-json3-dev catch2 rsync
 
 # The cell list is read from baudgen inside each recipe, after the core target has built it.
 READ_CELLS := cells=$$($(BAUDGEN) list); test -n "$$cells" || { echo "$(BAUDGEN) list names no cells" >&2; exit 1; }
 
-.PHONY: all deps core cells fingers lef picture test unit pytest signoff signoff-fingers clean
+# fingered LVS of cell $(1) as make fingers drew it at nf = $(2)
+FINGERED = $(PYTHON_EXE) lvs/fingered.py --cell $(1) --gds $(BUILD)/fingers/nf$(2)/$(1).gds \
+  --reference cells/$(1)/$(1).cdl --run-dir $(LVS)/nf$(2)/$(1)
+
+.PHONY: all deps core cells fingers lvs-fingers lvs-cell lef picture test unit pytest signoff signoff-fingers clean
 
 all: deps core cells
 
@@ -33,11 +38,33 @@ cells: core
 	  mv $(BUILD)/gds/$$c.lef $(BUILD)/lef/$$c.lef; \
 	done
 
-# every cell at nf = 1, 2 and 4 through the own check, with its finger counts
+# every cell at nf = 1, 2 and 4 through the own check, with its finger counts kept beside the GDS
 fingers: core
 	@set -e; $(READ_CELLS); for c in $$cells; do for k in $(FINGERS); do \
-	  $(BAUDGEN) cell $$c --nf $$k -o $(BUILD)/fingers/nf$$k; \
+	  out=$(BUILD)/fingers/nf$$k; mkdir -p $$out; \
+	  $(BAUDGEN) cell $$c --nf $$k -o $$out > $$out/$$c.txt.part || { cat $$out/$$c.txt.part; rm -f $$out/$$c.txt.part; exit 1; }; \
+	  mv $$out/$$c.txt.part $$out/$$c.txt; cat $$out/$$c.txt; \
 	done; done
+
+# Runs go in parallel, one folder each, and every run goes ahead when another fails.
+# Each run leaves its report line and exit status beside its folder.
+lvs-fingers: fingers
+	@$(READ_CELLS); rm -rf $(LVS)/fingers.txt $(addprefix $(LVS)/nf,$(FINGERS)); \
+	for c in $$cells; do for k in $(FINGERS); do echo $$c $$k; done; done \
+	| xargs -L 1 -P $$(nproc) sh -c 'mkdir -p $(LVS)/nf$$1; \
+	  $(call FINGERED,$$0,$$1) --fingers $(BUILD)/fingers/nf$$1/$$0.txt > $(LVS)/nf$$1/$$0.line; \
+	  echo $$? > $(LVS)/nf$$1/$$0.status'; \
+	status=0; for c in $$cells; do for k in $(FINGERS); do \
+	  line=$$(cat $(LVS)/nf$$k/$$c.line 2>/dev/null); \
+	  echo "$${line:-$$c nf=$$k: failed, no report line}" >> $(LVS)/fingers.txt; \
+	  test "$$(cat $(LVS)/nf$$k/$$c.status 2>/dev/null)" = 0 || status=1; \
+	done; done; \
+	cat $(LVS)/fingers.txt; exit $$status
+
+# one cell as the fingers target last drew it, with nothing rebuilt
+lvs-cell:
+	@test -n "$(CELL)" && test -n "$(NF)" || { echo "make lvs-cell needs CELL=NAME and NF=K" >&2; exit 2; }
+	@$(call FINGERED,$(CELL),$(NF)) --nf $(NF)
 
 lef: cells
 	cp $(BUILD)/lef/*.lef lef/
@@ -62,7 +89,7 @@ signoff-fingers: fingers
 	  signoff run signoff/baud_slice_fingers.toml -D nf=$$k || status=1; \
 	done; exit $$status
 
-test: all unit pytest fingers signoff signoff-fingers
+test: all unit pytest fingers lvs-fingers signoff signoff-fingers
 
 clean:
 	rm -rf $(BUILD)

@@ -3,7 +3,7 @@ Design review
 
 This table records each finding of the Design review of the baud-slice plan (R1 to R23, from three rounds) and each case of the issue "Cases from a second review of the plan" (I1 to I4), with the fix now in the plan and the test or run that covers it. The severities of I1 to I4 are the project's own, because the second review gave none. A part that is not built yet keeps its planned fix and says so in the last column.
 
-The layout engine, INV_X1 and XOR2_X1 are built. R2, R3, R19 and I3 are covered by tests of that work, and R5 and R9 bear on it but wait for the fault builds.
+The layout engine, INV_X1, XOR2_X1 and the fingered LVS are built. R1, R2, R3, R19 and I3 are covered by tests of that work, and R5 and R9 bear on it but wait for the fault builds.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The layout engine, INV_X1 and XOR2_X1 are built. R2, R3, R19 and I3 are covered 
      - The fingered LVS compare stage exits 0 on a mismatch, because run_lvs.py only logs the verdict and falls back to extraction when no reference is given.
      - high
      - The compare stage passes both netlists with --no_simplify, and a match counts only when the log holds the deck's line "Congratulations! Netlists match.".
-     - Not built yet. A unit test with a known mismatched pair is planned.
+     - tests/python/test_lvs_driver.py. The verdict fails a log with no verdict line, with the mismatch line, of a net-only run, an empty log and a missing log, and passes a log with the match line. INV_X1 at nf = 2 against a reference with one finger's gate on the wrong net, and against one with a finger at L = 0.135 um, must fail through the driver. ``make lvs-fingers`` runs every cell at nf = 1, 2 and 4.
    * - R2
      - Once the kit's cell LEF is replaced, no LEF defines CoreSite and the routed block cannot be floorplanned.
      - high
@@ -58,7 +58,7 @@ The layout engine, INV_X1 and XOR2_X1 are built. R2, R3, R19 and I3 are covered 
      - A fault that shortens one gate is caught only as a failed build, which signoff does not count as a catch.
      - medium
      - The L fault lengthens one finger to 0.135 um, which both LVS flows reject. The own check refuses any gate shorter than Gat.a allows, so the fault must lengthen.
-     - Not built yet.
+     - Not built yet. The kit's deck already rejects INV_X1 at nf = 2 against a reference with one finger at 0.135 um in tests/python/test_lvs_driver.py, and the normaliser keeps such a pair as two devices.
    * - R10
      - SER4 fails in a band of rates below its highest passing rate, so a bisection can report a rate at which the block fails.
      - medium
@@ -108,7 +108,7 @@ The layout engine, INV_X1 and XOR2_X1 are built. R2, R3, R19 and I3 are covered 
      - Counting fingers device by device breaks shared gate columns. XOR2_X1 at nf = 4 would put 2 NMOS fingers under 4 PMOS fingers, and INV_X1 at nf = 7 was refused because its PMOS alone could take 7.
      - high
      - Devices that share gate columns or diffusion form a group and take one count, the largest from their base count up to the request that is legal for every device of the group. INV_X1 and XOR2_X1 both draw with one group.
-     - The ctest cases "a finger group takes the largest count legal for every device" (0.55 um with 1.0 um at nf = 4, in both orders) and "INV_X1 reports the finger count each device took" (nf = 7, 8 and 16 draw 4), and the pytest case test_a_large_nf_draws_the_count_legal_for_both_devices. The LVS report of each group's count comes with the fingered LVS, which is not built yet.
+     - The ctest cases "a finger group takes the largest count legal for every device" (0.55 um with 1.0 um at nf = 4, in both orders) and "INV_X1 reports the finger count each device took" (nf = 7, 8 and 16 draw 4), and the pytest case test_a_large_nf_draws_the_count_legal_for_both_devices. ``make lvs-fingers`` lists the count that each device or group took in build/lvs/fingers.txt.
    * - R20
      - Repeating a cell's nf = 1 declaration mirrored can move a net across another's track, so XOR2_X1 would have no nf = 2 form from its nf = 1 declaration.
      - high
