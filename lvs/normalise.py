@@ -1,5 +1,7 @@
 import os
+import re
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -18,6 +20,26 @@ class NormaliseError(Exception):
     pass
 
 
+# KLayout's SPICE reader skips a line it does not understand with only a warning
+# on stdout, so the reader runs with both streams caught and any output refuses the file.
+def read_with_warnings(netlist, path):
+    sys.stdout.flush()
+    sys.stderr.flush()
+    saved = {fd: os.dup(fd) for fd in (1, 2)}
+    with tempfile.TemporaryFile() as caught:
+        for fd in saved:
+            os.dup2(caught.fileno(), fd)
+        try:
+            netlist.read(str(path), db.NetlistSpiceReader())
+        finally:
+            for fd, copy in saved.items():
+                os.dup2(copy, fd)
+                os.close(copy)
+        caught.seek(0)
+        text = caught.read().decode(errors="replace")
+    return [line.strip() for line in text.splitlines() if line.strip()]
+
+
 def read_reference(path):
     path = Path(path)
     if not path.is_file():
@@ -29,11 +51,18 @@ def read_reference(path):
     if not text.strip():
         raise NormaliseError(f"reference {path} is empty")
 
+    opened = len(re.findall(rb"^\s*\.subckt\b", text, re.IGNORECASE | re.MULTILINE))
+    closed = len(re.findall(rb"^\s*\.ends\b", text, re.IGNORECASE | re.MULTILINE))
+    if opened != closed:
+        raise NormaliseError(f"reference {path} opens {opened} subcircuits and closes {closed}")
+
     netlist = db.Netlist()
     try:
-        netlist.read(str(path), db.NetlistSpiceReader())
+        warnings = read_with_warnings(netlist, path)
     except RuntimeError as error:
         raise NormaliseError(f"reference {path} cannot be read: {error}") from None
+    if warnings:
+        raise NormaliseError(f"reference {path} has lines that the reader ignored: {'; '.join(warnings)}")
     if not any(True for _ in netlist.each_circuit()):
         raise NormaliseError(f"reference {path} holds no circuit")
     return netlist

@@ -84,7 +84,9 @@ def test_a_reference_with_two_circuits_keeps_only_the_named_one(tmp_path, name, 
 @pytest.mark.parametrize("reference, name, message", [
     ("no_such_reference.cdl", "INV_X1", "no_such_reference.cdl is missing"),
     ("empty.cdl", "INV_X1", "empty.cdl is empty"),
-    ("garbled.cdl", "INV_X1", "garbled.cdl cannot be read"),
+    ("garbled.cdl", "INV_X1", "garbled.cdl opens 1 subcircuits and closes 0"),
+    ("garbled_closed.cdl", "INV_X1", "garbled_closed.cdl cannot be read"),
+    ("ignored_lines.cdl", "INV_X1", "ignored_lines.cdl has lines that the reader ignored: .*line 4.*line 5"),
     ("two_circuits.cdl", "NOCELL_X1", "cell NOCELL_X1 is not in"),
     ("hierarchical.cdl", "BUF_X1", "cell BUF_X1 in .*hierarchical.cdl instantiates INV_X1"),
 ])
