@@ -85,6 +85,28 @@ The areas are those that `signoff run signoff/baud_slice.toml` measured on the c
 
 `make fingers` draws every cell at nf = 1, 2 and 4 through the own check, prints the counts and keeps them beside each GDS.
 
+## Primitives
+
+The cells are built from three primitives, which the PCells and `baudgen primitive` also place alone. A primitive drawn alone sits at the origin and passes the own check before any shape leaves the core. Lengths are in um and must be whole nm.
+
+| primitive | parameter | values | initial |
+|---|---|---|---|
+| MosStack | device | sg13_lv_nmos or sg13_lv_pmos | sg13_lv_nmos |
+| | w | total width, the same at every nf | 0.74 |
+| | l | gate length, at least Gat.a | 0.13 |
+| | nf | fingers, from 1 | 1 |
+| | mode | parallel or series | parallel |
+| | gates | gate nets, one for a parallel stack, one for each position of a series stack | G |
+| | diffusion | the two outer nets, source then drain | S,D |
+| | gate_contacts | none, or alternate for a contacted pad on every gate | none |
+| ContactColumn | bottom | Activ or GatPoly, drawn under the cuts | Activ |
+| | top | Metal1, or Metal2 with Via1 | Metal1 |
+| | length | length of the bottom layer | 0.74 |
+| TapStrip | kind | ptap1 or ntap1 | ptap1 |
+| | length | a whole number of 0.48 um sites | 0.96 |
+
+A MosStack refuses a finger w/nf off the 5 nm grid, below 0.15 um or taller than its device's row in the slice, a diffusion net that is also a gate net, and a source that is its own drain. A series stack of k gates with nf above 1 is nf branches, every other one mirrored, with each inner node strapped in Metal1. The stack does not join the pieces of its outer nets or its gates, which is the wiring's work in a cell. With gate_contacts = alternate, even gates take a pad above the stack and odd gates below it, each clear of the stack's poly, Activ and Metal1.
+
 ## Fingered LVS
 
 The fingered LVS compares each cell as `make fingers` draws it with the cell's hand-written reference, through the kit's own LVS deck. The reference has one M line for each finger, with source and drain in either order. The deck combines the fingers of the layout into one device for each position, and the normaliser lvs/normalise.py combines the reference in the same way, so that one reference serves every finger count.
