@@ -6,6 +6,7 @@
 #include <set>
 
 #include "check.hpp"
+#include "merge.hpp"
 #include "primitives.hpp"
 #include "slice.hpp"
 
@@ -240,9 +241,16 @@ Cell draw_primitive(const std::string& name, const Parameters& given, const Tech
 void label_pins(Cell& cell) {
     std::set<std::string> pins;
     for (const auto& p : cell.pins) pins.insert(p.net);
-    for (const auto& s : cell.shapes) {
-        if (s.layer != "Metal1" || s.purpose != "drawing" || !pins.count(s.net)) continue;
-        cell.labels.push_back({"Metal1", "text", (s.box.x0 + s.box.x1) / 2, (s.box.y0 + s.box.y1) / 2, s.net});
+    for (const auto& net : pins) {
+        Region metal;
+        for (const auto& s : cell.shapes)
+            if (s.layer == "Metal1" && s.purpose == "drawing" && s.net == net) metal.add(s.box);
+
+        // one label for each connected piece, at the centre of a box that lies inside it
+        for (const auto& boxes : metal.polygon_boxes()) {
+            const Rect& inside = boxes.front();
+            cell.labels.push_back({"Metal1", "text", (inside.x0 + inside.x1) / 2, (inside.y0 + inside.y1) / 2, net});
+        }
     }
 }
 

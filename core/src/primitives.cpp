@@ -264,13 +264,14 @@ Cell draw_stack(const MosStack& stack, const Tech& t) {
         const Coord grow = need > f + 2 * cap ? t.snap_up((need - f - 2 * cap + 1) / 2) : 0;
         cell.add("GatPoly", {place.gate_left[i], -cap - grow, place.gate_left[i] + l, f + cap + grow}, chain.gates[i].net);
     }
-    for (auto& r : place.node_metal) {
+    for (std::size_t i = 0; i < place.node_metal.size(); ++i) {
+        Rect& r = place.node_metal[i];
         if (r.empty()) continue;
         const Coord need = t.length_for_area("M1_d", r.width());
         if (r.height() >= need) continue;
         const Coord grow = t.snap_up((need - r.height() + 1) / 2);
         Rect longer{r.x0, r.y0 - grow, r.x1, r.y1 + grow};
-        cell.add("Metal1", longer);
+        cell.add("Metal1", longer, chain.nodes[i].net);
         r = longer;
     }
 
@@ -284,13 +285,33 @@ Cell draw_stack(const MosStack& stack, const Tech& t) {
     Coord strap_y = f + cap + m1_space;
     for (const auto& r : place.node_metal)
         if (!r.empty()) strap_y = std::max(strap_y, r.y1 + m1_space);
-    for (const auto& [net, nodes] : inner) {
+    if (inner.size() == 1) {
+        const auto& [net, nodes] = *inner.begin();
         Coord x0 = place.node_x[nodes.front()] - m1 / 2;
         Coord x1 = place.node_x[nodes.back()] + m1 / 2;
         for (std::size_t i : nodes)
             cell.add("Metal1", {place.node_x[i] - m1 / 2, place.node_metal[i].y0, place.node_x[i] + m1 / 2, strap_y + m1}, net);
         cell.add("Metal1", {x0, strap_y, x1, strap_y + m1}, net);
-        strap_y += m1 + m1_space;
+    }
+
+    // Two or more inner nets would cross in Metal1, so each rises to its own Metal2 bar.
+    const Coord via = t.rule("V1_a");
+    const Coord riser = std::max(m1, via + 2 * t.rule("V1_c"));
+    const Coord bar = std::max(t.rule("Mn_a"), via + 2 * t.rule("Mn_c"));
+    const Coord bar_end = t.rule("Mn_c1");
+    Coord bar_y = strap_y;
+    for (const auto& [net, nodes] : inner) {
+        if (inner.size() == 1) break;
+        const Coord centre = bar_y + bar / 2;
+        for (std::size_t i : nodes) {
+            const Coord x = place.node_x[i];
+            cell.add("Metal1", {x - riser / 2, place.node_metal[i].y0, x - riser / 2 + riser, centre + via / 2 + t.rule("V1_c1")}, net);
+            cell.add("Via1", centred(x, centre, via, via), net);
+        }
+        const Coord x0 = place.node_x[nodes.front()] - via / 2 - bar_end;
+        const Coord x1 = place.node_x[nodes.back()] + via / 2 + bar_end;
+        cell.add("Metal2", {x0, bar_y, x1, bar_y + bar}, net);
+        bar_y += bar + t.rule("Mn_b");
     }
 
     if (is_pmos(stack.device)) {

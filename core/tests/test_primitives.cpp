@@ -3,6 +3,7 @@
 #include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -312,4 +313,37 @@ TEST_CASE("a contact column refuses a layer it does not draw and a span below on
     CHECK_THROWS_WITH(baud::contact_column(cell, t, "Metal1", "Metal2", 0, 0, 500, "S"), Catch::Matchers::ContainsSubstring("bottom layer Metal1"));
     CHECK_THROWS_WITH(baud::contact_column(cell, t, "Activ", "Metal3", 0, 0, 500, "S"), Catch::Matchers::ContainsSubstring("top layer Metal3"));
     CHECK_THROWS_WITH(baud::contact_column(cell, t, "Activ", "Metal1", 0, 0, 295, "S"), Catch::Matchers::ContainsSubstring("length"));
+}
+
+TEST_CASE("a series stack of three or four gates straps each inner net apart from the others", "[primitives]") {
+    const int gates = GENERATE(3, 4);
+    const int nf = GENERATE(2, 3);
+    CAPTURE(gates, nf);
+    std::vector<std::string> names = {"A", "B", "C", "E"};
+    names.resize(gates);
+    MosStack stack = series(nf * 300, nf, names);
+    baud::Cell cell = baud::draw_stack(stack, kit());
+    auto violations = baud::check_cell(cell, kit());
+    INFO(baud::describe(violations));
+    CHECK(violations.empty());
+
+    // each inner net is one Metal2 bar, and no net's metal touches another's on either layer
+    Chain c = stack.chain(kit());
+    std::set<std::string> inner;
+    for (const auto& node : c.nodes)
+        if (node.net != "VSS" && node.net != "Y") inner.insert(node.net);
+    REQUIRE(inner.size() == static_cast<std::size_t>(gates - 1));
+    for (const std::string& layer : {"Metal1", "Metal2"}) {
+        for (const auto& net : inner) {
+            CAPTURE(layer, net);
+            baud::Region mine, others;
+            for (const auto& s : cell.shapes) {
+                if (s.layer != layer) continue;
+                if (s.net == net) mine.add(s.box);
+                else others.add(s.box);
+            }
+            CHECK((mine & others).empty());
+            if (layer == "Metal2") CHECK(mine.polygon_bounds().size() == 1);
+        }
+    }
 }
