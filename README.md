@@ -107,6 +107,8 @@ The cells are built from three primitives, which the PCells and `baudgen primiti
 
 A MosStack refuses a finger w/nf off the 5 nm grid, below 0.15 um or taller than its device's row in the slice, a diffusion net that is also a gate net, and a source that is its own drain. A series stack of k gates with nf above 1 is nf branches, every other one mirrored, with each inner node strapped in Metal1. The stack does not join the pieces of its outer nets or its gates, which is the wiring's work in a cell. With gate_contacts = alternate, even gates take a pad above the stack and odd gates below it, each clear of the stack's poly, Activ and Metal1.
 
+Drawn alone, a primitive has no tie beside it. tests/python/test_primitive_drc.py runs the kit's DRC deck on five primitives and allows only the latch-up rules LU.a and LU.b, which need a tie within 20 um.
+
 ## Fingered LVS
 
 The fingered LVS compares each cell as `make fingers` draws it with the cell's hand-written reference, through the kit's own LVS deck. The reference has one M line for each finger, with source and drain in either order. The deck combines the fingers of the layout into one device for each position, and the normaliser lvs/normalise.py combines the reference in the same way, so that one reference serves every finger count.
