@@ -15,7 +15,7 @@ READ_CELLS := cells=$$($(BAUDGEN) list); test -n "$$cells" || { echo "$(BAUDGEN)
 FINGERED = $(PYTHON_EXE) lvs/fingered.py --cell $(1) --gds $(BUILD)/fingers/nf$(2)/$(1).gds \
   --reference cells/$(1)/$(1).cdl --run-dir $(LVS)/nf$(2)/$(1)
 
-.PHONY: all deps core cells fingers lvs-fingers lvs-cell lef picture test unit pytest signoff signoff-fingers clean
+.PHONY: all deps core cells fingers lvs-fingers lvs-cell probe lef picture test unit pytest signoff signoff-fingers clean
 
 all: deps core cells
 
@@ -66,6 +66,10 @@ lvs-cell:
 	@test -n "$(CELL)" && test -n "$(NF)" || { echo "make lvs-cell needs CELL=NAME and NF=K" >&2; exit 2; }
 	@$(call FINGERED,$(CELL),$(NF)) --nf $(NF)
 
+# a score of MosStack cases drawn from a fixed seed, whose misses do not fail the target
+probe: core
+	$(PYTHON_EXE) lvs/probe.py --seed 1 --count 40 --run-dir $(LVS)/probe --misses $(LVS)/probe/misses.txt
+
 lef: cells
 	cp $(BUILD)/lef/*.lef lef/
 
@@ -89,7 +93,7 @@ signoff-fingers: fingers
 	  signoff run signoff/baud_slice_fingers.toml -D nf=$$k || status=1; \
 	done; exit $$status
 
-test: all unit pytest fingers lvs-fingers signoff signoff-fingers
+test: all unit pytest fingers lvs-fingers probe signoff signoff-fingers
 
 clean:
 	rm -rf $(BUILD)

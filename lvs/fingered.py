@@ -137,7 +137,7 @@ def environment():
     return python, deck
 
 
-def fingered_lvs(cell, gds, reference, run_dir):
+def fingered_lvs(cell, gds, reference, run_dir, implicit_nets=None):
     python, deck = environment()
     for role, path in (("GDS", gds), ("reference", reference)):
         if not Path(path).is_file():
@@ -150,8 +150,9 @@ def fingered_lvs(cell, gds, reference, run_dir):
         shutil.rmtree(folder, ignore_errors=True)
 
     # extract
+    join = ["--implicit_nets", ",".join(implicit_nets)] if implicit_nets else []
     run_stage("extract", [python, deck, "--layout", Path(gds).resolve(), "--topcell", cell, "--net_only",
-                          "--run_dir", folders["extract"]], folders["extract"])
+                          *join, "--run_dir", folders["extract"]], folders["extract"])
     extracted = only_file(folders["extract"], "*_extracted.cir")
     if extracted is None:
         raise DriverError(f"extract stage wrote no extracted netlist in {folders['extract']}")

@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, and generates every cell and its LEF into build/. `make test` runs the ctest unit tests of the core, the pytest tests in tests/python, `make fingers`, `make lvs-fingers`, `signoff run signoff/baud_slice.toml` and then `make signoff-fingers`.
+`make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, and generates every cell and its LEF into build/. `make test` runs the ctest unit tests of the core, the pytest tests in tests/python, `make fingers`, `make lvs-fingers`, `make probe`, `signoff run signoff/baud_slice.toml` and then `make signoff-fingers`.
 
 PDK_ROOT names the folder that holds `ihp-sg13g2`, and PYTHON_EXE a Python 3 interpreter with KLayout's `klayout.db` module. The core reads the kit's rule values and layer numbers at run time, so a missing PDK_ROOT, kit file or key, or a rule value that is not a positive number, stops it with that name and a non-zero exit.
 
@@ -45,6 +45,7 @@ signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff
 | `make fingers` | draws every cell at nf = 1, 2 and 4 through the own check, and keeps what baudgen printed beside each GDS as build/fingers/nfK/NAME.txt |
 | `make lvs-fingers` | runs the fingered LVS on every cell at nf = 1, 2 and 4, writes the report to build/lvs/fingers.txt and prints it, and fails unless every run matches |
 | `make lvs-cell CELL=NAME NF=K` | runs the fingered LVS on build/fingers/nfK/NAME.gds alone, with nothing rebuilt, and fails unless it matches |
+| `make probe` | runs the nf-variant probe at seed 1 and count 40 into build/lvs/probe, writes its misses to build/lvs/probe/misses.txt, and fails only when the probe cannot run |
 | `make signoff-fingers` | runs signoff/baud_slice_fingers.toml at nf = 2 and at nf = 4, and fails when either run fails |
 
 signoff's rebuilt check compares lef/ with the LEF just built, so a change to the core or to a generator is committed together with the output of `make lef`.
@@ -125,6 +126,28 @@ A group that baudgen reports as one count keeps its name, as in `XOR2_X1 nf=4: m
 
 `make lvs-fingers` runs the driver on every cell that `baudgen list` names at nf = 1, 2 and 4, in parallel, with the run folder build/lvs/nfK/NAME. It writes the lines in the order of the list to build/lvs/fingers.txt, prints them, and fails unless every run matches. `make lvs-cell CELL=NAME NF=K` reads only build/fingers/nfK/NAME.gds and the cell's reference, so a fault build that regenerates one cell can run it directly.
 
+## nf-variant probe
+
+The probe lvs/probe.py scores the fingered LVS on MosStack drawn alone over a range of parameters. It draws every case from random.Random(SEED), so that a seed and a count always give the same cases. A case takes a device, nf from 1 to 8, a finger width on the 5 nm grid from 0.15 um to 1.2 um with W as nf times that width, L of 0.13 um or one of 0.15, 0.18, 0.25, 0.5 and 1 um, and a parallel stack or a series stack of two or three gates. The widest fingers are taller than the NMOS row, so some cases are refused by baudgen.
+
+The probe writes each reference from the parameters alone. It has one M line for each gate position of each branch, in a random order and with source and drain in a random order on each line, the inner nodes of a series stack named N1 and N2 by position, and the bulk on a net of its own. The kit's deck makes a pin of every net that carries a text label in the top cell, and baudgen labels the gate nets and the two diffusion nets, so these are the pins of the reference and the bulk and inner nodes stay inside.
+
+Each case is drawn with `baudgen primitive MosStack` and `--gate_contacts alternate`, and runs the three stages of the fingered LVS in its own folder DIR/case_K. The extract stage gets the pin nets as --implicit_nets, through the optional implicit_nets keyword of fingered_lvs, so that the pieces of each pin net are joined.
+
+```
+probe.py --seed S --count N --run-dir DIR [--jobs J] [--misses FILE]
+```
+
+| outcome of a case | counted as |
+|---|---|
+| the deck's verdict line "Congratulations! Netlists match." | pass |
+| baudgen refuses the parameters with exit 1 | refused, listed with baudgen's message |
+| a mismatch, a failed or timed-out stage, or any other exit of baudgen | miss, listed with its parameters and reason |
+
+The first line printed is `nf-variant LVS: P of N passed (R %)`, where N counts every drawn case with the refused ones among them. The next line gives the count of refused cases, and one line follows for each refusal and for each miss. With --misses the probe writes the miss lines to FILE below a first line that names the seed and the count. J defaults to the number of processors. The probe exits 0 when it ran every case, 1 when baudgen or the kit's deck is missing, and 2 on a bad argument.
+
+The probe is a score, and its misses fail neither `make probe` nor `make test`. lvs/probe_misses.txt is a copy of the misses file of `make probe`. Every miss in it is a series stack of three gates at nf of 2 or more, where the vertical strap of the second inner node crosses the horizontal strap of the first in Metal1 and shorts the two nodes.
+
 ## Repository
 
 | folder | content |
@@ -135,8 +158,8 @@ A group that baudgen reports as one count keeps its name, as in `XOR2_X1 nf=4: m
 | verilog/ | committed function models |
 | doc/ | slice template, design review table, descriptions of parts not built yet |
 | signoff/ | signoff configurations at nf = 1 and for the fingered forms, locked limits, pending list |
-| lvs/ | normaliser and driver of the fingered LVS |
-| tests/python | pytest tests of baudgen, the GDS read-back, the picture script, the cell lists of the signoff configurations, and the normaliser and driver of the fingered LVS |
+| lvs/ | normaliser and driver of the fingered LVS, the nf-variant probe and its listed misses |
+| tests/python | pytest tests of baudgen, the GDS read-back, the picture script, the cell lists of the signoff configurations, the normaliser and driver of the fingered LVS, and the probe |
 | tests/cases | the project's own test inputs, such as signoff configurations with a wrong cell list and the references of the fingered LVS tests |
 
 The Catch2 tests write their own inputs to a temporary folder. tests/fixtures (inputs from elsewhere) and tests/faults (deliberate faults for signoff) come with the first tests that need them.
