@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cstdio>
+#include <set>
 #include <sstream>
 
 #include "merge.hpp"
@@ -150,6 +151,25 @@ public:
         }
     }
 
+    // a connected piece of one layer that holds shapes of two named nets
+    void shorts(const std::string& layer) {
+        Region all;
+        for (const auto& s : cell_.shapes)
+            if (s.layer == layer) all.add(s.box);
+        for (const auto& boxes : all.polygon_boxes()) {
+            Region piece(boxes);
+            std::set<std::string> nets;
+            for (const auto& s : cell_.shapes)
+                if (s.layer == layer && !s.net.empty() && piece.covers(s.box)) nets.insert(s.net);
+            if (nets.size() < 2) continue;
+            std::string names;
+            for (const auto& n : nets) names += (names.empty() ? "" : " and ") + n;
+            Rect where = boxes.front();
+            for (const auto& b : boxes) where = {std::min(where.x0, b.x0), std::min(where.y0, b.y0), std::max(where.x1, b.x1), std::max(where.y1, b.y1)};
+            out.push_back({"short", layer + " short joins " + names + " at " + at(where), where});
+        }
+    }
+
     void grid() {
         for (const auto& s : cell_.shapes) {
             const Rect& r = s.box;
@@ -170,6 +190,7 @@ private:
 std::vector<Violation> check_cell(const Cell& cell, const Tech& t) {
     Checker c(cell, t);
     c.grid();
+    for (const char* layer : {"GatPoly", "Metal1", "Metal2"}) c.shorts(layer);
 
     c.width("Activ", "Act_a");
     c.space("Activ", "Act_b");

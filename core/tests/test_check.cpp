@@ -494,3 +494,47 @@ TEST_CASE("M1.e over a run split by a side branch", "[check][!mayfail]") {
                       {"Metal1", {x, run / 2, x + 3 * thin, run / 2 + thin}}});
     fails_only(cell, "M1.e");
 }
+
+TEST_CASE("a piece of one layer that joins two named nets is a short", "[check]") {
+    const Coord w = rule("M1_a");
+    const Coord length = roomy_length(w, "M1_d");
+    const std::string layer = GENERATE("Metal1", "Metal2", "GatPoly");
+    const Coord width = layer == std::string("Metal2") ? rule("Mn_a") : layer == std::string("GatPoly") ? rule("Gat_a") : w;
+    const Coord long_enough = layer == std::string("Metal1") ? length : roomy_length(width, layer == std::string("Metal2") ? "Mn_d" : "Gat_e");
+    CAPTURE(layer);
+    auto shorts = [](const Cell& c) {
+        int n = 0;
+        for (const auto& v : baud::check_cell(c, kit())) n += v.rule == "short";
+        return n;
+    };
+
+    SECTION("overlapping shapes of two nets, in either order") {
+        const std::string first = GENERATE("A", "B");
+        const std::string second = first == "A" ? "B" : "A";
+        Cell c;
+        c.add(layer, {0, 0, width, long_enough}, first);
+        c.add(layer, {0, long_enough - width, long_enough, long_enough}, second);
+        CHECK(shorts(c) == 1);
+    }
+    SECTION("shapes of two nets that only touch") {
+        Cell c;
+        c.add(layer, {0, 0, width, long_enough}, "A");
+        c.add(layer, {width, 0, 2 * width, long_enough}, "B");
+        CHECK(shorts(c) == 1);
+    }
+    SECTION("an unnamed shape that bridges two nets") {
+        Cell c;
+        c.add(layer, {0, 0, width, long_enough}, "A");
+        c.add(layer, {3 * width, 0, 4 * width, long_enough}, "B");
+        c.add(layer, {0, 0, 4 * width, width});
+        CHECK(shorts(c) == 1);
+    }
+    SECTION("one net in several shapes, and two nets apart") {
+        Cell c;
+        c.add(layer, {0, 0, width, long_enough}, "A");
+        c.add(layer, {0, 0, long_enough, width}, "A");
+        c.add(layer, {0, 0, long_enough, width});
+        c.add(layer, {long_enough + 10 * width, 0, long_enough + 11 * width, long_enough}, "B");
+        CHECK(shorts(c) == 0);
+    }
+}
