@@ -157,9 +157,11 @@ def run_case(case, case_dir, baudgen, reference=None):
     return Outcome(case, "pass" if matched else "miss", reason)
 
 
+# A refused case is counted apart and left out of the score, which counts only the cases that baudgen drew.
 def tally(outcomes):
     statuses = [outcome.status for outcome in outcomes]
-    return statuses.count("pass"), len(statuses), statuses.count("refused")
+    refused = statuses.count("refused")
+    return statuses.count("pass"), len(statuses) - refused, refused
 
 
 def score_line(outcomes):
@@ -170,7 +172,7 @@ def score_line(outcomes):
 
 def report(outcomes):
     _, drawn, refused = tally(outcomes)
-    lines = [score_line(outcomes), f"refused by baudgen: {refused} of {drawn}"]
+    lines = [score_line(outcomes), f"refused by baudgen: {refused} of {drawn + refused}"]
     lines += [f"refused {outcome.line()}" for outcome in outcomes if outcome.status == "refused"]
     lines += [f"miss {outcome.line()}" for outcome in outcomes if outcome.status == "miss"]
     return lines
