@@ -5,12 +5,13 @@ FINGERS := 1 2 4
 BUILD := build
 CORE := $(BUILD)/core
 BAUDGEN := $(CORE)/baudgen
+CORE_LIBRARY := $(abspath $(CORE))/libbaudcore.so
 APT_PACKAGES := cmake g++ make libboost-dev nlohmann-json3-dev catch2 rsync
 
 # The cell list is read from baudgen inside each recipe, after the core target has built it.
 READ_CELLS := cells=$$($(BAUDGEN) list); test -n "$$cells" || { echo "$(BAUDGEN) list names no cells" >&2; exit 1; }
 
-.PHONY: all deps core cells fingers lef picture test unit pytest signoff signoff-fingers clean
+.PHONY: all deps core cells fingers lef picture pcells test unit pytest signoff signoff-fingers clean
 
 all: deps core cells
 
@@ -47,6 +48,11 @@ picture: cells
 	set -e; $(READ_CELLS); \
 	klayout -zz -r doc/picture.py -rd gds_dir=$(BUILD)/gds -rd out_dir=$(BUILD)/picture -rd cells="$$cells"
 
+# the PCells against baudgen primitive, then the example layout
+pcells: core
+	BAUD_CORE=$(CORE_LIBRARY) klayout -zz -r tests/klayout/test_pcells.py -rd baudgen=$(BAUDGEN)
+	BAUD_CORE=$(CORE_LIBRARY) klayout -zz -r pcells/example.py -rd gds=$(BUILD)/pcells/example.gds
+
 unit: core
 	cd $(CORE) && ctest --output-on-failure --no-tests=error
 
@@ -62,7 +68,7 @@ signoff-fingers: fingers
 	  signoff run signoff/baud_slice_fingers.toml -D nf=$$k || status=1; \
 	done; exit $$status
 
-test: all unit pytest fingers signoff signoff-fingers
+test: all unit pytest pcells fingers signoff signoff-fingers
 
 clean:
 	rm -rf $(BUILD)

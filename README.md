@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, and generates every cell and its LEF into build/. `make test` runs the ctest unit tests of the core, the pytest tests in tests/python, `make fingers`, `signoff run signoff/baud_slice.toml` and then `make signoff-fingers`.
+`make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, and generates every cell and its LEF into build/. `make test` runs the ctest unit tests of the core, the pytest tests in tests/python, `make pcells`, `make fingers`, `signoff run signoff/baud_slice.toml` and then `make signoff-fingers`.
 
 PDK_ROOT names the folder that holds `ihp-sg13g2`, and PYTHON_EXE a Python 3 interpreter with KLayout's `klayout.db` module. The core reads the kit's rule values and layer numbers at run time, so a missing PDK_ROOT, kit file or key, or a rule value that is not a positive number, stops it with that name and a non-zero exit.
 
@@ -31,6 +31,7 @@ signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff
 | nlohmann-json (nlohmann-json3-dev) | reading the kit's tech JSON |
 | Catch2 (catch2) | unit tests of the core under ctest |
 | KLayout's Python module in $PYTHON_EXE | reading written GDS back in tests |
+| KLayout, run as `klayout -zz` | the PCell test and example, and `make picture` |
 | pytest | tests of the Python code |
 | signoff | sign-off of every cell |
 | Magic, netgen, KLayout | DRC, LVS and extraction, run by signoff |
@@ -42,6 +43,7 @@ signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff
 | `make picture` | renders every cell that `baudgen list` names into build/ with `klayout -zz` |
 | `make lef` | regenerates the committed LEF in lef/ from the core |
 | `make fingers` | draws every cell at nf = 1, 2 and 4 through the own check |
+| `make pcells` | runs the PCell test in tests/klayout against `baudgen primitive` and writes build/pcells/example.gds |
 | `make signoff-fingers` | runs signoff/baud_slice_fingers.toml at nf = 2 and at nf = 4, and fails when either run fails |
 
 signoff's rebuilt check compares lef/ with the LEF just built, so a change to the core or to a generator is committed together with the output of `make lef`.
@@ -79,17 +81,51 @@ The areas are those that `signoff run signoff/baud_slice.toml` measured on the c
 
 `make fingers` draws every cell at nf = 1, 2 and 4 through the own check and prints the counts.
 
+## PCells in KLayout
+
+The KLayout library BaudSlice (pcells/baudslice.py) offers the primitives MosStack, ContactColumn and TapStrip as PCells. It takes each PCell's parameters, their order, initial values and choices from libbaudcore.so, and every shape comes from the core through its C interface. A PCell therefore draws the shapes that `baudgen primitive NAME` draws with the same parameters, less the Metal1 pin labels that baudgen adds. Lengths are entered as text in um and reach the core unchanged, so a length that is not a whole number of nm is refused, not rounded.
+
+The library serves layouts of technology sg13g2 only. It loads libbaudcore.so from the path in BAUD_CORE, or else from build/core/ of the repository that holds pcells/. A missing library stops the loading with a message that names the path.
+
+### Placing primitives by hand
+
+1. Build the core with `make core`.
+2. Start KLayout in edit mode with the kit's technology and the library.
+   ```
+   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm pcells/baudslice.py
+   ```
+   KLAYOUT_PATH brings the kit's technology sg13g2 with its layer properties and its own PCell libraries, and `-rm` registers BaudSlice before the main window opens.
+3. Create a layout of technology sg13g2 with File > New Layout, or open one.
+4. Choose the instance tool, select library BaudSlice and a primitive, set its parameters on the PCell page and place it.
+
+A parameter that the core refuses leaves the instance without shapes. KLayout writes the core's message into its log and as a text on its error layer at the instance origin, for example "CoreError: MosStack: w = 0.7405 um is not a whole number of nm".
+
+### Scripts and the test
+
+A script adds pcells/ to sys.path, calls `baudslice.load()` and places a primitive with `layout.create_cell(NAME, "BaudSlice", PARAMETERS)`, as pcells/example.py does. It gives lengths as strings too, because the C interface rounds a number to nine significant digits before it reads the length. `klayout -zz` knows the technology sg13g2 only when KLAYOUT_PATH names the kit's folder, but a layout whose technology_name is set to sg13g2 is served in either case.
+
+`make pcells` builds the core and runs two scripts in `klayout -zz`.
+
+| script | result |
+|---|---|
+| tests/klayout/test_pcells.py | one PASS or FAIL line for each check, a count of failures, and a non-zero exit on any failure |
+| pcells/example.py | build/pcells/example.gds with MosStack in parallel and in series, ContactColumn to Metal2, and TapStrip as ntap1 and ptap1 |
+
+The test places a MosStack at nf = 2, a ContactColumn to Metal2 and an ntap1 TapStrip, and compares each with the GDS that `baudgen primitive` writes for the same parameters. Every layer that either side holds must have an empty XOR and the same number of shapes on both sides. It also checks that the parameters match the core's list, that a layout of another technology gets no BaudSlice PCell, that w = 0.7405 um and nf = 0 draw nothing and show the core's message, and that a missing libbaudcore.so is refused with its path. KLayout logs the two refused placements as ERROR lines, and these lines are expected.
+
 ## Repository
 
 | folder | content |
 |---|---|
 | core/ | C++17 layout engine, `baudgen`, CMake, Catch2 tests |
+| pcells/ | the KLayout PCell library BaudSlice and its example script |
 | cells/NAME/ | generator source, hand-written reference CDL with split fingers, cell description (pins, directions, function) |
 | lef/ | committed LEF of every cell, with site.lef defining CoreSite |
 | verilog/ | committed function models |
 | doc/ | slice template, design review table, descriptions of parts not built yet |
 | signoff/ | signoff configurations at nf = 1 and for the fingered forms, locked limits, pending list |
 | tests/python | pytest tests of baudgen, the GDS read-back, the picture script and the cell lists of the signoff configurations |
+| tests/klayout | the PCell test, run in `klayout -zz` |
 | tests/cases | the project's own test inputs, such as signoff configurations with a wrong cell list |
 
 The Catch2 tests write their own inputs to a temporary folder. tests/fixtures (inputs from elsewhere) and tests/faults (deliberate faults for signoff) come with the first tests that need them.
