@@ -6,6 +6,7 @@ BUILD := build
 CORE := $(BUILD)/core
 BAUDGEN := $(CORE)/baudgen
 LVS := $(BUILD)/lvs
+CORE_LIBRARY := $(abspath $(CORE))/libbaudcore.so
 APT_PACKAGES := cmake g++ make libboost-dev nlohmann-json3-dev catch2 rsync
 
 # The cell list is read from baudgen inside each recipe, after the core target has built it.
@@ -15,7 +16,7 @@ READ_CELLS := cells=$$($(BAUDGEN) list); test -n "$$cells" || { echo "$(BAUDGEN)
 FINGERED = $(PYTHON_EXE) lvs/fingered.py --cell $(1) --gds $(BUILD)/fingers/nf$(2)/$(1).gds \
   --reference cells/$(1)/$(1).cdl --run-dir $(LVS)/nf$(2)/$(1)
 
-.PHONY: all deps core cells fingers lvs-fingers lvs-cell probe lef picture test unit pytest signoff signoff-fingers clean
+.PHONY: all deps core cells fingers lvs-fingers lvs-cell probe lef picture pcells test unit pytest signoff signoff-fingers clean
 
 all: deps core cells
 
@@ -78,6 +79,11 @@ picture: cells
 	set -e; $(READ_CELLS); \
 	klayout -zz -r doc/picture.py -rd gds_dir=$(BUILD)/gds -rd out_dir=$(BUILD)/picture -rd cells="$$cells"
 
+# the PCells against baudgen primitive, then the example layout
+pcells: core
+	BAUD_CORE=$(CORE_LIBRARY) klayout -zz -r tests/klayout/test_pcells.py -rd baudgen=$(BAUDGEN)
+	BAUD_CORE=$(CORE_LIBRARY) klayout -zz -r pcells/example.py -rd gds=$(BUILD)/pcells/example.gds
+
 unit: core
 	cd $(CORE) && ctest --output-on-failure --no-tests=error
 
@@ -93,7 +99,7 @@ signoff-fingers: fingers
 	  signoff run signoff/baud_slice_fingers.toml -D nf=$$k || status=1; \
 	done; exit $$status
 
-test: all unit pytest fingers lvs-fingers probe signoff signoff-fingers
+test: all unit pytest pcells fingers lvs-fingers probe signoff signoff-fingers
 
 clean:
 	rm -rf $(BUILD)

@@ -19,14 +19,19 @@ char* copy_out(const json& j) {
     return out;
 }
 
-// A JSON number is written with nine significant digits and then read as an exact length,
-// so that a value off the nm grid is refused rather than rounded.
+// A JSON number is written with the fewest digits that read back to the same
+// double, as Python's json writes it, and then read as an exact length, so that
+// 0.7400000001 is refused rather than rounded to 0.74.
 std::string as_text(const std::string& key, const json& value) {
     if (value.is_string()) return value.get<std::string>();
     if (value.is_number_integer()) return std::to_string(value.get<long long>());
     if (value.is_number_float()) {
+        const double number = value.get<double>();
         char buffer[64];
-        std::snprintf(buffer, sizeof buffer, "%.9g", value.get<double>());
+        for (int digits = 1; digits <= 17; ++digits) {
+            std::snprintf(buffer, sizeof buffer, "%.*g", digits, number);
+            if (std::strtod(buffer, nullptr) == number) break;
+        }
         return buffer;
     }
     throw baud::ParameterError(key + ": give a string or a number, not " + std::string(value.type_name()));

@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, and generates every cell and its LEF into build/. `make test` runs the ctest unit tests of the core, the pytest tests in tests/python, `make fingers`, `make lvs-fingers`, `make probe`, `signoff run signoff/baud_slice.toml` and then `make signoff-fingers`.
+`make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, and generates every cell and its LEF into build/. `make test` runs the ctest unit tests of the core, the pytest tests in tests/python, `make pcells`, `make fingers`, `make lvs-fingers`, `make probe`, `signoff run signoff/baud_slice.toml` and then `make signoff-fingers`.
 
 PDK_ROOT names the folder that holds `ihp-sg13g2`, and PYTHON_EXE a Python 3 interpreter with KLayout's `klayout.db` module. The core reads the kit's rule values and layer numbers at run time, so a missing PDK_ROOT, kit file or key, or a rule value that is not a positive number, stops it with that name and a non-zero exit.
 
@@ -32,6 +32,7 @@ signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff
 | Catch2 (catch2) | unit tests of the core under ctest |
 | KLayout's Python module in $PYTHON_EXE | reading written GDS back in tests, and the normaliser of the fingered LVS |
 | the kit's LVS deck (libs.tech/klayout/tech/lvs/run_lvs.py) | extraction and comparison in the fingered LVS |
+| KLayout, run as `klayout -zz` | the PCell test and example, and `make picture` |
 | pytest | tests of the Python code |
 | signoff | sign-off of every cell |
 | Magic, netgen, KLayout | DRC, LVS and extraction, run by signoff |
@@ -46,6 +47,7 @@ signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff
 | `make lvs-fingers` | runs the fingered LVS on every cell at nf = 1, 2 and 4, writes the report to build/lvs/fingers.txt and prints it, and fails unless every run matches |
 | `make lvs-cell CELL=NAME NF=K` | runs the fingered LVS on build/fingers/nfK/NAME.gds alone, with nothing rebuilt, and fails unless it matches |
 | `make probe` | runs the nf-variant probe at seed 1 and count 40 into build/lvs/probe, writes its misses to build/lvs/probe/misses.txt, and fails only when the probe cannot run |
+| `make pcells` | runs the PCell test in tests/klayout against `baudgen primitive` and writes build/pcells/example.gds |
 | `make signoff-fingers` | runs signoff/baud_slice_fingers.toml at nf = 2 and at nf = 4, and fails when either run fails |
 
 signoff's rebuilt check compares lef/ with the LEF just built, so a change to the core or to a generator is committed together with the output of `make lef`.
@@ -174,18 +176,52 @@ The probe is a score, and its misses fail neither `make probe` nor `make test`. 
 
 Its first run at seed 1 missed four cases, every one a series stack of three gates at nf of 2 or more. The vertical strap of the second inner node crossed the horizontal strap of the first in Metal1 and shorted the two nodes. The primitive now takes each inner net of such a stack up to its own Metal2 bar, and the own check reports any piece of GatPoly, Metal1 or Metal2 that joins two named nets, which refuses the old drawing of these cases.
 
+## PCells in KLayout
+
+The KLayout library BaudSlice (pcells/baudslice.py) offers the primitives MosStack, ContactColumn and TapStrip as PCells. It takes each PCell's parameters, their order, initial values and choices from libbaudcore.so, and every shape comes from the core through its C interface. A PCell therefore draws the shapes that `baudgen primitive NAME` draws with the same parameters, less the Metal1 pin labels that baudgen adds. Lengths are entered as text in um and reach the core unchanged, so a length that is not a whole number of nm is refused, not rounded.
+
+The library serves layouts of technology sg13g2 only. It loads libbaudcore.so from the path in BAUD_CORE, or else from build/core/ of the repository that holds pcells/. A missing library stops the loading with a message that names the path.
+
+### Placing primitives by hand
+
+1. Build the core with `make core`.
+2. Start KLayout in edit mode with the kit's technology and the library.
+   ```
+   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm pcells/baudslice.py
+   ```
+   KLAYOUT_PATH brings the kit's technology sg13g2 with its layer properties and its own PCell libraries, and `-rm` registers BaudSlice before the main window opens.
+3. Create a layout of technology sg13g2 with File > New Layout, or open one.
+4. Choose the instance tool, select library BaudSlice and a primitive, set its parameters on the PCell page and place it.
+
+A parameter that the core refuses leaves the instance without shapes. KLayout writes the core's message into its log and as a text on its error layer at the instance origin, for example "CoreError: MosStack: w = 0.7405 um is not a whole number of nm".
+
+### Scripts and the test
+
+A script adds pcells/ to sys.path, calls `baudslice.load()` and places a primitive with `layout.create_cell(NAME, "BaudSlice", PARAMETERS)`, as pcells/example.py does. It may give a length as a number or as text. The C interface writes a number with the fewest digits that read back to the same double and then reads it exactly, so 0.1 + 0.2 in Python is refused where the text "0.3" is drawn. `klayout -zz` knows the technology sg13g2 only when KLAYOUT_PATH names the kit's folder, but a layout whose technology_name is set to sg13g2 is served in either case.
+
+`make pcells` builds the core and runs two scripts in `klayout -zz`.
+
+| script | result |
+|---|---|
+| tests/klayout/test_pcells.py | one PASS or FAIL line for each check, a count of failures, and a non-zero exit on any failure |
+| pcells/example.py | build/pcells/example.gds with MosStack in parallel and in series, ContactColumn to Metal2, and TapStrip as ntap1 and ptap1 |
+
+The test places a MosStack at nf = 2, a ContactColumn to Metal2 and an ntap1 TapStrip, and compares each with the GDS that `baudgen primitive` writes for the same parameters. Every layer that either side holds must have an empty XOR and the same number of shapes on both sides. It also checks that the parameters match the core's list, that a layout of another technology gets no BaudSlice PCell, that w = 0.7405 um and nf = 0 draw nothing and show the core's message, and that a missing libbaudcore.so is refused with its path. KLayout logs the two refused placements as ERROR lines, and these lines are expected.
+
 ## Repository
 
 | folder | content |
 |---|---|
 | core/ | C++17 layout engine, `baudgen`, CMake, Catch2 tests |
+| pcells/ | the KLayout PCell library BaudSlice and its example script |
 | cells/NAME/ | generator source, hand-written reference CDL with split fingers, cell description (pins, directions, function) |
 | lef/ | committed LEF of every cell, with site.lef defining CoreSite |
 | verilog/ | committed function models |
 | doc/ | slice template, design review table, descriptions of parts not built yet |
 | signoff/ | signoff configurations at nf = 1 and for the fingered forms, locked limits, pending list |
 | lvs/ | normaliser and driver of the fingered LVS, the nf-variant probe and its listed misses |
-| tests/python | pytest tests of baudgen, the GDS read-back, the picture script, the cell lists of the signoff configurations, the normaliser and driver of the fingered LVS, and the probe |
+| tests/python | pytest tests of baudgen and its primitives, the GDS read-back, the picture script, the cell lists of the signoff configurations, the kit's DRC on primitives drawn alone, the normaliser and driver of the fingered LVS, and the probe |
+| tests/klayout | the PCell test, run in `klayout -zz` |
 | tests/cases | the project's own test inputs, such as signoff configurations with a wrong cell list and the references of the fingered LVS tests |
 
 The Catch2 tests write their own inputs to a temporary folder. tests/fixtures (inputs from elsewhere) and tests/faults (deliberate faults for signoff) come with the first tests that need them.
