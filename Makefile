@@ -3,7 +3,9 @@ export PYTHON_EXE
 
 FINGERS := 1 2 4
 BUILD := build
+BUILD_TYPE := Release
 CORE := $(BUILD)/core
+FAULT_CORE := $(BUILD)/fault
 BAUDGEN := $(CORE)/baudgen
 LVS := $(BUILD)/lvs
 APT_PACKAGES := cmake g++ make libboost-dev nlohmann-json3-dev catch2 rsync
@@ -15,7 +17,7 @@ READ_CELLS := cells=$$($(BAUDGEN) list); test -n "$$cells" || { echo "$(BAUDGEN)
 FINGERED = $(PYTHON_EXE) lvs/fingered.py --cell $(1) --gds $(BUILD)/fingers/nf$(2)/$(1).gds \
   --reference cells/$(1)/$(1).cdl --run-dir $(LVS)/nf$(2)/$(1)
 
-.PHONY: all deps core cells fingers lvs-fingers lvs-cell lef picture test unit pytest signoff signoff-fingers clean
+.PHONY: all deps core cells fingers lvs-fingers lvs-cell fault-cell fault-fingers lef picture test unit pytest signoff signoff-fingers clean
 
 all: deps core cells
 
@@ -27,7 +29,7 @@ deps:
 	@$(PYTHON_EXE) -c "import pytest" 2>/dev/null || $(PYTHON_EXE) -m pip install --disable-pip-version-check pytest
 
 core:
-	cmake -S core -B $(CORE) -DCMAKE_BUILD_TYPE=Release -DBUILD_TESTING=ON -Wno-dev
+	cmake -S core -B $(CORE) -DCMAKE_BUILD_TYPE=$(BUILD_TYPE) -DBUILD_TESTING=ON -Wno-dev
 	cmake --build $(CORE) -j$$(nproc)
 
 cells: core
@@ -66,6 +68,32 @@ lvs-cell:
 	@test -n "$(CELL)" && test -n "$(NF)" || { echo "make lvs-cell needs CELL=NAME and NF=K" >&2; exit 2; }
 	@$(call FINGERED,$(CELL),$(NF)) --nf $(NF)
 
+# signoff plants each fault in a copy in another folder, where the tree in build/core would
+# still build the original sources, so a fault build configures a tree of its own. A tree
+# copied from the original names the original folder and is removed first.
+define FAULT_BAUDGEN
+	rm -rf $(FAULT_CORE)
+	cmake -S core -B $(FAULT_CORE) -DCMAKE_BUILD_TYPE=$(BUILD_TYPE) -DBUILD_TESTING=OFF -Wno-dev
+	cmake --build $(FAULT_CORE) --target baudgen -j$$(nproc)
+endef
+
+# CELL at nf = 1 into build/gds, as make cells draws it, and nothing else
+fault-cell:
+	@test -n "$(CELL)" || { echo "make fault-cell needs CELL=NAME" >&2; exit 2; }
+	$(FAULT_BAUDGEN)
+	@mkdir -p $(FAULT_CORE)/cell $(BUILD)/gds
+	$(FAULT_CORE)/baudgen cell $(CELL) --nf 1 -o $(FAULT_CORE)/cell
+	mv $(FAULT_CORE)/cell/$(CELL).gds $(BUILD)/gds/$(CELL).gds
+
+# CELL at nf = NF into build/fingers/nfNF with its counts, as make fingers draws it, and nothing else
+fault-fingers:
+	@test -n "$(CELL)" && test -n "$(NF)" || { echo "make fault-fingers needs CELL=NAME and NF=K" >&2; exit 2; }
+	$(FAULT_BAUDGEN)
+	@mkdir -p $(FAULT_CORE)/cell $(BUILD)/fingers/nf$(NF)
+	$(FAULT_CORE)/baudgen cell $(CELL) --nf $(NF) -o $(FAULT_CORE)/cell > $(FAULT_CORE)/cell/$(CELL).txt
+	@cat $(FAULT_CORE)/cell/$(CELL).txt
+	mv $(FAULT_CORE)/cell/$(CELL).gds $(FAULT_CORE)/cell/$(CELL).txt $(BUILD)/fingers/nf$(NF)/
+
 lef: cells
 	cp $(BUILD)/lef/*.lef lef/
 
@@ -80,7 +108,8 @@ unit: core
 pytest: cells
 	$(PYTHON_EXE) -m pytest -q tests/python
 
-signoff: cells
+# the faults check runs make lvs-cell on a clean copy, which reads what make fingers drew
+signoff: cells fingers
 	signoff run signoff/baud_slice.toml
 
 # Every variant runs even when an earlier one fails, so that one CI run shows all of them.

@@ -3,7 +3,7 @@ Design review
 
 This table records each finding of the Design review of the baud-slice plan (R1 to R23, from three rounds) and each case of the issue "Cases from a second review of the plan" (I1 to I4), with the fix now in the plan and the test or run that covers it. The severities of I1 to I4 are the project's own, because the second review gave none. A part that is not built yet keeps its planned fix and says so in the last column.
 
-The layout engine, INV_X1, XOR2_X1 and the fingered LVS are built. R1, R2, R3, R19 and I3 are covered by tests of that work, and R5 and R9 bear on it but wait for the fault builds.
+The layout engine, INV_X1, XOR2_X1 and the fingered LVS are built. R1, R2, R3, R19 and I3 are covered by tests of that work, and R5 and R9 by the fault entries of signoff/baud_slice.toml.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ The layout engine, INV_X1, XOR2_X1 and the fingered LVS are built. R1, R2, R3, R
      - A fault build in signoff's copy reuses a CMake tree that names the original sources, so it fails to build or builds the unpatched code.
      - high
      - Each fault configures a fresh tree at the relative path build/fault with testing off, builds only baudgen, regenerates only the patched cell and runs the fingered LVS of that cell alone.
-     - Not built yet.
+     - The fault entries finger_length_lvs, finger_length_fingered, finger_gate_lvs, finger_gate_fingered and normaliser_copy of signoff/baud_slice.toml. Their builds are ``make fault-cell`` and ``make fault-fingers``, which draw one cell through the fresh tree, and signoff's faults check counts each of them as caught.
    * - R6
      - SER2_X1 with a latch transparent while CLK is high sends a stale bit at the start of the high phase.
      - medium
@@ -58,7 +58,7 @@ The layout engine, INV_X1, XOR2_X1 and the fingered LVS are built. R1, R2, R3, R
      - A fault that shortens one gate is caught only as a failed build, which signoff does not count as a catch.
      - medium
      - The L fault lengthens one finger to 0.135 um, which both LVS flows reject. The own check refuses any gate shorter than Gat.a allows, so the fault must lengthen.
-     - Not built yet. The kit's deck already rejects INV_X1 at nf = 2 against a reference with one finger at 0.135 um in tests/python/test_lvs_driver.py, and the normaliser keeps such a pair as two devices.
+     - The fault entries finger_length_lvs, caught by signoff's lvs at nf = 1, and finger_length_fingered, caught by the fingered LVS at nf = 2, both planting tests/faults/finger_length.patch. The kit's deck also rejects INV_X1 at nf = 2 against a reference with one finger at 0.135 um in tests/python/test_lvs_driver.py, and the normaliser keeps such a pair as two devices.
    * - R10
      - SER4 fails in a band of rates below its highest passing rate, so a bisection can report a rate at which the block fails.
      - medium

@@ -45,6 +45,8 @@ signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff
 | `make fingers` | draws every cell at nf = 1, 2 and 4 through the own check, and keeps what baudgen printed beside each GDS as build/fingers/nfK/NAME.txt |
 | `make lvs-fingers` | runs the fingered LVS on every cell at nf = 1, 2 and 4, writes the report to build/lvs/fingers.txt and prints it, and fails unless every run matches |
 | `make lvs-cell CELL=NAME NF=K` | runs the fingered LVS on build/fingers/nfK/NAME.gds alone, with nothing rebuilt, and fails unless it matches |
+| `make fault-cell CELL=NAME` | draws NAME at nf = 1 into build/gds through a fresh core tree in build/fault, for a planted fault |
+| `make fault-fingers CELL=NAME NF=K` | draws NAME at nf = K into build/fingers/nfK with its counts through a fresh core tree in build/fault, for a planted fault |
 | `make signoff-fingers` | runs signoff/baud_slice_fingers.toml at nf = 2 and at nf = 4, and fails when either run fails |
 
 signoff's rebuilt check compares lef/ with the LEF just built, so a change to the core or to a generator is committed together with the output of `make lef`.
@@ -125,6 +127,18 @@ A group that baudgen reports as one count keeps its name, as in `XOR2_X1 nf=4: m
 
 `make lvs-fingers` runs the driver on every cell that `baudgen list` names at nf = 1, 2 and 4, in parallel, with the run folder build/lvs/nfK/NAME. It writes the lines in the order of the list to build/lvs/fingers.txt, prints them, and fails unless every run matches. `make lvs-cell CELL=NAME NF=K` reads only build/fingers/nfK/NAME.gds and the cell's reference, so a fault build that regenerates one cell can run it directly.
 
+## Planted faults
+
+signoff/baud_slice.toml lists five faults. signoff's faults check applies each patch of tests/faults/ to a copy of the project in another folder, runs the entry's build there, and counts the fault as caught when the named check or command, which passes on a clean copy, fails on the patched one. The CMake tree in the copied build/core still names the original sources, so each build is `make fault-cell` or `make fault-fingers`, which configure a fresh tree in build/fault, build only baudgen and draw only the patched cell into the place that the check or command reads. signoff runs a command on the clean copy without the build, so the command reads what `make fingers` drew, and `make signoff` runs `make fingers` first.
+
+| entry | patch | planted fault | build | caught by |
+|---|---|---|---|---|
+| finger_length_lvs | finger_length.patch | INV_X1's last gate column at L = 0.135 um, placed with that length | `make fault-cell CELL=INV_X1` | signoff's lvs |
+| finger_length_fingered | finger_length.patch | the same | `make fault-fingers CELL=INV_X1 NF=2` | `make lvs-cell CELL=INV_X1 NF=2`, with "INV_X1 nf=2: mismatch" |
+| finger_gate_lvs | finger_gate.patch | one AOI finger of XOR2_X1 on B where the reference has A, its gate column joined to the B poly line | `make fault-cell CELL=XOR2_X1` | signoff's lvs |
+| finger_gate_fingered | finger_gate.patch | the same | `make fault-fingers CELL=XOR2_X1 NF=2` | `make lvs-cell CELL=XOR2_X1 NF=2`, with "XOR2_X1 nf=2: mismatch" |
+| normaliser_copy | normaliser_copy.patch | the normaliser combines a copy of the cell's circuit in a fresh netlist | none | `make lvs-cell CELL=INV_X1 NF=2`, with "uncombined parallel fingers" |
+
 ## Repository
 
 | folder | content |
@@ -138,5 +152,6 @@ A group that baudgen reports as one count keeps its name, as in `XOR2_X1 nf=4: m
 | lvs/ | normaliser and driver of the fingered LVS |
 | tests/python | pytest tests of baudgen, the GDS read-back, the picture script, the cell lists of the signoff configurations, and the normaliser and driver of the fingered LVS |
 | tests/cases | the project's own test inputs, such as signoff configurations with a wrong cell list and the references of the fingered LVS tests |
+| tests/faults | the patches that signoff plants as deliberate faults |
 
-The Catch2 tests write their own inputs to a temporary folder. tests/fixtures (inputs from elsewhere) and tests/faults (deliberate faults for signoff) come with the first tests that need them.
+The Catch2 tests write their own inputs to a temporary folder. tests/fixtures (inputs from elsewhere) comes with the first tests that need it.
