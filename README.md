@@ -48,6 +48,8 @@ signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff
 | `make lvs-cell CELL=NAME NF=K` | runs the fingered LVS on build/fingers/nfK/NAME.gds alone, with nothing rebuilt, and fails unless it matches |
 | `make probe` | runs the nf-variant probe at seed 1 and count 40 into build/lvs/probe, writes its misses to build/lvs/probe/misses.txt, and fails only when the probe cannot run |
 | `make pcells` | runs the PCell test in tests/klayout against `baudgen primitive` and writes build/pcells/example.gds |
+| `make fault-cell CELL=NAME` | draws NAME at nf = 1 into build/gds through a fresh core tree in build/fault, for a planted fault |
+| `make fault-fingers CELL=NAME NF=K` | draws NAME at nf = K into build/fingers/nfK with its counts through a fresh core tree in build/fault, for a planted fault |
 | `make signoff-fingers` | runs signoff/baud_slice_fingers.toml at nf = 2 and at nf = 4, and fails when either run fails |
 
 signoff's rebuilt check compares lef/ with the LEF just built, so a change to the core or to a generator is committed together with the output of `make lef`.
@@ -208,6 +210,18 @@ A script adds pcells/ to sys.path, calls `baudslice.load()` and places a primiti
 
 The test places a MosStack at nf = 2, a ContactColumn to Metal2 and an ntap1 TapStrip, and compares each with the GDS that `baudgen primitive` writes for the same parameters. Every layer that either side holds must have an empty XOR and the same number of shapes on both sides. It also checks that the parameters match the core's list, that a layout of another technology gets no BaudSlice PCell, that w = 0.7405 um and nf = 0 draw nothing and show the core's message, and that a missing libbaudcore.so is refused with its path. KLayout logs the two refused placements as ERROR lines, and these lines are expected.
 
+## Planted faults
+
+signoff/baud_slice.toml lists five faults. signoff's faults check applies each patch of tests/faults/ to a copy of the project in another folder, runs the entry's build there, and counts the fault as caught when the named check or command, which passes on a clean copy, fails on the patched one. The CMake tree in the copied build/core still names the original sources, so each build is `make fault-cell` or `make fault-fingers`, which configure a fresh tree in build/fault, build only baudgen and draw only the patched cell into the place that the check or command reads. signoff runs a command on the clean copy without the build, so the command reads what `make fingers` drew, and `make signoff` runs `make fingers` first.
+
+| entry | patch | planted fault | build | caught by |
+|---|---|---|---|---|
+| finger_length_lvs | finger_length.patch | INV_X1's last gate column at L = 0.135 um, placed with that length | `make fault-cell CELL=INV_X1` | signoff's lvs |
+| finger_length_fingered | finger_length.patch | the same | `make fault-fingers CELL=INV_X1 NF=2` | `make lvs-cell CELL=INV_X1 NF=2`, with "INV_X1 nf=2: mismatch" |
+| finger_gate_lvs | finger_gate.patch | one AOI finger of XOR2_X1 on B where the reference has A, its gate column joined to the B poly line | `make fault-cell CELL=XOR2_X1` | signoff's lvs |
+| finger_gate_fingered | finger_gate.patch | the same | `make fault-fingers CELL=XOR2_X1 NF=2` | `make lvs-cell CELL=XOR2_X1 NF=2`, with "XOR2_X1 nf=2: mismatch" |
+| normaliser_copy | normaliser_copy.patch | the normaliser combines a copy of the cell's circuit in a fresh netlist | none | `make lvs-cell CELL=INV_X1 NF=2`, with "uncombined parallel fingers" |
+
 ## Repository
 
 | folder | content |
@@ -223,5 +237,6 @@ The test places a MosStack at nf = 2, a ContactColumn to Metal2 and an ntap1 Tap
 | tests/python | pytest tests of baudgen and its primitives, the GDS read-back, the picture script, the cell lists of the signoff configurations, the kit's DRC on primitives drawn alone, the normaliser and driver of the fingered LVS, and the probe |
 | tests/klayout | the PCell test, run in `klayout -zz` |
 | tests/cases | the project's own test inputs, such as signoff configurations with a wrong cell list and the references of the fingered LVS tests |
+| tests/faults | the patches that signoff plants as deliberate faults |
 
-The Catch2 tests write their own inputs to a temporary folder. tests/fixtures (inputs from elsewhere) and tests/faults (deliberate faults for signoff) come with the first tests that need them.
+The Catch2 tests write their own inputs to a temporary folder. tests/fixtures (inputs from elsewhere) comes with the first tests that need it.
