@@ -3,7 +3,7 @@ Design review
 
 This table records each finding of the Design review of the baud-slice plan (R1 to R23, from three rounds) and each case of the issue "Cases from a second review of the plan" (I1 to I4), with the fix now in the plan and the test or run that covers it. The severities of I1 to I4 are the project's own, because the second review gave none. A part that is not built yet keeps its planned fix and says so in the last column.
 
-The layout engine, INV_X1, XOR2_X1 and the fingered LVS are built. R1, R2, R3, R19 and I3 are covered by tests of that work, and R5 and R9 by the fault entries of signoff/baud_slice.toml.
+The layout engine, INV_X1, XOR2_X1, the PCells, the fingered LVS and its probe are built. R1, R2, R3, R19 and I3 are covered by tests of that work, and R5 and R9 by the fault entries of signoff/baud_slice.toml.
 
 .. list-table::
    :header-rows: 1

@@ -19,12 +19,6 @@ std::string rule_name(const std::string& key) {
     return out;
 }
 
-std::string um(Coord nm) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%.3f", nm / 1000.0);
-    return buffer;
-}
-
 std::string at(const Rect& r) {
     return "(" + um(r.x0) + ", " + um(r.y0) + ")-(" + um(r.x1) + ", " + um(r.y1) + ")";
 }

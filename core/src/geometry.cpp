@@ -1,6 +1,14 @@
 #include "geometry.hpp"
 
+#include <cstdio>
+
 namespace baud {
+
+std::string um(Coord nm) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.3f", nm / 1000.0);
+    return buffer;
+}
 
 Rect centred(Coord cx, Coord cy, Coord w, Coord h) {
     return {cx - w / 2, cy - h / 2, cx - w / 2 + w, cy - h / 2 + h};

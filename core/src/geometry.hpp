@@ -25,6 +25,9 @@ struct Rect {
 
 Rect centred(Coord cx, Coord cy, Coord w, Coord h);
 
+// nm as um with three decimals, for messages
+std::string um(Coord nm);
+
 struct Shape {
     std::string layer;
     std::string purpose = "drawing";

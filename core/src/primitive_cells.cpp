@@ -14,12 +14,6 @@ namespace baud {
 
 namespace {
 
-std::string um(Coord nm) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%.3f", nm / 1000.0);
-    return buffer;
-}
-
 std::vector<std::string> split(const std::string& text) {
     std::vector<std::string> parts;
     std::string part;

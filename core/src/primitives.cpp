@@ -8,12 +8,6 @@ namespace baud {
 
 namespace {
 
-std::string um(Coord nm) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%.3f", nm / 1000.0);
-    return buffer;
-}
-
 Coord dogbone_pad(const Tech& t) { return t.rule("Cnt_a") + 2 * t.rule("Cnt_c"); }
 
 }
