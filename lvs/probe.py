@@ -141,6 +141,9 @@ def run_case(case, case_dir, baudgen, reference=None):
                                stdin=subprocess.DEVNULL, timeout=BAUDGEN_TIMEOUT)
     except subprocess.TimeoutExpired:
         return Outcome(case, "miss", f"baudgen timed out after {BAUDGEN_TIMEOUT} s")
+    # a kit that baudgen cannot read refuses every case, and that is a failed run, not a refusal
+    if drawn.returncode == 1 and last_line(drawn.stderr).startswith("kit:"):
+        raise ProbeError(f"case {case.number}: baudgen {last_line(drawn.stderr)}")
     if drawn.returncode == 1:
         return Outcome(case, "refused", last_line(drawn.stderr))
     if drawn.returncode != 0:
@@ -222,11 +225,18 @@ def main(argv):
     cases = draw_cases(args.seed, args.count)
     run_dir = Path(args.run_dir)
     width = len(str(args.count))
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        outcomes = list(pool.map(lambda case: run_case(case, run_dir / f"case_{case.number:0{width}d}", baudgen),
-                                 cases))
+    try:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            outcomes = list(pool.map(lambda case: run_case(case, run_dir / f"case_{case.number:0{width}d}", baudgen),
+                                     cases))
+    except ProbeError as error:
+        print(f"probe.py: {error}", file=sys.stderr)
+        return 1
 
     print("\n".join(report(outcomes)))
+    if tally(outcomes)[1] == 0:
+        print("probe.py: baudgen refused every case, so nothing was scored", file=sys.stderr)
+        return 1
     if args.misses:
         Path(args.misses).parent.mkdir(parents=True, exist_ok=True)
         Path(args.misses).write_text(misses_text(outcomes, args.seed, args.count))

@@ -108,3 +108,24 @@ def test_a_missing_baudgen_stops_the_probe(tmp_path, monkeypatch, capsys):
     assert probe.main(["--seed", "1", "--count", "1", "--run-dir", str(tmp_path / "run")]) == 1
     assert "baudgen not found" in capsys.readouterr().err
     assert not (tmp_path / "run").exists()
+
+
+def fake_baudgen(tmp_path, message):
+    script = tmp_path / "baudgen"
+    script.write_text(f"#!/bin/sh\necho 'baudgen: {message}' >&2\nexit 1\n")
+    script.chmod(0o755)
+    return script
+
+
+def test_a_kit_that_baudgen_cannot_read_stops_the_probe(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("BAUDGEN", str(fake_baudgen(tmp_path, "kit: PDK_ROOT is not set")))
+    assert probe.main(["--seed", "1", "--count", "3", "--run-dir", str(tmp_path / "run")]) == 1
+    assert "baudgen kit: PDK_ROOT is not set" in capsys.readouterr().err
+
+
+def test_a_probe_in_which_every_case_is_refused_scores_nothing_and_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("BAUDGEN", str(fake_baudgen(tmp_path, "w/nf = 1.125 um is taller than the NMOS row")))
+    assert probe.main(["--seed", "1", "--count", "3", "--run-dir", str(tmp_path / "run")]) == 1
+    captured = capsys.readouterr()
+    assert "nf-variant LVS: 0 of 0 passed (0.0 %)" in captured.out
+    assert "refused every case" in captured.err

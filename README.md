@@ -172,7 +172,7 @@ probe.py --seed S --count N --run-dir DIR [--jobs J] [--misses FILE]
 | baudgen refuses the parameters with exit 1 | refused, listed with baudgen's message |
 | a mismatch, a failed or timed-out stage, or any other exit of baudgen | miss, listed with its parameters and reason |
 
-The first line printed is `nf-variant LVS: P of N passed (R %)`, where N counts the cases that baudgen drew. A refused case is counted apart on the next line and is neither a pass nor a miss, and one line follows for each refusal and for each miss. With --misses the probe writes the miss lines to FILE below a first line that names the seed and the count. J defaults to the number of processors. The probe exits 0 when it ran every case, 1 when baudgen or the kit's deck is missing, and 2 on a bad argument.
+The first line printed is `nf-variant LVS: P of N passed (R %)`, where N counts the cases that baudgen drew. A refused case is counted apart on the next line and is neither a pass nor a miss, and one line follows for each refusal and for each miss. With --misses the probe writes the miss lines to FILE below a first line that names the seed and the count. J defaults to the number of processors. The probe exits 0 when it ran every case and drew at least one, 1 when baudgen or the kit's deck is missing, baudgen cannot read the kit or baudgen refuses every case, and 2 on a bad argument.
 
 The probe is a score, and its misses fail neither `make probe` nor `make test`. lvs/probe_misses.txt is a copy of the misses file of `make probe`, and it now lists no miss: 35 of the 35 cases that baudgen drew pass and 5 are refused, each an NMOS finger taller than the 0.96 um row.
 
