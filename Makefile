@@ -28,6 +28,7 @@ deps:
 	for p in $(APT_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
 	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $$missing; fi
 	@$(PYTHON_EXE) -c "import pytest" 2>/dev/null || $(PYTHON_EXE) -m pip install --disable-pip-version-check pytest
+	@$(PYTHON_EXE) -c "import liberty.parser" 2>/dev/null || $(PYTHON_EXE) -m pip install --disable-pip-version-check liberty-parser
 
 core:
 	cmake -S core -B $(CORE) -DCMAKE_BUILD_TYPE=$(BUILD_TYPE) -DBUILD_TESTING=ON -Wno-dev
