@@ -18,9 +18,11 @@ READ_CELLS := cells=$$($(BAUDGEN) list); test -n "$$cells" || { echo "$(BAUDGEN)
 FINGERED = $(PYTHON_EXE) lvs/fingered.py --cell $(1) --gds $(BUILD)/fingers/nf$(2)/$(1).gds \
   --reference cells/$(1)/$(1).cdl --run-dir $(LVS)/nf$(2)/$(1)
 
-.PHONY: all deps core cells fingers lvs-fingers lvs-cell probe fault-cell fault-fingers lef picture pcells test unit pytest signoff signoff-fingers clean
+CHAR_CORNERS := typ_1p20V_27C slow_1p08V_125C
 
-all: deps core cells
+.PHONY: all deps core cells extract char lib fingers lvs-fingers lvs-cell probe fault-cell fault-fingers lef picture pcells test unit pytest signoff signoff-fingers clean
+
+all: deps core cells extract char
 
 # install only what is missing
 deps:
@@ -41,6 +43,19 @@ cells: core
 	  $(BAUDGEN) cell $$c --nf 1 -o $(BUILD)/gds; \
 	  mv $(BUILD)/gds/$$c.lef $(BUILD)/lef/$$c.lef; \
 	done
+
+# signoff's extraction is the netlist that its arcs check simulates, so the characteriser reads the same one
+extract: cells
+	@set -e; $(READ_CELLS); signoff extract signoff/baud_slice.toml $$cells
+
+char: extract
+	@set -e; $(READ_CELLS); \
+	$(PYTHON_EXE) char/characterise.py --cells $$cells --corners $(CHAR_CORNERS) --lef $(BUILD)/lef \
+	  --runs $(BUILD)/char -o $(BUILD)/lib
+
+lib: char
+	@mkdir -p lib
+	cp $(addprefix $(BUILD)/lib/baud_slice_,$(addsuffix .lib,$(CHAR_CORNERS))) lib/
 
 # every cell at nf = 1, 2 and 4 through the own check, with its finger counts kept beside the GDS
 fingers: core

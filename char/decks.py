@@ -1,0 +1,140 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from char.corners import header
+
+# The grid and the run lengths are fixed here, never derived from the machine, so every machine writes the same Liberty.
+SLEWS_NS = (0.01, 0.025, 0.05, 0.1, 0.2, 0.4)
+LOADS_PF = (0.001, 0.005, 0.01, 0.02, 0.04, 0.08)
+SLEW_SHARE = 0.6
+START_NS = 0.1
+HALF_PERIOD_NS = 4.0
+MAX_STEP_PS = 2.0
+PRINT_STEP_PS = 1.0
+
+TAG = "baudchar"
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    output: str
+    side: tuple
+    input_high_output: int
+    input_low_output: int
+
+    @property
+    def sense(self):
+        return "positive_unate" if self.input_high_output > self.input_low_output else "negative_unate"
+
+    @property
+    def name(self):
+        side = "".join(f"_{pin}{value}" for pin, value in self.side)
+        return f"{self.related}_{self.output}{side}"
+
+
+def drive(cell_name):
+    match = re.search(r"_X(\d+)$", cell_name)
+    if not match:
+        raise DeckError(f"{cell_name}: the name gives no drive strength (_Xk)")
+    return int(match.group(1))
+
+
+def loads_pf(cell_name):
+    return tuple(load * drive(cell_name) for load in LOADS_PF)
+
+
+def arcs(cell):
+    """Every input pin and side state under which the pin moves an output, in pin and state order."""
+    found = []
+    for output in cell.outputs:
+        for related in cell.inputs:
+            others = [pin for pin in cell.inputs if pin != related]
+            for state in cell.states():
+                if state[related] != 0:
+                    continue
+                low = cell.evaluate(output.name, state)
+                high = cell.evaluate(output.name, {**state, related: 1})
+                if low != high:
+                    found.append(Arc(related, output.name, tuple((pin, state[pin]) for pin in others), high, low))
+    return found
+
+
+def subcircuit_ports(netlist, cell_name):
+    try:
+        text = Path(netlist).read_text()
+    except FileNotFoundError:
+        raise DeckError(f"{netlist}: extracted netlist not found; run make extract") from None
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell_name:
+            return fields[2:]
+    raise DeckError(f"{netlist}: no .subckt {cell_name}")
+
+
+def instance(netlist, cell):
+    ports = subcircuit_ports(netlist, cell.name)
+    known = set(cell.inputs) | {pin.name for pin in cell.outputs} | {"VDD", "VSS"}
+    unknown = [port for port in ports if port not in known]
+    missing = sorted(known - set(ports))
+    if unknown or missing:
+        raise DeckError(f"{netlist}: ports of {cell.name} differ from its description "
+                        f"(unknown {' '.join(unknown) or 'none'}, missing {' '.join(missing) or 'none'})")
+    return f"xdut {' '.join(port.lower() for port in ports)} {cell.name}"
+
+
+def point_file(slew_index, load_index):
+    return f"point_{slew_index}_{load_index}.txt"
+
+
+def timing_deck(cell, corner, netlist, arc):
+    """One transient per grid point, the related pin rising then falling, all run from one .control block."""
+    vdd = corner.vdd
+    start = START_NS * 1e-9
+    half = HALF_PERIOD_NS * 1e-9
+    related = arc.related.lower()
+    lines = [header(corner, f"{cell.name} {arc.name} at {corner.name}"), f'.include "{netlist}"', instance(netlist, cell),
+             f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
+    first_ramp = SLEWS_NS[0] / SLEW_SHARE * 1e-9
+    lines.append(f"v{related} {related} 0 pulse(0 {vdd:g} {start:g} {first_ramp:g} {first_ramp:g} "
+                 f"{half - first_ramp:g} {3 * half:g})")
+    for pin, value in arc.side:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd * value:g}")
+    output = arc.output.lower()
+    lines.append(f"cload {output} 0 {loads_pf(cell.name)[0] * 1e-12:g}")
+
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for slew_index, slew in enumerate(SLEWS_NS):
+        ramp = slew / SLEW_SHARE * 1e-9
+        lines.append(f"alter @v{related}[pulse] = [ 0 {vdd:g} {start:g} {ramp:.6g} {ramp:.6g} "
+                     f"{half - ramp:.6g} {3 * half:g} ]")
+        for load_index, load in enumerate(loads_pf(cell.name)):
+            lines += [
+                f"alter cload = {load * 1e-12:g}",
+                f"tran {PRINT_STEP_PS:g}p {(start + 2 * half):g} 0 {MAX_STEP_PS:g}p",
+                f"wrdata {point_file(slew_index, load_index)} v({related}) v({output}) i(vvdd) i(v{related})",
+                f"echo {TAG} point {slew_index} {load_index}",
+                "destroy all",
+            ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(cell, corner, netlist):
+    lines = [header(corner, f"{cell.name} leakage at {corner.name}"), f'.include "{netlist}"', instance(netlist, cell),
+             f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    for pin in cell.inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 0")
+    lines.append(".control")
+    for index, state in enumerate(cell.states()):
+        for pin in cell.inputs:
+            lines.append(f"alter v{pin.lower()} dc = {corner.vdd * state[pin]:g}")
+        currents = " ".join(f"$&v{pin.lower()}#branch" for pin in cell.inputs)
+        lines += ["op", f"echo {TAG} state {index} $&vvdd#branch {currents}", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
