@@ -1,0 +1,270 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+REPO = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(REPO))
+
+from char import decks  # noqa: E402
+from char.characterise import CharacterisationError, check_points, characterise, main, read_leakage  # noqa: E402
+from char.corners import find_corner, header, spiceinit  # noqa: E402
+from char.description import read_cell  # noqa: E402
+from char.decks import Arc  # noqa: E402
+from char.library import merge_arcs, pin_capacitance, worst  # noqa: E402
+from char.measure import MeasureError, Waveform, crossing, delay_and_slew, read_wrdata  # noqa: E402
+from char.measure_cell import SETTLED_SHARE, ArcResult, check_rail  # noqa: E402
+from char.run import RunError, run_deck  # noqa: E402
+
+VDD = 1.2
+
+
+def ramp(start, duration, rising=True, end=1e-9, points=2001):
+    time = numpy.linspace(0, end, points)
+    share = numpy.clip((time - start) / duration, 0, 1)
+    values = VDD * (share if rising else 1 - share)
+    return time, values
+
+
+# crossings on synthetic waveforms
+
+def test_rising_crossing_is_interpolated():
+    time, values = ramp(100e-12, 100e-12)
+    assert crossing(time, values, 0.6, "rise", 0, 1e-9) == pytest.approx(150e-12, abs=1e-15)
+
+
+def test_falling_crossing_is_interpolated():
+    time, values = ramp(100e-12, 100e-12, rising=False)
+    assert crossing(time, values, 0.6, "fall", 0, 1e-9) == pytest.approx(150e-12, abs=1e-15)
+
+
+def test_crossing_just_inside_the_window_is_found():
+    time, values = ramp(100e-12, 100e-12)
+    assert crossing(time, values, 0.6, "rise", 0, 150.5e-12) == pytest.approx(150e-12, abs=1e-15)
+    assert crossing(time, values, 0.6, "rise", 149.5e-12, 1e-9) == pytest.approx(150e-12, abs=1e-15)
+
+
+def test_crossing_just_outside_the_window_fails():
+    time, values = ramp(100e-12, 100e-12)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        crossing(time, values, 0.6, "rise", 0, 149.5e-12)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        crossing(time, values, 0.6, "rise", 150.5e-12, 1e-9)
+
+
+def test_crossing_in_the_wrong_direction_is_missing():
+    time, values = ramp(100e-12, 100e-12)
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        crossing(time, values, 0.6, "fall", 0, 1e-9)
+
+
+def test_delay_and_slew_of_an_inverting_edge():
+    time, input_values = ramp(100e-12, 50e-12)
+    _, output_values = ramp(130e-12, 100e-12, rising=False)
+    waveform = Waveform(time, {"a": input_values, "y": output_values})
+    delay, slew = delay_and_slew(waveform, "a", "y", VDD, "rise", "fall", 0, 1e-9)
+    assert delay == pytest.approx(180e-12 - 125e-12, abs=1e-15)
+    assert slew == pytest.approx(60e-12, abs=1e-15)
+
+
+def test_delay_and_slew_of_a_rising_output():
+    time, input_values = ramp(100e-12, 50e-12, rising=False)
+    _, output_values = ramp(140e-12, 200e-12)
+    waveform = Waveform(time, {"a": input_values, "y": output_values})
+    delay, slew = delay_and_slew(waveform, "a", "y", VDD, "fall", "rise", 0, 1e-9)
+    assert delay == pytest.approx(240e-12 - 125e-12, abs=1e-15)
+    assert slew == pytest.approx(120e-12, abs=1e-15)
+
+
+def test_output_that_never_switches_fails():
+    time, input_values = ramp(100e-12, 50e-12)
+    waveform = Waveform(time, {"a": input_values, "y": numpy.full_like(time, VDD)})
+    with pytest.raises(MeasureError):
+        delay_and_slew(waveform, "a", "y", VDD, "rise", "fall", 0, 1e-9)
+
+
+def test_rail_check_just_inside_and_just_outside():
+    time = numpy.array([0.0, 1e-9])
+    inside = Waveform(time, {"y": numpy.full(2, VDD * (1 - SETTLED_SHARE * 0.95))})
+    outside = Waveform(time, {"y": numpy.full(2, VDD * (1 - SETTLED_SHARE * 1.05))})
+    check_rail(inside, "y", 0.5e-9, 1, VDD, "test")
+    with pytest.raises(MeasureError, match="not settled"):
+        check_rail(outside, "y", 0.5e-9, 1, VDD, "test")
+
+
+# reading what ngspice wrote
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_wrdata_is_read(tmp_path):
+    path = write(tmp_path / "p.txt", " time v(a) v(y)\n 0 0 1.2\n 1e-12 0.1 1.1\n")
+    waveform = read_wrdata(path, ["v(a)", "v(y)"])
+    assert list(waveform["v(y)"]) == [1.2, 1.1]
+
+
+@pytest.mark.parametrize("text, message", [
+    (" time v(a) v(y)\n 0 0 1.2\n 1e-12 0.1\n", "2 fields"),
+    (" time v(a) v(y)\n 0 0 1.2\n 1e-12 0.1 abc\n", "not a number"),
+    (" time v(a) v(x)\n 0 0 1.2\n 1e-12 0.1 1.1\n", "header"),
+    (" time v(a) v(y)\n 0 0 1.2\n 0 0.1 1.1\n", "does not increase"),
+    (" time v(a) v(y)\n 0 0 1.2\n 1e-12 nan 1.1\n", "not finite"),
+    ("", "empty"),
+])
+def test_garbled_wrdata_fails(tmp_path, text, message):
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(write(tmp_path / "p.txt", text), ["v(a)", "v(y)"])
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(MeasureError, match="No such file"):
+        read_wrdata(tmp_path / "none.txt", ["v(a)"])
+
+
+def test_point_lines_must_match_the_grid():
+    good = [["point", str(i), str(j)] for i in range(len(decks.SLEWS_NS)) for j in range(len(decks.LOADS_PF))]
+    check_points(good)
+    with pytest.raises(MeasureError, match="point lines"):
+        check_points(good[:-1])
+    with pytest.raises(MeasureError, match="point lines"):
+        check_points(list(reversed(good)))
+
+
+def test_leakage_lines_are_read_and_garbled_ones_fail():
+    inverter = read_cell("INV_X1")
+    corner = find_corner("typ_1p20V_27C")
+    values = read_leakage([["state", "0", "-1e-11", "0"], ["state", "1", "-2e-11", "-1e-12"]], inverter, corner)
+    assert [round(value, 6) for _, value in values] == [12.0, 25.2]
+    for lines in ([["state", "0", "-1e-11", "0"]],
+                  [["state", "0", "-1e-11", "x"], ["state", "1", "-2e-11", "0"]],
+                  [["state", "1", "-1e-11", "0"], ["state", "0", "-2e-11", "0"]],
+                  [["state", "0", "-1e-11"], ["state", "1", "-2e-11"]]):
+        with pytest.raises(MeasureError):
+            read_leakage(lines, inverter, corner)
+
+
+# worst picks
+
+def tables_with(value):
+    return {name: [[value] * 6 for _ in range(6)] for name in
+            ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
+def test_worst_table_is_the_greater_in_either_order(first, second):
+    low, high = tables_with(first), tables_with(second)
+    low["cell_rise"][3][4] = 5.0
+    merged = worst([low, high], "cell_rise")
+    assert merged[0][0] == max(first, second)
+    assert merged[3][4] == 5.0 if first < second else merged[3][4] == max(5.0, second)
+
+
+def xor_results(first, second):
+    one = ArcResult(Arc("A", "Y", (("B", 0),), 1, 0), tables_with(first), first, first)
+    two = ArcResult(Arc("A", "Y", (("B", 1),), 0, 1), tables_with(second), second, second)
+    return [one, two]
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.3), (0.3, 0.1)])
+def test_default_group_takes_the_slower_side_state_in_either_order(first, second):
+    groups = merge_arcs(xor_results(first, second))
+    assert [(group[2], group[3]) for group in groups] == [
+        ("positive_unate", "!B"), ("negative_unate", "B"), ("non_unate", "")]
+    assert groups[2][5]["cell_fall"][2][1] == 0.3
+
+
+@pytest.mark.parametrize("first, second", [(0.004, 0.005), (0.005, 0.004)])
+def test_pin_capacitance_is_the_greater_in_either_order(first, second):
+    assert pin_capacitance(xor_results(first, second), "A") == (0.005, 0.005)
+
+
+def test_an_input_without_an_arc_has_no_capacitance():
+    from char.library import LibertyError
+    with pytest.raises(LibertyError, match="moves no output"):
+        pin_capacitance(xor_results(0.1, 0.2), "B")
+
+
+def test_arcs_and_senses_come_from_the_function():
+    found = decks.arcs(read_cell("XOR2_X1"))
+    assert [(arc.name, arc.sense) for arc in found] == [
+        ("A_Y_B0", "positive_unate"), ("A_Y_B1", "negative_unate"),
+        ("B_Y_A0", "positive_unate"), ("B_Y_A1", "negative_unate")]
+    assert [(arc.name, arc.sense) for arc in decks.arcs(read_cell("INV_X1"))] == [("A_Y", "negative_unate")]
+
+
+# deck header and runs
+
+@pytest.mark.parametrize("corner_name", ["typ_1p20V_27C", "slow_1p08V_125C"])
+def test_header_matches_signoff_decks(corner_name):
+    fixture = (REPO / "tests" / "fixtures" / "signoff_header" / f"{corner_name}.sp").read_text().splitlines()
+    ours = header(find_corner(corner_name), "title").splitlines()
+    pdk = str(Path(spiceinit().split("osdi ")[1].split("/ihp-sg13g2/")[0]))
+    assert [line.strip() for line in ours[1:]] == [line.strip().replace("/opt/pdk", pdk) for line in fixture[1:]]
+
+
+def test_spiceinit_matches_signoff_and_sets_one_thread():
+    fixture = (REPO / "tests" / "fixtures" / "signoff_header" / "spiceinit").read_text().splitlines()
+    ours = spiceinit().splitlines()
+    assert ours[0] == "set num_threads=1"
+    assert ours[:-1] == fixture[:-1]
+
+
+def test_one_deck_run_reports_one_thread(tmp_path):
+    corner = find_corner("typ_1p20V_27C")
+    netlist = REPO / "build" / "extracted" / "INV_X1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract", pytrace=False)
+    script = tmp_path / "threads.sh"
+    script.write_text('pid=$$\nwhile [ "$pid" -gt 1 ]; do\n'
+                      '  if [ "$(cat /proc/$pid/comm)" = ngspice ]; then echo "baudchar $(grep Threads /proc/$pid/status)"; exit 0; fi\n'
+                      "  pid=$(awk '{print $4}' /proc/$pid/stat)\ndone\nexit 1\n")
+    deck = decks.timing_deck(read_cell("INV_X1"), corner, netlist, decks.arcs(read_cell("INV_X1"))[0])
+    deck = deck.replace("quit\n", f"shell sh {script}\nquit\n")
+    run_deck(tmp_path / "run", deck)
+
+    # the shell's output reaches ngspice's log, whichever stream it took
+    log = (tmp_path / "run" / "ngspice.log").read_text().splitlines()
+    assert [line.split()[1:] for line in log if line.startswith("baudchar Threads")] == [["Threads:", "1"]]
+
+
+def test_a_failing_ngspice_run_is_an_error(tmp_path):
+    with pytest.raises(RunError):
+        run_deck(tmp_path / "run", "* broken\nx1 a b nosuchcell\n.control\nrun\nquit\n.endc\n.end\n")
+    assert (tmp_path / "run" / "ngspice.log").is_file()
+
+
+def test_missing_extracted_netlist_stops_with_cell_and_corner(tmp_path, monkeypatch):
+    import char.characterise as characterise_module
+    monkeypatch.setattr(characterise_module, "REPO", tmp_path)
+    with pytest.raises(CharacterisationError, match="INV_X1 at typ_1p20V_27C.*not found"):
+        characterise(["INV_X1"], ["typ_1p20V_27C"], tmp_path / "runs", REPO / "lef", 1)
+
+
+def test_a_failed_deck_writes_no_liberty(tmp_path, monkeypatch):
+    import char.characterise as characterise_module
+
+    def broken(*args, **kwargs):
+        return "* broken\nx1 a b nosuchcell\n.control\nrun\nquit\n.endc\n.end\n"
+    monkeypatch.setattr(characterise_module, "timing_deck", broken)
+    status = main(["--cells", "INV_X1", "--corners", "typ_1p20V_27C", "--runs", str(tmp_path / "runs"),
+                   "-o", str(tmp_path / "lib"), "--jobs", "1"])
+    assert status == 1
+    assert not (tmp_path / "lib").exists()
+    assert (tmp_path / "runs" / "typ_1p20V_27C" / "INV_X1" / "A_Y" / "ngspice.log").is_file()
+
+
+def test_characterising_twice_gives_identical_liberty(tmp_path):
+    outputs = []
+    for run in ("first", "second"):
+        result = subprocess.run([sys.executable, str(REPO / "char" / "characterise.py"), "--cells", "INV_X1",
+                                 "--corners", "typ_1p20V_27C", "--runs", str(tmp_path / run / "runs"),
+                                 "--lef", str(REPO / "lef"), "-o", str(tmp_path / run)],
+                                capture_output=True, text=True, timeout=600)
+        assert result.returncode == 0, result.stderr
+        outputs.append((tmp_path / run / "baud_slice_typ_1p20V_27C.lib").read_text())
+        assert not any((tmp_path / run / "runs").rglob("*.sp"))
+    assert outputs[0] == outputs[1]
