@@ -18,7 +18,7 @@ READ_CELLS := cells=$$($(BAUDGEN) list); test -n "$$cells" || { echo "$(BAUDGEN)
 FINGERED = $(PYTHON_EXE) lvs/fingered.py --cell $(1) --gds $(BUILD)/fingers/nf$(2)/$(1).gds \
   --reference cells/$(1)/$(1).cdl --run-dir $(LVS)/nf$(2)/$(1)
 
-.PHONY: all deps core cells fingers lvs-fingers lvs-cell probe fault-cell fault-fingers lef picture pcells test unit pytest signoff signoff-fingers clean
+.PHONY: all deps core cells extract fingers lvs-fingers lvs-cell probe hand-check fault-cell fault-fingers lef picture pcells test unit pytest signoff signoff-fingers clean
 
 all: deps core cells
 
@@ -41,6 +41,9 @@ cells: core
 	  $(BAUDGEN) cell $$c --nf 1 -o $(BUILD)/gds; \
 	  mv $(BUILD)/gds/$$c.lef $(BUILD)/lef/$$c.lef; \
 	done
+
+extract: cells
+	signoff extract signoff/baud_slice.toml
 
 # every cell at nf = 1, 2 and 4 through the own check, with its finger counts kept beside the GDS
 fingers: core
@@ -73,6 +76,10 @@ lvs-cell:
 # a score of MosStack cases drawn from a fixed seed, whose misses do not fail the target
 probe: core
 	$(PYTHON_EXE) lvs/probe.py --seed 1 --count 40 --run-dir $(LVS)/probe --misses $(LVS)/probe/misses.txt
+
+# INV_X1's delays in the committed typical Liberty against the hand-written bench
+hand-check: extract
+	$(PYTHON_EXE) benches/inv_delay/check.py lib/baud_slice_typ_1p20V_27C.lib
 
 # signoff plants each fault in a copy in another folder, where the tree in build/core would
 # still build the original sources, so a fault build configures a tree of its own. A tree
@@ -116,7 +123,7 @@ pcells: core
 unit: core
 	cd $(CORE) && ctest --output-on-failure --no-tests=error
 
-pytest: cells
+pytest: extract
 	$(PYTHON_EXE) -m pytest -q tests/python
 
 # the faults check runs make lvs-cell on a clean copy, which reads what make fingers drew

@@ -46,6 +46,8 @@ signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff
 | `make fingers` | draws every cell at nf = 1, 2 and 4 through the own check, and keeps what baudgen printed beside each GDS as build/fingers/nfK/NAME.txt |
 | `make lvs-fingers` | runs the fingered LVS on every cell at nf = 1, 2 and 4, writes the report to build/lvs/fingers.txt and prints it, and fails unless every run matches |
 | `make lvs-cell CELL=NAME NF=K` | runs the fingered LVS on build/fingers/nfK/NAME.gds alone, with nothing rebuilt, and fails unless it matches |
+| `make extract` | runs `signoff extract signoff/baud_slice.toml`, which writes the extracted netlist of every cell to build/extracted |
+| `make hand-check` | runs the hand check of INV_X1's delays on lib/baud_slice_typ_1p20V_27C.lib |
 | `make probe` | runs the nf-variant probe at seed 1 and count 40 into build/lvs/probe, writes its misses to build/lvs/probe/misses.txt, and fails only when the probe cannot run |
 | `make pcells` | runs the PCell test in tests/klayout against `baudgen primitive` and writes build/pcells/example.gds |
 | `make fault-cell CELL=NAME` | draws NAME at nf = 1 into build/gds through a fresh core tree in build/fault, for a planted fault |
@@ -178,6 +180,38 @@ The probe is a score, and its misses fail neither `make probe` nor `make test`. 
 
 Its first run at seed 1 missed four cases, every one a series stack of three gates at nf of 2 or more. The vertical strap of the second inner node crossed the horizontal strap of the first in Metal1 and shorted the two nodes. The primitive now takes each inner net of such a stack up to its own Metal2 bar, and the own check reports any piece of GatPoly, Metal1 or Metal2 that joins two named nets, which refuses the old drawing of these cases.
 
+## Hand check of the characteriser
+
+The hand check compares one delay of the characterised Liberty with a second, independent simulation. The bench benches/inv_delay/inv_delay.sp is a hand-written ngspice deck of INV_X1 as `signoff extract` writes it to build/extracted/INV_X1.spice, at the typical corner of tt, 1.2 V and 27 C with the kit's corner sections as signoff loads them. It drives A with a straight ramp whose 20-80 % slew is 0.05 ns, so the ramp runs from rail to rail in 0.05/0.6 ns, and loads Y with 0.02 pF. One transient of 7 ns with a maximum step of 1 ps holds a rising input edge at 1 ns and a falling one at 4 ns, and each leaves 3 ns for Y to settle.
+
+| measure | trigger | target |
+|---|---|---|
+| rise_delay | A falling through 50 % | Y rising through 50 % |
+| fall_delay | A rising through 50 % | Y falling through 50 % |
+| rise_slew | Y rising through 20 % | Y rising through 80 % |
+| fall_slew | Y falling through 80 % | Y falling through 20 % |
+
+The input slew and the load are grid points of the characteriser's tables, so neither side interpolates. The checker benches/inv_delay/check.py takes them from the deck's `.param slew` and `.param load` lines and refuses a Liberty whose cell_rise or cell_fall of INV_X1's A to Y arc has no entry at that point. It also refuses one whose time and capacitance units, delay thresholds, slew thresholds or slew derating differ from those of the bench.
+
+The checker runs the deck once, with one ngspice thread, in a fresh folder under build/hand_check. It writes the folder's .spiceinit with the kit's OSDI models and a sourcepath that holds the kit's ngspice models under $PDK_ROOT and the folder of the extracted netlist, so the deck names no path of its own. The environment variable NGSPICE names another ngspice executable, as the tests do. It reads the tables with liberty-parser and compares the bench's rise delay with cell_rise and its fall delay with cell_fall. An edge agrees when the table value lies within 3 % of the bench value. The output slews are printed beside the delays and are not compared.
+
+```
+make hand-check
+check.py LIBERTY [--deck DECK] [--netlist NETLIST] [--run-dir DIR]
+```
+
+`make hand-check` runs `make extract` first and checks lib/baud_slice_typ_1p20V_27C.lib. The checker prints one line for each edge, for example `INV_X1 A->Y rise: bench 0.08665 ns (output slew 0.08775 ns), cell_rise 0.08664 ns, error -0.01 %, within 3 %`.
+
+| outcome | exit | run folder |
+|---|---|---|
+| both edges agree | 0 | removed |
+| an edge differs, and its line ends with "outside 3 %" | 1 | removed |
+| the Liberty is missing, unreadable or refused | 1 | not made |
+| the netlist or a kit file is missing, or PDK_ROOT is unset | 1 | not made |
+| ngspice exits non-zero or runs longer than 300 s, or a measure is missing, failed, not a number or not positive | 1, with a message that names the deck | kept |
+
+The bench and the characteriser simulate the same extracted netlist with the same models in ngspice, so the check finds faults in the characteriser's stimulus, measurement, edge and sense assignment, table placement and units, and not in the netlist or the models. tests/python/test_hand_check.py shows that the check fails when the edges are swapped, when the bench triggers the rise delay on the rising input edge, on values just past 3 % of either sign, on bad ngspice output and on a missing netlist. Its two tests of the committed lib/baud_slice_typ_1p20V_27C.lib fail while that file is missing.
+
 ## PCells in KLayout
 
 The KLayout library BaudSlice (pcells/baudslice.py) offers the primitives MosStack, ContactColumn and TapStrip as PCells. It takes each PCell's parameters, their order, initial values and choices from libbaudcore.so, and every shape comes from the core through its C interface. A PCell therefore draws the shapes that `baudgen primitive NAME` draws with the same parameters, less the Metal1 pin labels that baudgen adds. Lengths are entered as text in um and reach the core unchanged, so a length that is not a whole number of nm is refused, not rounded.
@@ -234,7 +268,8 @@ signoff/baud_slice.toml lists five faults. signoff's faults check applies each p
 | doc/ | slice template, design review table, descriptions of parts not built yet |
 | signoff/ | signoff configurations at nf = 1 and for the fingered forms, locked limits, pending list |
 | lvs/ | normaliser and driver of the fingered LVS, the nf-variant probe and its listed misses |
-| tests/python | pytest tests of baudgen and its primitives, the GDS read-back, the picture script, the cell lists of the signoff configurations, the kit's DRC on primitives drawn alone, the normaliser and driver of the fingered LVS, and the probe |
+| benches/ | hand-written ngspice benches and their checkers, such as the hand check of INV_X1's delays |
+| tests/python | pytest tests of baudgen and its primitives, the GDS read-back, the picture script, the cell lists of the signoff configurations, the kit's DRC on primitives drawn alone, the normaliser and driver of the fingered LVS, the probe, and the hand check |
 | tests/klayout | the PCell test, run in `klayout -zz` |
 | tests/cases | the project's own test inputs, such as signoff configurations with a wrong cell list and the references of the fingered LVS tests |
 | tests/faults | the patches that signoff plants as deliberate faults |
