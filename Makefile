@@ -20,7 +20,7 @@ FINGERED = $(PYTHON_EXE) lvs/fingered.py --cell $(1) --gds $(BUILD)/fingers/nf$(
 
 CHAR_CORNERS := typ_1p20V_27C slow_1p08V_125C
 
-.PHONY: all deps core cells extract char lib fingers lvs-fingers lvs-cell probe fault-cell fault-fingers lef picture pcells test unit pytest signoff signoff-fingers clean
+.PHONY: all deps core cells extract char lib fingers lvs-fingers lvs-cell probe hand-check fault-cell fault-fingers lef picture pcells test unit pytest signoff signoff-fingers clean
 
 all: deps core cells extract char
 
@@ -89,6 +89,10 @@ lvs-cell:
 probe: core
 	$(PYTHON_EXE) lvs/probe.py --seed 1 --count 40 --run-dir $(LVS)/probe --misses $(LVS)/probe/misses.txt
 
+# INV_X1's delays in the committed typical Liberty against the hand-written bench
+hand-check: extract
+	$(PYTHON_EXE) benches/inv_delay/check.py lib/baud_slice_typ_1p20V_27C.lib
+
 # signoff plants each fault in a copy in another folder, where the tree in build/core would
 # still build the original sources, so a fault build configures a tree of its own. A tree
 # copied from the original names the original folder and is removed first.
@@ -131,7 +135,7 @@ pcells: core
 unit: core
 	cd $(CORE) && ctest --output-on-failure --no-tests=error
 
-pytest: cells
+pytest: extract
 	$(PYTHON_EXE) -m pytest -q tests/python
 
 # the faults check runs make lvs-cell on a clean copy, which reads what make fingers drew
