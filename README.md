@@ -4,7 +4,7 @@ baud-slice is a cell library for the IHP SG13G2 kit (`ihp-sg13g2`), drawn with t
 
 Every cell sits on the kit's CoreSite of 0.48 um by 3.78 um, with Metal1 VSS and VDD rails on its lower and upper edges and a tap strip under each rail, so it abuts the kit's sg13g2_stdcell cells in flipped rows. Devices stand in two rows with vertical gates, PMOS above the NWell edge and NMOS below it, and pins lie on vertical Metal2 tracks while inner wiring stays in GatPoly and Metal1. The edges and dimensions are fixed in the Slice template document in doc/.
 
-The library now holds the layout engine with its command-line tool `baudgen`, the fingered LVS through the kit's deck, and two cells, INV_X1 and XOR2_X1, each with its reference CDL, LEF and Verilog function model. Every other part of the plan is not built yet and has a row in signoff/pending.
+The library now holds the layout engine with its command-line tool `baudgen`, the fingered LVS through the kit's deck, the characteriser, and two cells, INV_X1 and XOR2_X1, each with its reference CDL, LEF, Liberty at the typical and the slow 125 C corner, Verilog model and datasheet. Every other part of the plan is not built yet and has a row in signoff/pending.
 
 ## Getting started
 
@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, and generates every cell and its LEF into build/. `make test` runs the ctest unit tests of the core, the pytest tests in tests/python, `make pcells`, `make fingers`, `make lvs-fingers`, `make probe`, `signoff run signoff/baud_slice.toml` and then `make signoff-fingers`.
+`make` installs what is missing with apt-get and with pip for $PYTHON_EXE, builds the core, generates every cell and its LEF into build/, extracts every cell with `signoff extract` and characterises it at the two CI corners into build/lib/. `make test` runs the ctest unit tests of the core, the pytest tests in tests/python, `make pcells`, `make fingers`, `make lvs-fingers`, `make probe`, `signoff run signoff/baud_slice.toml` and then `make signoff-fingers`.
 
 PDK_ROOT names the folder that holds `ihp-sg13g2`, and PYTHON_EXE a Python 3 interpreter with KLayout's `klayout.db` module. The core reads the kit's rule values and layer numbers at run time, so a missing PDK_ROOT, kit file or key, or a rule value that is not a positive number, stops it with that name and a non-zero exit.
 
@@ -34,6 +34,8 @@ signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff
 | the kit's LVS deck (libs.tech/klayout/tech/lvs/run_lvs.py) | extraction and comparison in the fingered LVS |
 | KLayout, run as `klayout -zz` | the PCell test and example, and `make picture` |
 | pytest | tests of the Python code |
+| ngspice | the characteriser and the hand check |
+| liberty-parser (PyPI) | reading every Liberty file, and the function of every cell description |
 | signoff | sign-off of every cell |
 | Magic, netgen, KLayout | DRC, LVS and extraction, run by signoff |
 
@@ -46,6 +48,8 @@ signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff
 | `make fingers` | draws every cell at nf = 1, 2 and 4 through the own check, and keeps what baudgen printed beside each GDS as build/fingers/nfK/NAME.txt |
 | `make lvs-fingers` | runs the fingered LVS on every cell at nf = 1, 2 and 4, writes the report to build/lvs/fingers.txt and prints it, and fails unless every run matches |
 | `make lvs-cell CELL=NAME NF=K` | runs the fingered LVS on build/fingers/nfK/NAME.gds alone, with nothing rebuilt, and fails unless it matches |
+| `make char` | characterises every cell at typ_1p20V_27C and slow_1p08V_125C and writes build/lib/baud_slice_CORNER.lib |
+| `make lib` | runs `make char` and copies both Liberty files into lib/ |
 | `make extract` | runs `signoff extract signoff/baud_slice.toml`, which writes the extracted netlist of every cell to build/extracted |
 | `make hand-check` | runs the hand check of INV_X1's delays on lib/baud_slice_typ_1p20V_27C.lib |
 | `make probe` | runs the nf-variant probe at seed 1 and count 40 into build/lvs/probe, writes its misses to build/lvs/probe/misses.txt, and fails only when the probe cannot run |
@@ -54,7 +58,7 @@ signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff
 | `make fault-fingers CELL=NAME NF=K` | draws NAME at nf = K into build/fingers/nfK with its counts through a fresh core tree in build/fault, for a planted fault |
 | `make signoff-fingers` | runs signoff/baud_slice_fingers.toml at nf = 2 and at nf = 4, and fails when either run fails |
 
-signoff's rebuilt check compares lef/ with the LEF just built, so a change to the core or to a generator is committed together with the output of `make lef`.
+signoff's rebuilt check compares lef/ with the LEF just built and lib/ with the Liberty just built, so a change to the core, to a generator or to the characteriser is committed together with the output of `make lef` and `make lib`.
 
 ## baudgen
 
@@ -180,6 +184,39 @@ The probe is a score, and its misses fail neither `make probe` nor `make test`. 
 
 Its first run at seed 1 missed four cases, every one a series stack of three gates at nf of 2 or more. The vertical strap of the second inner node crossed the horizontal strap of the first in Metal1 and shorted the two nodes. The primitive now takes each inner net of such a stack up to its own Metal2 bar, and the own check reports any piece of GatPoly, Metal1 or Metal2 that joins two named nets, which refuses the old drawing of these cases.
 
+## Characterisation
+
+The characteriser char/characterise.py simulates each cell as `signoff extract` writes it to build/extracted/NAME.spice, with ngspice and the kit's models, and writes one Liberty file for each corner. The corners are read from signoff/baud_slice.limits.toml, so their process, supply, temperature and parasitic corners are written only there. Each deck has the header that signoff writes for its own decks, the same corner sections of cornerMOSlv.lib, cornerMOShv.lib, cornerRES.lib, cornerCAP.lib, cornerHBT.lib and cornerDIO.lib in the same order, and each run folder has signoff's .spiceinit lines with `set num_threads=1` first. A test compares both with copies of signoff's in tests/fixtures/signoff_header.
+
+| corner | process | VDD (V) | temperature (C) | res, cap | Liberty |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | tt | 1.20 | 27 | typ | lib/baud_slice_typ_1p20V_27C.lib |
+| slow_1p08V_125C | ss | 1.08 | 125 | wcs | lib/baud_slice_slow_1p08V_125C.lib |
+
+The arcs come from the function in the cell description. For each input, every state of the other inputs under which the input moves an output is a side state, and each has a deck of its own. The input is a straight ramp from rail to rail whose 20 to 80 % slew is the table's slew, so the ramp lasts the slew divided by 0.6. It rises 0.1 ns into the run and falls 4 ns later, so both output edges come from one transient. Delays are taken at 50 % of VDD and slews between 20 % and 80 %. The deck runs the 36 points of the grid in its .control block, changing the ramp and the load with alter, with one transient of 8.1 ns a point at a 2 ps maximum step, and writes each point's waveforms with wrdata. The characteriser measures them in Python.
+
+| table | index | values |
+|---|---|---|
+| index_1, input slew | ns | 0.01, 0.025, 0.05, 0.1, 0.2, 0.4 |
+| index_2, output load of a X1 cell | pF | 0.001, 0.005, 0.01, 0.02, 0.04, 0.08, multiplied by k for a Xk cell |
+
+| figure | how it is taken |
+|---|---|
+| cell_rise, cell_fall, rise_transition, fall_transition | at every grid point, from the edge that each input edge causes |
+| rise_power, fall_power | energy that VDD gives during the edge, less the leakage at the settled end and, for a rising output, the load's C times VDD squared |
+| capacitance of an input | charge that its source gives over the edge, divided by VDD, at 0.05 ns and the second load, the greater of the two edges and of the side states |
+| leakage_power | power that all sources give in an operating point of every input state, the supply and the inputs held high |
+
+Where an input has more than one side state, as each input of XOR2_X1 has, the Liberty holds one timing group for each with `when` and `sdf_cond`, and one group without a condition whose every entry is the greater over the side states, as the kit's own Liberty does. Its sense is the side states' sense where they agree, and non_unate where they differ. The internal_power group of an input takes the greater energy over its side states.
+
+Each deck runs in a folder of its own under build/char/CORNER/CELL/, which is removed once its figures are read. A pool with one worker for each processor that the process may use runs the decks, and the results are put together in a fixed order, so every machine writes the same Liberty from the same netlists. Grid sizes, run lengths and the step limit are fixed in char/decks.py. Characterisation stops and writes no Liberty, naming the cell, the corner and the deck and keeping its folder, when ngspice exits non-zero, prints an error line or runs longer than 600 s, when a deck prints another count or order of points than it ran, when a waveform or leakage line is garbled, when an output does not start or end within 2 % of its rail, when a crossing is missing inside its window, or when an extracted netlist is missing or its ports differ from the description.
+
+`make char` characterises every cell that `baudgen list` names and writes build/lib/. `make lib` copies both files into lib/, where they are committed, and their first line names the command. signoff's rebuilt check compares them with the files just built, and its liberty and arcs checks read them through the [[corner]] entries of signoff/baud_slice.toml.
+
+```
+characterise.py --cells NAME ... --corners CORNER ... -o DIR [--lef DIR] [--runs DIR] [--jobs J]
+```
+
 ## Hand check of the characteriser
 
 The hand check compares one delay of the characterised Liberty with a second, independent simulation. The bench benches/inv_delay/inv_delay.sp is a hand-written ngspice deck of INV_X1 as `signoff extract` writes it to build/extracted/INV_X1.spice, at the typical corner of tt, 1.2 V and 27 C with the kit's corner sections as signoff loads them. It drives A with a straight ramp whose 20-80 % slew is 0.05 ns, so the ramp runs from rail to rail in 0.05/0.6 ns, and loads Y with 0.02 pF. One transient of 7 ns with a maximum step of 1 ps holds a rising input edge at 1 ns and a falling one at 4 ns, and each leaves 3 ns for Y to settle.
@@ -268,10 +305,12 @@ signoff/baud_slice.toml lists five faults. signoff's faults check applies each p
 | doc/ | slice template, design review table, descriptions of parts not built yet |
 | signoff/ | signoff configurations at nf = 1 and for the fingered forms, locked limits, pending list |
 | lvs/ | normaliser and driver of the fingered LVS, the nf-variant probe and its listed misses |
+| char/ | the characteriser: corners, deck writer, runner, measurement and Liberty writer |
+| lib/ | committed Liberty of the two CI corners, written by `make lib` |
 | benches/ | hand-written ngspice benches and their checkers, such as the hand check of INV_X1's delays |
 | tests/python | pytest tests of baudgen and its primitives, the GDS read-back, the picture script, the cell lists of the signoff configurations, the kit's DRC on primitives drawn alone, the normaliser and driver of the fingered LVS, the probe, and the hand check |
 | tests/klayout | the PCell test, run in `klayout -zz` |
 | tests/cases | the project's own test inputs, such as signoff configurations with a wrong cell list and the references of the fingered LVS tests |
 | tests/faults | the patches that signoff plants as deliberate faults |
 
-The Catch2 tests write their own inputs to a temporary folder. tests/fixtures (inputs from elsewhere) comes with the first tests that need it.
+The Catch2 tests write their own inputs to a temporary folder. tests/fixtures holds inputs from elsewhere, such as the header lines of signoff's own decks, against which the characteriser's header is tested.
