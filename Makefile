@@ -8,6 +8,10 @@ CORE := $(BUILD)/core
 FAULT_CORE := $(BUILD)/fault
 BAUDGEN := $(CORE)/baudgen
 LVS := $(BUILD)/lvs
+VIEWS := $(BUILD)/views
+LIBERTY := lib
+TYPICAL := typ_1p20V_27C
+VIEW_CORNERS := $(TYPICAL) slow_1p08V_125C
 CORE_LIBRARY := $(abspath $(CORE))/libbaudcore.so
 APT_PACKAGES := cmake g++ make libboost-dev nlohmann-json3-dev catch2 rsync
 
@@ -18,7 +22,7 @@ READ_CELLS := cells=$$($(BAUDGEN) list); test -n "$$cells" || { echo "$(BAUDGEN)
 FINGERED = $(PYTHON_EXE) lvs/fingered.py --cell $(1) --gds $(BUILD)/fingers/nf$(2)/$(1).gds \
   --reference cells/$(1)/$(1).cdl --run-dir $(LVS)/nf$(2)/$(1)
 
-.PHONY: all deps core cells fingers lvs-fingers lvs-cell probe fault-cell fault-fingers lef picture pcells test unit pytest signoff signoff-fingers clean
+.PHONY: all deps core cells fingers lvs-fingers lvs-cell probe fault-cell fault-fingers lef views update-views picture pcells test unit pytest signoff signoff-fingers clean
 
 all: deps core cells
 
@@ -102,6 +106,21 @@ fault-fingers:
 
 lef: cells
 	cp $(BUILD)/lef/*.lef lef/
+
+# Verilog from the typical Liberty, and a datasheet from the Liberty of every corner, the LEF and the kit's Liberty
+views: core
+	@mkdir -p $(VIEWS)/verilog $(VIEWS)/datasheets
+	@set -e; $(READ_CELLS); for c in $$cells; do \
+	  $(PYTHON_EXE) views/verilog.py --cell $$c --liberty $(LIBERTY)/baud_slice_$(TYPICAL).lib -o $(VIEWS)/verilog; \
+	  $(PYTHON_EXE) views/datasheet.py --cell $$c $(foreach k,$(VIEW_CORNERS),--liberty $(LIBERTY)/baud_slice_$(k).lib) \
+	    --lef lef/$$c.lef -o $(VIEWS)/datasheets; \
+	  echo "wrote $(VIEWS)/verilog/$$c.v and $(VIEWS)/datasheets/$$c.md"; \
+	done
+
+update-views: views
+	@mkdir -p doc/datasheets
+	cp $(VIEWS)/verilog/*.v verilog/
+	cp $(VIEWS)/datasheets/*.md doc/datasheets/
 
 picture: cells
 	@mkdir -p $(BUILD)/picture

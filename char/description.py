@@ -84,5 +84,8 @@ def read_cell(name, root=REPO):
     if not cell.inputs or not cell.outputs:
         raise DescriptionError(f"{path}: a cell needs at least one input and one output pin")
     for pin in cell.outputs:
-        cell.expression(pin.name)
+        try:
+            cell.expression(pin.name)
+        except DescriptionError as error:
+            raise DescriptionError(f"{path}: {error}") from None
     return cell

@@ -210,6 +210,33 @@ A script adds pcells/ to sys.path, calls `baudslice.load()` and places a primiti
 
 The test places a MosStack at nf = 2, a ContactColumn to Metal2 and an ntap1 TapStrip, and compares each with the GDS that `baudgen primitive` writes for the same parameters. Every layer that either side holds must have an empty XOR and the same number of shapes on both sides. It also checks that the parameters match the core's list, that a layout of another technology gets no BaudSlice PCell, that w = 0.7405 um and nf = 0 draw nothing and show the core's message, and that a missing libbaudcore.so is refused with its path. KLayout logs the two refused placements as ERROR lines, and these lines are expected.
 
+## Verilog and datasheets
+
+views/verilog.py writes the Verilog model of one cell and views/datasheet.py its datasheet. Both read the cell's description cells/NAME/NAME.toml through char/description.py, and they read every Liberty file through liberty-parser (PyPI package liberty-parser).
+
+```
+verilog.py --cell NAME --liberty FILE -o DIR [--root DIR]
+datasheet.py --cell NAME --liberty FILE [--liberty FILE ...] --lef FILE -o DIR [--kit-liberty DIR] [--root DIR]
+```
+
+| generator | reads | writes |
+|---|---|---|
+| views/verilog.py | the description and the typical Liberty lib/baud_slice_typ_1p20V_27C.lib | DIR/NAME.v |
+| views/datasheet.py | the description, the Liberty of each corner given, lef/NAME.lef and the kit's sg13g2_stdcell Liberty | DIR/NAME.md |
+
+The model keeps the port order of the description and gives each output its function as a continuous assignment. Its specify block holds one path for each input that an output's function reads, with the rise and fall delays of cell_rise and cell_fall at the nominal point of 0.05 ns input slew and 0.005 pF load, in ns with four decimals. A path takes the timing group without a `when` condition, or the worst of the input's groups when it has none. A point that is not on a table's grid is interpolated bilinearly.
+
+The datasheet gives the function, the pins with their capacitance at each corner, the area from the LEF, the delay and output slew of each arc at 50 ps input slew and loads of 5 fF and 20 fF, the leakage of the cell and of each state, the internal energy of each arc, and a comparison of area and delay with the kit cell that the description names. Each corner is compared with the kit's corner of the same process that is nearest in voltage, then in temperature, so typ_1p20V_27C meets the kit's typ_1p20V_25C. The datasheet takes the worst of an arc's timing groups on both sides, because the group without `when` of the kit's sg13g2_xor2_1 is its faster side state. Every table names the Liberty file that it comes from and the command on that file's first line, and marks each figure that is interpolated.
+
+A missing or unreadable Liberty, a cell that the Liberty lacks, an input without a timing arc, a function that names an unknown pin and a nominal point outside a table each stop the generator with a message that names the cell and the file, exit 1, and leave every file as it was.
+
+| target | result |
+|---|---|
+| `make views` | runs both generators on every cell that `baudgen list` names, reading lib/ and lef/, and writes build/views/verilog and build/views/datasheets |
+| `make update-views` | copies those files into verilog/ and doc/datasheets/ |
+
+`LIBERTY=DIR` makes both targets read the Liberty from another folder, such as build/lib. tests/python/test_views.py runs the generators on the Liberty files of tests/cases/views, which have the characteriser's form and made-up figures, and simulates each model in Icarus Verilog over every input state.
+
 ## Planted faults
 
 signoff/baud_slice.toml lists five faults. signoff's faults check applies each patch of tests/faults/ to a copy of the project in another folder, runs the entry's build there, and counts the fault as caught when the named check or command, which passes on a clean copy, fails on the patched one. The CMake tree in the copied build/core still names the original sources, so each build is `make fault-cell` or `make fault-fingers`, which configure a fresh tree in build/fault, build only baudgen and draw only the patched cell into the place that the check or command reads. signoff runs a command on the clean copy without the build, so the command reads what `make fingers` drew, and `make signoff` runs `make fingers` first.
@@ -231,6 +258,7 @@ signoff/baud_slice.toml lists five faults. signoff's faults check applies each p
 | cells/NAME/ | generator source, hand-written reference CDL with split fingers, cell description (pins, directions, function) |
 | lef/ | committed LEF of every cell, with site.lef defining CoreSite |
 | verilog/ | committed function models |
+| views/ | the Verilog and datasheet generators |
 | doc/ | slice template, design review table, descriptions of parts not built yet |
 | signoff/ | signoff configurations at nf = 1 and for the fingered forms, locked limits, pending list |
 | lvs/ | normaliser and driver of the fingered LVS, the nf-variant probe and its listed misses |
