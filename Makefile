@@ -8,6 +8,10 @@ CORE := $(BUILD)/core
 FAULT_CORE := $(BUILD)/fault
 BAUDGEN := $(CORE)/baudgen
 LVS := $(BUILD)/lvs
+VIEWS := $(BUILD)/views
+LIBERTY := $(BUILD)/lib
+TYPICAL := typ_1p20V_27C
+CHAR_CORNERS := $(TYPICAL) slow_1p08V_125C
 CORE_LIBRARY := $(abspath $(CORE))/libbaudcore.so
 APT_PACKAGES := cmake g++ make libboost-dev nlohmann-json3-dev catch2 rsync
 
@@ -18,11 +22,9 @@ READ_CELLS := cells=$$($(BAUDGEN) list); test -n "$$cells" || { echo "$(BAUDGEN)
 FINGERED = $(PYTHON_EXE) lvs/fingered.py --cell $(1) --gds $(BUILD)/fingers/nf$(2)/$(1).gds \
   --reference cells/$(1)/$(1).cdl --run-dir $(LVS)/nf$(2)/$(1)
 
-CHAR_CORNERS := typ_1p20V_27C slow_1p08V_125C
+.PHONY: all deps core cells extract char lib views update-views fingers lvs-fingers lvs-cell probe hand-check fault-cell fault-fingers lef picture pcells test unit pytest signoff signoff-fingers clean
 
-.PHONY: all deps core cells extract char lib fingers lvs-fingers lvs-cell probe hand-check fault-cell fault-fingers lef picture pcells test unit pytest signoff signoff-fingers clean
-
-all: deps core cells extract char
+all: deps core cells extract char views
 
 # install only what is missing
 deps:
@@ -121,6 +123,21 @@ fault-fingers:
 
 lef: cells
 	cp $(BUILD)/lef/*.lef lef/
+
+# Verilog from the typical Liberty, and a datasheet from the Liberty of every corner, the LEF and the kit's Liberty
+views: char
+	@mkdir -p $(VIEWS)/verilog $(VIEWS)/datasheets
+	@set -e; $(READ_CELLS); for c in $$cells; do \
+	  $(PYTHON_EXE) views/verilog.py --cell $$c --liberty $(LIBERTY)/baud_slice_$(TYPICAL).lib -o $(VIEWS)/verilog; \
+	  $(PYTHON_EXE) views/datasheet.py --cell $$c $(foreach k,$(CHAR_CORNERS),--liberty $(LIBERTY)/baud_slice_$(k).lib) \
+	    --lef lef/$$c.lef -o $(VIEWS)/datasheets; \
+	  echo "wrote $(VIEWS)/verilog/$$c.v and $(VIEWS)/datasheets/$$c.md"; \
+	done
+
+update-views: views
+	@mkdir -p doc/datasheets
+	cp $(VIEWS)/verilog/*.v verilog/
+	cp $(VIEWS)/datasheets/*.md doc/datasheets/
 
 picture: cells
 	@mkdir -p $(BUILD)/picture
