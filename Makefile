@@ -125,16 +125,22 @@ lef: cells
 	cp $(BUILD)/lef/*.lef lef/
 
 # Verilog from the typical Liberty, and a datasheet from the Liberty of every corner, the LEF and the kit's Liberty
-views: char
+define WRITE_VIEWS
 	@mkdir -p $(VIEWS)/verilog $(VIEWS)/datasheets
 	@set -e; $(READ_CELLS); for c in $$cells; do \
-	  $(PYTHON_EXE) views/verilog.py --cell $$c --liberty $(LIBERTY)/baud_slice_$(TYPICAL).lib -o $(VIEWS)/verilog; \
-	  $(PYTHON_EXE) views/datasheet.py --cell $$c $(foreach k,$(CHAR_CORNERS),--liberty $(LIBERTY)/baud_slice_$(k).lib) \
+	  $(PYTHON_EXE) views/verilog.py --cell $$c --liberty $(1)/baud_slice_$(TYPICAL).lib -o $(VIEWS)/verilog; \
+	  $(PYTHON_EXE) views/datasheet.py --cell $$c $(foreach k,$(CHAR_CORNERS),--liberty $(1)/baud_slice_$(k).lib) \
 	    --lef lef/$$c.lef -o $(VIEWS)/datasheets; \
 	  echo "wrote $(VIEWS)/verilog/$$c.v and $(VIEWS)/datasheets/$$c.md"; \
 	done
+endef
 
-update-views: views
+views: char
+	$(call WRITE_VIEWS,$(LIBERTY))
+
+# The committed views are written from the committed Liberty, which their pages name.
+update-views: lib
+	$(call WRITE_VIEWS,lib)
 	@mkdir -p doc/datasheets
 	cp $(VIEWS)/verilog/*.v verilog/
 	cp $(VIEWS)/datasheets/*.md doc/datasheets/

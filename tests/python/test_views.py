@@ -316,3 +316,16 @@ def test_the_verilog_simulates_the_function_in_icarus(tmp_path, name):
     assert compiled.returncode == 0, compiled.stderr
     run = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True, timeout=120)
     assert "failures 0" in run.stdout, run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("name", ["INV_X1", "XOR2_X1"])
+def test_committed_views_are_those_of_the_committed_liberty(tmp_path, name):
+    typical, slow = (root / "lib" / f"baud_slice_{corner}.lib" for corner in ("typ_1p20V_27C", "slow_1p08V_125C"))
+    for command in (["views/verilog.py", "--cell", name, "--liberty", "lib/" + typical.name],
+                    ["views/datasheet.py", "--cell", name, "--liberty", "lib/" + typical.name,
+                     "--liberty", "lib/" + slow.name, "--lef", f"lef/{name}.lef"]):
+        result = subprocess.run([sys.executable, *command, "-o", str(tmp_path)], cwd=root,
+                                capture_output=True, text=True, timeout=120)
+        assert result.returncode == 0, result.stderr
+    assert (tmp_path / f"{name}.v").read_text() == (root / "verilog" / f"{name}.v").read_text()
+    assert (tmp_path / f"{name}.md").read_text() == (root / "doc" / "datasheets" / f"{name}.md").read_text()

@@ -292,7 +292,7 @@ datasheet.py --cell NAME --liberty FILE [--liberty FILE ...] --lef FILE -o DIR [
 
 | generator | reads | writes |
 |---|---|---|
-| views/verilog.py | the description and the typical Liberty lib/baud_slice_typ_1p20V_27C.lib | DIR/NAME.v |
+| views/verilog.py | the description and the typical Liberty, baud_slice_typ_1p20V_27C.lib | DIR/NAME.v |
 | views/datasheet.py | the description, the Liberty of each corner given, lef/NAME.lef and the kit's sg13g2_stdcell Liberty | DIR/NAME.md |
 
 The model keeps the port order of the description and gives each output its function as a continuous assignment. Its specify block holds one path for each input that an output's function reads, with the rise and fall delays of cell_rise and cell_fall at the nominal point of 0.05 ns input slew and 0.005 pF load, in ns with four decimals. A path takes the timing group without a `when` condition, or the worst of the input's groups when it has none. A point that is not on a table's grid is interpolated bilinearly.
@@ -303,10 +303,10 @@ A missing or unreadable Liberty, a cell that the Liberty lacks, an input without
 
 | target | result |
 |---|---|
-| `make views` | runs both generators on every cell that `baudgen list` names, reading lib/ and lef/, and writes build/views/verilog and build/views/datasheets |
-| `make update-views` | copies those files into verilog/ and doc/datasheets/ |
+| `make views` | characterises every cell that `baudgen list` names with `make char`, runs both generators on build/lib/ and lef/, and writes build/views/verilog and build/views/datasheets |
+| `make update-views` | copies the Liberty into lib/ with `make lib`, runs both generators on lib/ and copies the results into verilog/ and doc/datasheets/ |
 
-`LIBERTY=DIR` makes both targets read the Liberty from another folder, such as build/lib. tests/python/test_views.py runs the generators on the Liberty files of tests/cases/views, which have the characteriser's form and made-up figures, and simulates each model in Icarus Verilog over every input state.
+`make views LIBERTY=DIR` reads the Liberty from another folder. The committed views are written from the committed Liberty, which their tables name, and tests/python/test_views.py fails when they differ from what the generators write from lib/ now. The same file runs the generators on the Liberty files of tests/cases/views, which have the characteriser's form and made-up figures, and simulates each model in Icarus Verilog over every input state.
 
 ## Planted faults
 
@@ -328,9 +328,9 @@ signoff/baud_slice.toml lists five faults. signoff's faults check applies each p
 | pcells/ | the KLayout PCell library BaudSlice and its example script |
 | cells/NAME/ | generator source, hand-written reference CDL with split fingers, cell description (pins, directions, function) |
 | lef/ | committed LEF of every cell, with site.lef defining CoreSite |
-| verilog/ | committed function models |
+| verilog/ | committed Verilog models with specify delays, written by `make update-views` |
 | views/ | the Verilog and datasheet generators |
-| doc/ | slice template, design review table, descriptions of parts not built yet |
+| doc/ | slice template, design review table, characterisation corners, datasheets of every cell written by `make update-views`, descriptions of parts not built yet |
 | signoff/ | signoff configurations at nf = 1 and for the fingered forms, locked limits, pending list |
 | lvs/ | normaliser and driver of the fingered LVS, the nf-variant probe and its listed misses |
 | char/ | the characteriser: corners, deck writer, runner, measurement and Liberty writer |
