@@ -11,6 +11,7 @@ import numpy
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
+from char.corners import CornerError, kit_root
 from char.description import DescriptionError
 
 REPO = Path(__file__).resolve().parents[1]
@@ -20,8 +21,7 @@ NOMINAL_SLEW_NS = 0.05
 NOMINAL_LOAD_PF = 0.005
 COMPARISON_LOADS_PF = (0.005, 0.02)
 
-KIT = "ihp-sg13g2"
-KIT_LIBERTY = Path(KIT) / "libs.ref" / "sg13g2_stdcell" / "lib"
+KIT_LIBERTY = Path("libs.ref") / "sg13g2_stdcell" / "lib"
 KIT_PREFIX = "sg13g2_stdcell_"
 PREFIX = "baud_slice_"
 
@@ -140,10 +140,10 @@ def nearest_corner(name, candidates):
 
 
 def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ViewError("PDK_ROOT is not set")
-    folder = Path(root) / KIT_LIBERTY
+    try:
+        folder = kit_root() / KIT_LIBERTY
+    except CornerError as error:
+        raise ViewError(str(error)) from None
     if not folder.is_dir():
         raise ViewError(f"{folder}: kit Liberty folder not found")
     return folder
