@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path[0] = str(Path(__file__).resolve().parents[1])
 
 from char.corners import CornerError, find_corner  # noqa: E402
-from char.decks import DeckError, arcs, leakage_deck, timing_deck  # noqa: E402
+from char.decks import LOADS_PF, SLEWS_NS, DeckError, arcs, leakage_deck, timing_deck  # noqa: E402
 from char.description import DescriptionError, read_cell  # noqa: E402
 from char.library import LibertyError, library_text  # noqa: E402
 from char.measure import MeasureError  # noqa: E402
@@ -69,7 +69,6 @@ def read_leakage(lines, cell, corner):
 
 
 def check_points(lines):
-    from char.decks import LOADS_PF, SLEWS_NS
     expected = [["point", str(i), str(j)] for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
     if lines != expected:
         raise MeasureError(f"printed {len(lines)} point lines, expected {len(expected)} in order")
@@ -99,34 +98,25 @@ def characterise(cell_names, corner_names, runs, lef_folder, workers):
             for job in jobs_for(cell, corner, netlist, runs):
                 plan.append((corner, cell, job))
 
+    # On the first failure the decks not yet started are cancelled and those running are let finish.
     results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_job, job, cell, corner): (corner, cell, job) for corner, cell, job in plan}
-        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
-        for future in pending:
+        wait(futures, return_when=FIRST_EXCEPTION)
+        for future in futures:
             future.cancel()
-        for future in futures:
-            corner, cell, job = futures[future]
-            if future.cancelled() or not future.done():
-                continue
-            error = future.exception()
-            if error is not None:
-                if isinstance(error, FAILURES):
-                    raise CharacterisationError(f"{cell.name} at {corner.name}, deck {job[0]}: {error} "
-                                                f"(run folder {job[3]})") from None
-                raise error
-            results[(corner.name, job[0])] = future.result()
-        # wait() returns on the first failure, so a future still running is waited for here
         wait(futures)
-        for future in futures:
-            if not future.cancelled() and future.exception() is not None:
-                corner, cell, job = futures[future]
-                error = future.exception()
-                raise CharacterisationError(f"{cell.name} at {corner.name}, deck {job[0]}: {error} "
-                                            f"(run folder {job[3]})") from None
-            if not future.cancelled():
-                corner, cell, job = futures[future]
-                results[(corner.name, job[0])] = future.result()
+
+    for future, (corner, cell, job) in futures.items():
+        if future.cancelled():
+            continue
+        error = future.exception()
+        if error is not None:
+            if not isinstance(error, FAILURES):
+                raise error
+            raise CharacterisationError(f"{cell.name} at {corner.name}, deck {job[0]}: {error} "
+                                        f"(run folder {job[3]})") from None
+        results[(corner.name, job[0])] = future.result()
 
     libraries = {}
     for corner_name in corner_names:

@@ -10,7 +10,7 @@ sys.path.insert(0, str(REPO))
 
 from char import decks  # noqa: E402
 from char.characterise import CharacterisationError, check_points, characterise, main, read_leakage  # noqa: E402
-from char.corners import find_corner, header, spiceinit  # noqa: E402
+from char.corners import find_corner, header, kit_root, spiceinit  # noqa: E402
 from char.description import read_cell  # noqa: E402
 from char.decks import Arc  # noqa: E402
 from char.library import merge_arcs, pin_capacitance, worst  # noqa: E402
@@ -198,19 +198,23 @@ def test_arcs_and_senses_come_from_the_function():
 
 # deck header and runs
 
+# The fixtures are signoff's own lines with the kit's and the project's folders written as $PDK_ROOT and $PROJECT_ROOT.
+def fixture_lines(name):
+    text = (REPO / "tests" / "fixtures" / "signoff_header" / name).read_text()
+    text = text.replace("$PDK_ROOT", str(kit_root().parent)).replace("$PROJECT_ROOT", str(REPO))
+    return [line.strip() for line in text.splitlines()]
+
+
 @pytest.mark.parametrize("corner_name", ["typ_1p20V_27C", "slow_1p08V_125C"])
 def test_header_matches_signoff_decks(corner_name):
-    fixture = (REPO / "tests" / "fixtures" / "signoff_header" / f"{corner_name}.sp").read_text().splitlines()
     ours = header(find_corner(corner_name), "title").splitlines()
-    pdk = str(Path(spiceinit().split("osdi ")[1].split("/ihp-sg13g2/")[0]))
-    assert [line.strip() for line in ours[1:]] == [line.strip().replace("/opt/pdk", pdk) for line in fixture[1:]]
+    assert ours[1:] == fixture_lines(f"{corner_name}.sp")[1:]
 
 
 def test_spiceinit_matches_signoff_and_sets_one_thread():
-    fixture = (REPO / "tests" / "fixtures" / "signoff_header" / "spiceinit").read_text().splitlines()
     ours = spiceinit().splitlines()
     assert ours[0] == "set num_threads=1"
-    assert ours[:-1] == fixture[:-1]
+    assert ours == fixture_lines("spiceinit")
 
 
 def test_one_deck_run_reports_one_thread(tmp_path):
