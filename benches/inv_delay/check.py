@@ -9,14 +9,15 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-import liberty.parser
-
 REPO = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(REPO))
+
+from char.corners import CornerError, kit_root, spiceinit  # noqa: E402
+from views.library import Library, ViewError  # noqa: E402
+
 DECK = Path(__file__).resolve().with_name("inv_delay.sp")
 NETLIST = REPO / "build" / "extracted" / "INV_X1.spice"
 RUN_ROOT = REPO / "build" / "hand_check"
-KIT = "ihp-sg13g2"
-OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 TIMEOUT = 300
 
 CELL = "INV_X1"
@@ -109,22 +110,16 @@ def read_text(path, what):
         raise CheckError(f"{path}: {what} cannot be read ({error})") from None
 
 
-def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CheckError("PDK_ROOT is not set")
-    folder = Path(root) / KIT / "libs.tech" / "ngspice"
-    for path in [folder / "models" / "cornerMOSlv.lib", *(folder / "osdi" / name for name in OSDI)]:
-        if not path.is_file():
-            raise CheckError(f"{path}: kit file not found")
-    return folder
-
-
-def spiceinit(kit, netlist):
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi '{kit / 'osdi' / name}'" for name in OSDI]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{kit / 'models'}' '{netlist.parent}' )")
-    return "\n".join(lines) + "\n"
+# The deck names its model files and netlist bare, so the run's sourcepath finds them.
+def run_spiceinit(netlist):
+    try:
+        models = kit_root() / "libs.tech" / "ngspice" / "models"
+        lines = spiceinit()
+    except CornerError as error:
+        raise CheckError(str(error)) from None
+    if not (models / "cornerMOSlv.lib").is_file():
+        raise CheckError(f"{models / 'cornerMOSlv.lib'}: kit file not found")
+    return lines + f"setcs sourcepath = ( $sourcepath '{models}' '{netlist.parent}' )\n"
 
 
 def parse_measures(stdout, stderr, returncode, deck):
@@ -157,7 +152,7 @@ def run_deck(deck=DECK, netlist=NETLIST, run_root=RUN_ROOT):
     read_text(deck, "deck")
     if not netlist.is_file():
         raise CheckError(f"{netlist}: extracted netlist not found; make extract writes it")
-    kit = kit_folder()
+    init = run_spiceinit(netlist)
     ngspice = shutil.which(os.environ.get("NGSPICE", "ngspice"))
     if ngspice is None:
         raise CheckError("ngspice not found")
@@ -165,7 +160,7 @@ def run_deck(deck=DECK, netlist=NETLIST, run_root=RUN_ROOT):
     # fresh run folder
     Path(run_root).mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix="inv_delay_", dir=run_root))
-    (folder / ".spiceinit").write_text(spiceinit(kit, netlist))
+    (folder / ".spiceinit").write_text(init)
 
     try:
         result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, capture_output=True,
@@ -194,60 +189,26 @@ def attribute(group, name):
     return getattr(value, "value", value)
 
 
-def find_index(axis, value):
-    for position, entry in enumerate(axis):
-        if math.isclose(entry, value, rel_tol=1e-6):
-            return position
-    return None
-
-
 def read_tables(path, point, names=("cell_rise", "cell_fall")):
-    text = read_text(path, "Liberty")
     try:
-        library = liberty.parser.parse_liberty(text)
-    except Exception as error:
-        raise CheckError(f"{path}: cannot be parsed ({error})") from None
+        library = Library(path)
+        for name, expected in LIBRARY_SETTINGS.items():
+            found = attribute(library.group, name)
+            if isinstance(expected, list) and isinstance(found, list):
+                found = [item.lower() if isinstance(item, str) else item for item in found]
+            if found != expected:
+                raise CheckError(f"{path}: {name} is {found!r}, the bench needs {expected!r}")
 
-    for name, expected in LIBRARY_SETTINGS.items():
-        found = attribute(library, name)
-        if isinstance(expected, list) and isinstance(found, list):
-            found = [item.lower() if isinstance(item, str) else item for item in found]
-        if found != expected:
-            raise CheckError(f"{path}: {name} is {found!r}, the bench needs {expected!r}")
-
-    cells = library.get_groups("cell", CELL)
-    if len(cells) != 1:
-        raise CheckError(f"{path}: {len(cells)} cell groups named {CELL}")
-    pins = cells[0].get_groups("pin", OUTPUT)
-    if len(pins) != 1:
-        raise CheckError(f"{path}: {CELL} has {len(pins)} pin groups named {OUTPUT}")
-    arcs = [timing for timing in pins[0].get_groups("timing")
-            if attribute(timing, "related_pin") == INPUT and attribute(timing, "when") is None]
-    if len(arcs) != 1:
-        raise CheckError(f"{path}: {CELL} pin {OUTPUT} has {len(arcs)} timing groups from {INPUT} without when")
-
-    values = {}
-    for name in names:
-        where = f"{path}: {CELL} {INPUT}->{OUTPUT} {name}"
-        tables = arcs[0].get_groups(name)
-        if len(tables) != 1:
-            raise CheckError(f"{where}: found {len(tables)} tables")
-        table = tables[0]
-        try:
-            slews = table.get_array("index_1").flatten()
-            loads = table.get_array("index_2").flatten()
-            grid = table.get_array("values")
-        except Exception as error:
-            raise CheckError(f"{where}: index_1, index_2 or values missing or unreadable ({error})") from None
-        if grid.shape != (len(slews), len(loads)):
-            raise CheckError(f"{where}: values are {grid.shape[0]} x {grid.shape[1]}, the indices {len(slews)} x {len(loads)}")
-
-        row = find_index(slews, point.slew)
-        column = find_index(loads, point.load)
-        if row is None or column is None:
-            raise CheckError(f"{where}: {point.slew:g} ns and {point.load:g} pF is not a grid point "
-                             f"(index_1 {list(slews)}, index_2 {list(loads)})")
-        values[name] = float(grid[row, column])
+        cell = library.cell(CELL)
+        values = {}
+        for name in names:
+            figure = cell.delay(INPUT, OUTPUT, name, point.slew, point.load)
+            if not figure.on_grid:
+                raise CheckError(f"{path}: {CELL} {INPUT}->{OUTPUT} {name}: {point.slew:g} ns and {point.load:g} pF "
+                                 "is not a grid point")
+            values[name] = figure.value
+    except ViewError as error:
+        raise CheckError(str(error)) from None
     return values
 
 

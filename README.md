@@ -230,7 +230,7 @@ The hand check compares one delay of the characterised Liberty with a second, in
 
 The input slew and the load are grid points of the characteriser's tables, so neither side interpolates. The checker benches/inv_delay/check.py takes them from the deck's `.param slew` and `.param load` lines and refuses a Liberty whose cell_rise or cell_fall of INV_X1's A to Y arc has no entry at that point. It also refuses one whose time and capacitance units, delay thresholds, slew thresholds or slew derating differ from those of the bench.
 
-The checker runs the deck once, with one ngspice thread, in a fresh folder under build/hand_check. It writes the folder's .spiceinit with the kit's OSDI models and a sourcepath that holds the kit's ngspice models under $PDK_ROOT and the folder of the extracted netlist, so the deck names no path of its own. The environment variable NGSPICE names another ngspice executable, as the tests do. It reads the tables with liberty-parser and compares the bench's rise delay with cell_rise and its fall delay with cell_fall. An edge agrees when the table value lies within 3 % of the bench value. The output slews are printed beside the delays and are not compared.
+The checker runs the deck once, with one ngspice thread, in a fresh folder under build/hand_check. It writes the folder's .spiceinit with the characteriser's lines, which repeat signoff's, and one more sourcepath that holds the kit's ngspice models under $PDK_ROOT and the folder of the extracted netlist, so the deck names no path of its own. The environment variable NGSPICE names another ngspice executable, as the tests do. It reads the tables through views/library.py, the reader of the view generators, and compares the bench's rise delay with cell_rise and its fall delay with cell_fall. An edge agrees when the table value lies within 3 % of the bench value. The output slews are printed beside the delays and are not compared.
 
 ```
 make hand-check
