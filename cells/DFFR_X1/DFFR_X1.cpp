@@ -1,0 +1,58 @@
+#include "cells.hpp"
+#include "rows.hpp"
+
+namespace baud {
+
+namespace {
+
+// The stick diagram of doc/cells/DFFR_X1.rst, left to right. CLK runs on the
+// poly line below the NMOS row from the master's clock inverter to the slave's
+// transmission gate. The line above the PMOS row carries CLK to the input
+// gate, then m to the NAND, then RESET_B to the slave keeper, then s to the
+// output inverter.
+Cell build_dffr(const Tech& t, int nf) {
+    Rows cell("DFFR_X1", t, nf);
+
+    // master clock inverter
+    cell.nmos("VSS CLK/below/above/band cn");
+    cell.pmos("VDD CLK cn");
+    cell.diffusion_break();
+
+    // input gate, the m tab, master keeper and NAND
+    cell.nmos("D cn/vss m . m CLK/below x4 mb VSS RESET_B/vss x1 m/above mb m/above x2 RESET_B/vss/above VSS");
+    cell.pmos("D CLK/above m ~m/above/band m cn/vdd x3 mb VDD RESET_B mb m VDD ~m/above - ~RESET_B/above -");
+
+    // slave clock inverter and its tab
+    cell.nmos("VSS CLK/below cn2 ~cn2/vss -");
+    cell.pmos("VDD CLK cn2 ~cn2/vdd -");
+    cell.diffusion_break();
+
+    // master-to-slave gate, slave keeper and inverters
+    cell.nmos("mb CLK/below s RESET_B/above x6 sf/below VSS s/band/above sf ~sf/below/band -");
+    cell.pmos("mb cn2/vdd s");
+    cell.pmos("VDD RESET_B s sf VDD s sf . -");
+    cell.diffusion_break();
+
+    // output inverter
+    cell.nmos("VSS s/above Q");
+    cell.pmos("VDD s Q");
+
+    cell.channel("cn", Channel::band);
+    cell.channel("cn", Channel::vss);
+    cell.channel("cn", Channel::vdd);
+    cell.channel("cn2", Channel::vss);
+    cell.channel("cn2", Channel::vdd);
+    for (const char* net : {"D", "m", "mb", "s", "sf", "Q"}) cell.channel(net, Channel::band);
+
+    cell.pin("D", Direction::input);
+    cell.pin("CLK", Direction::input);
+    cell.pin("RESET_B", Direction::input);
+    cell.pin("Q", Direction::output);
+    return cell.draw();
+}
+
+const Register dffr_x1("DFFR_X1", build_dffr);
+
+}
+
+}
