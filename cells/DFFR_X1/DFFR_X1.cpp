@@ -12,6 +12,7 @@ namespace {
 // output inverter.
 Cell build_dffr(const Tech& t, int nf) {
     Rows cell("DFFR_X1", t, nf);
+    cell.finger_limit(1, "its mirrored form leaves the inner node x4 without a channel, and no other arrangement is declared");
 
     // master clock inverter
     cell.nmos("VSS CLK/below/above/band cn");

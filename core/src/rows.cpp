@@ -58,6 +58,12 @@ Rows::Rows(std::string name, const Tech& t, int nf) : name_(std::move(name)), te
     stretches_.emplace_back();
 }
 
+Rows::Rows(std::string name, const Tech& t, int nf, const std::string& cdl, const std::string& description) : Rows(std::move(name), t, nf) {
+    own_reference_ = std::make_shared<Reference>(parse_reference(name_, cdl, description));
+}
+
+const Reference& Rows::reference() const { return own_reference_ ? *own_reference_ : baud::reference(name_); }
+
 void Rows::nmos(const std::string& run, Stand stand) { stretches_.back().nmos.push_back({split(run), stand}); }
 void Rows::pmos(const std::string& run, Stand stand) { stretches_.back().pmos.push_back({split(run), stand}); }
 void Rows::diffusion_break() { stretches_.emplace_back(); }
@@ -70,6 +76,13 @@ void Rows::channel(const std::string& net, Channel c) {
 }
 
 void Rows::pin(const std::string& net, Direction direction) { pins_.push_back({net, direction}); }
+
+void Rows::finger_limit(int fingers, const std::string& reason) {
+    if (fingers < 1) throw ParameterError(name_ + ": a finger limit of " + std::to_string(fingers) + " must be at least 1");
+    if (reason.empty()) throw ParameterError(name_ + ": a finger limit needs its reason");
+    finger_limit_ = fingers;
+    finger_reason_ = reason;
+}
 
 // The layout of a declaration: columns, the diffusion between them, the devices
 // matched to the reference, and the channel items that fix the spacing.
@@ -104,6 +117,7 @@ struct RowsLayout {
     std::vector<Gap> gaps;
     std::vector<Placed> devices;
     std::vector<int> group_fingers, group_base;
+    std::vector<bool> group_held;
     std::vector<std::vector<int>> group_members;
     std::vector<std::pair<int, int>> stretch_columns;
     Coord l = 0;
@@ -256,7 +270,7 @@ struct RowsLayout {
 
     // reference
     void match() {
-        const Reference& reference = baud::reference(rows.name_);
+        const Reference& reference = rows.reference();
         std::vector<DeclaredDevice> declared;
         for (const auto& d : devices) declared.push_back({d.where, d.kind, d.gate, d.left, d.right});
 
@@ -307,7 +321,10 @@ struct RowsLayout {
                 if (std::any_of(group.begin(), group.end(), [&](const FingerDevice& f) { return f.name == d.name; })) continue;
                 group.push_back({d.name, r->w, r->base, d.row == 0 ? s.nmos_row() : s.pmos_row()});
             }
-            group_fingers.push_back(choose_group_fingers(t, group, rows.nf_).count);
+            int request = rows.nf_;
+            if (rows.finger_limit_ > 0) request = std::min(request, std::max(1, rows.finger_limit_ / group.front().base));
+            group_fingers.push_back(choose_group_fingers(t, group, request).count);
+            group_held.push_back(request < rows.nf_);
             group_base.push_back(group.front().base);
         }
     }
@@ -1245,7 +1262,7 @@ std::vector<Rows::Group> Rows::groups() const {
     RowsLayout layout(*this, tech_);
     layout.read();
     layout.match();
-    const Reference& reference = baud::reference(name_);
+    const Reference& reference = this->reference();
     std::vector<Group> result;
     for (std::size_t g = 0; g < layout.group_members.size(); ++g) {
         Group group;
@@ -1254,6 +1271,7 @@ std::vector<Rows::Group> Rows::groups() const {
             if (seen.insert(layout.devices[i].name).second) group.devices.push_back(layout.devices[i].name);
         group.fingers = layout.group_fingers[g];
         group.fell_back = group.fingers != reference.find(group.devices.front())->base * nf_;
+        group.held = layout.group_held[g];
         result.push_back(group);
     }
     return result;
@@ -1282,13 +1300,16 @@ Cell Rows::draw() const {
             break;
         }
     }
-    const Reference& reference = baud::reference(name_);
+    const Reference& reference = this->reference();
     for (const auto& group : taken) {
         std::string names;
         for (const auto& device : group.devices) names += (names.empty() ? "" : " ") + device;
         const int base = reference.find(group.devices.front())->base;
         cell.notes.push_back(name_ + " group " + names + ": nf " + std::to_string(group.fingers) + " (requested " + std::to_string(nf_) +
-                             " x base " + std::to_string(base) + (group.fell_back ? ", fell back to the largest count legal for every device" : "") + ")");
+                             " x base " + std::to_string(base) +
+                             (group.held ? ", held at " + std::to_string(group.fingers) + " because " + finger_reason_
+                                     : group.fell_back ? ", fell back to the largest count legal for every device" : "") +
+                             ")");
     }
     if (!hand_drawn.empty()) cell.notes.push_back(name_ + " drawn apart from its declaration: " + hand_drawn);
     return cell;

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -27,6 +28,8 @@ enum class Channel { band, vss, vdd, nmos, pmos };
 class Rows {
 public:
     Rows(std::string name, const Tech& t, int nf);
+    // a cell whose reference CDL and description are given as text rather than built in
+    Rows(std::string name, const Tech& t, int nf, const std::string& cdl, const std::string& description);
 
     void nmos(const std::string& run, Stand stand = Stand::band);
     void pmos(const std::string& run, Stand stand = Stand::band);
@@ -36,11 +39,16 @@ public:
     void channel(const std::string& net, Channel channel);
     void pin(const std::string& net, Direction direction);
 
+    // Draw no group with more fingers than this, for the written reason. A
+    // finger count that needs another arrangement is declared, or capped here.
+    void finger_limit(int fingers, const std::string& reason);
+
     // the finger count each group of devices takes at the requested nf
     struct Group {
         std::vector<std::string> devices;
         int fingers = 1;
         bool fell_back = false;
+        bool held = false;  // by finger_limit
     };
     std::vector<Group> groups() const;
 
@@ -62,9 +70,14 @@ private:
         std::vector<Run> nmos, pmos;
     };
 
+    const Reference& reference() const;
+
     std::string name_;
     const Tech& tech_;
     int nf_;
+    std::shared_ptr<Reference> own_reference_;
+    int finger_limit_ = 0;
+    std::string finger_reason_;
     std::vector<Stretch> stretches_;
     std::map<std::string, std::vector<Channel>> channels_;
     std::vector<std::pair<std::string, Direction>> pins_;

@@ -2,40 +2,187 @@
 #include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
-#include <iostream>
+#include <string>
+#include <vector>
 
-#include "check.hpp"
-#include "gds.hpp"
-#include "rows.hpp"
 #include "cells.hpp"
+#include "check.hpp"
+#include "rows.hpp"
 
-using namespace baud;
+using baud::Cell;
+using baud::Channel;
+using baud::Direction;
+using baud::ParameterError;
+using baud::Rows;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::MessageMatches;
 
-TEST_CASE("scratch inverter", "[rows][scratch]") {
-    Rows cell("INV_X1", tech(), 1);
-    cell.nmos("VSS A Y");
-    cell.pmos("VDD A Y");
-    cell.channel("A", Channel::band);
+namespace {
+
+const baud::Tech& kit() { return baud::tech(); }
+
+struct Device {
+    std::string name, kind, drain, gate, source;
+    double w = 0;
+};
+
+// a reference CDL with every device split into two fingers, and its description
+std::string cdl(const std::string& cell, const std::string& ports, const std::vector<Device>& devices) {
+    std::string text = ".SUBCKT " + cell + " " + ports + "\n";
+    for (const auto& d : devices) {
+        const std::string bulk = d.kind == "sg13_lv_nmos" ? "VSS" : "VDD";
+        char half[32];
+        std::snprintf(half, sizeof half, "%.3fu", d.w / 2);
+        text += d.name + "_1 " + d.drain + " " + d.gate + " " + d.source + " " + bulk + " " + d.kind + " w=" + half + " l=0.13u\n";
+        text += d.name + "_2 " + d.source + " " + d.gate + " " + d.drain + " " + bulk + " " + d.kind + " w=" + half + " l=0.13u\n";
+    }
+    return text + ".ENDS\n";
+}
+
+std::string description(const std::string& cell, const std::vector<Device>& devices) {
+    std::string text = "name = \"" + cell + "\"\n";
+    for (const auto& d : devices) {
+        char w[32];
+        std::snprintf(w, sizeof w, "%.3f", d.w);
+        text += "\n[[device]]\nnames = [\"" + d.name + "\"]\nkind = \"" + d.kind + "\"\nw_um = " + w + "\nbase_fingers = 1\n";
+    }
+    return text;
+}
+
+const std::vector<Device> inverter{{"MN0", "sg13_lv_nmos", "Y", "A", "VSS", 0.74}, {"MP0", "sg13_lv_pmos", "Y", "A", "VDD", 1.12}};
+
+Rows inverter_rows(int nf, const std::vector<Device>& devices = inverter) {
+    return Rows("ROWS_INV", kit(), nf, cdl("ROWS_INV", "A Y VDD VSS", devices), description("ROWS_INV", devices));
+}
+
+// the gate joins its copies on the line below the NMOS row when the stretch is mirrored
+Cell draw_inverter(Rows cell, const std::string& nmos = "VSS A/below/band Y", const std::string& pmos = "VDD A Y") {
+    cell.nmos(nmos);
+    cell.pmos(pmos);
     cell.channel("Y", Channel::band);
     cell.pin("A", Direction::input);
     cell.pin("Y", Direction::output);
-    Cell c = cell.draw();
-    auto v = check_cell(c, tech());
-    std::cout << describe(v) << "\n";
-    for (auto& n : c.notes) std::cout << n << "\n";
-    std::cout << "width " << c.width << "\n";
-    write_gds(c, tech(), "/tmp/rows_inv.gds");
+    return cell.draw();
 }
 
-TEST_CASE("scratch dffr", "[rows][scratch2]") {
-    try {
-        Cell c = generate("DFFR_X1", 1, tech());
-        auto v = check_cell(c, tech());
-        std::cout << describe(v) << "\n";
-        for (auto& n : c.notes) std::cout << n << "\n";
-        std::cout << "width " << c.width << "\n";
-        write_gds(c, tech(), "/tmp/dffr/DFFR_X1.gds");
-    } catch (const std::exception& e) {
-        std::cout << "ERROR " << e.what() << "\n";
+void check_clean(const Cell& cell) {
+    const auto violations = baud::check_cell(cell, kit());
+    INFO(baud::describe(violations));
+    CHECK(violations.empty());
+}
+
+}
+
+TEST_CASE("an inverter declared in rows draws clean on whole sites", "[rows]") {
+    const Cell cell = draw_inverter(inverter_rows(1));
+    check_clean(cell);
+    CHECK(cell.width % 480 == 0);
+    CHECK(cell.devices.size() == 2);
+}
+
+TEST_CASE("a declaration missing a device is refused with the device named", "[rows]") {
+    CHECK_THROWS_WITH(draw_inverter(inverter_rows(1), "VSS A Y", "- . -"), ContainsSubstring("MP0") && ContainsSubstring("not in the declaration"));
+}
+
+TEST_CASE("a device on a wrong net is refused with the device named", "[rows]") {
+    CHECK_THROWS_WITH(draw_inverter(inverter_rows(1), "VSS A Q"), ContainsSubstring("MN0") && ContainsSubstring("NMOS row, column 1"));
+}
+
+TEST_CASE("a description whose W differs from the reference is refused with the device named", "[rows]") {
+    const std::string text = cdl("ROWS_INV", "A Y VDD VSS", inverter);
+    std::vector<Device> wrong = inverter;
+    wrong[0].w = 0.745;
+    CHECK_THROWS_WITH(Rows("ROWS_INV", kit(), 1, text, description("ROWS_INV", wrong)), ContainsSubstring("MN0"));
+    wrong[0].w = 0.735;
+    CHECK_THROWS_WITH(Rows("ROWS_INV", kit(), 1, text, description("ROWS_INV", wrong)), ContainsSubstring("MN0"));
+}
+
+TEST_CASE("a net cut by another on its channel is refused with both nets named", "[rows]") {
+    const std::vector<Device> chain{{"MN0", "sg13_lv_nmos", "n1", "A", "VSS", 0.42}, {"MP0", "sg13_lv_pmos", "n1", "A", "VDD", 0.42},
+                                    {"MN1", "sg13_lv_nmos", "q", "B", "VSS", 0.42},  {"MP1", "sg13_lv_pmos", "q", "B", "VDD", 0.42},
+                                    {"MN2", "sg13_lv_nmos", "Y", "n1", "VSS", 0.42}, {"MP2", "sg13_lv_pmos", "Y", "n1", "VDD", 0.42}};
+    auto declare = [&](bool crossing) {
+        Rows cell("ROWS_CHAIN", kit(), 1, cdl("ROWS_CHAIN", "A B Y q VDD VSS", chain), description("ROWS_CHAIN", chain));
+        // with the crossing order the gate of the middle inverter sits on the band between n1's ends
+        const std::vector<std::string> order = crossing ? std::vector<std::string>{"A n1", "B q", "n1 Y"} : std::vector<std::string>{"A n1", "n1 Y", "B q"};
+        for (const auto& pair : order) {
+            const std::string gate = pair.substr(0, pair.find(' ')), out = pair.substr(pair.find(' ') + 1);
+            cell.nmos("VSS " + gate + " " + out);
+            cell.pmos("VDD " + gate + " " + out);
+            cell.diffusion_break();
+        }
+        for (const char* net : {"n1", "q", "Y"}) cell.channel(net, Channel::band);
+        for (const char* net : {"A", "B"}) cell.pin(net, Direction::input);
+        for (const char* net : {"Y", "q"}) cell.pin(net, Direction::output);
+        return cell.draw();
+    };
+    check_clean(declare(false));
+    CHECK_THROWS_WITH(declare(true), ContainsSubstring("net n1 falls into 2 parts") && ContainsSubstring("cut by q in the band"));
+}
+
+TEST_CASE("devices of 0.55 um and 1.0 um sharing a column take one legal count at nf = 4", "[rows]") {
+    const std::vector<Device> devices{{"MN0", "sg13_lv_nmos", "Y", "A", "VSS", 0.55}, {"MP0", "sg13_lv_pmos", "Y", "A", "VDD", 1.0}};
+    Rows cell = inverter_rows(4, devices);
+    cell.nmos("VSS A/below/band Y");
+    cell.pmos("VDD A Y");
+    const auto groups = cell.groups();
+    REQUIRE(groups.size() == 1);
+    CHECK(groups[0].fingers == 2);
+    CHECK(groups[0].fell_back);
+
+    const Cell drawn = draw_inverter(inverter_rows(4, devices));
+    check_clean(drawn);
+    REQUIRE(drawn.devices.size() == 4);
+    for (const auto& d : drawn.devices) CHECK(d.w == (d.kind == "sg13_lv_nmos" ? 275 : 500));
+    CHECK(drawn.drawn_nf == 2);
+}
+
+TEST_CASE("a split column of a transmission gate draws clean with its gates on the rail-side channels", "[rows]") {
+    const std::vector<Device> gate{{"MN0", "sg13_lv_nmos", "b", "G", "a", 0.42}, {"MP0", "sg13_lv_pmos", "b", "GB", "a", 0.42}};
+    Rows cell("ROWS_TG", kit(), 1, cdl("ROWS_TG", "a b G GB VDD VSS", gate), description("ROWS_TG", gate));
+    cell.nmos("a G/vss b");
+    cell.pmos("a GB/vdd b");
+    cell.channel("a", Channel::band);
+    cell.channel("b", Channel::band);
+    for (const char* net : {"a", "b", "G", "GB"}) cell.pin(net, Direction::input);
+    const Cell drawn = cell.draw();
+    check_clean(drawn);
+    CHECK(drawn.pins.size() == 6);
+}
+
+TEST_CASE("a split column's gate with no mark is refused", "[rows]") {
+    const std::vector<Device> gate{{"MN0", "sg13_lv_nmos", "b", "G", "a", 0.42}, {"MP0", "sg13_lv_pmos", "b", "GB", "a", 0.42}};
+    Rows cell("ROWS_TG", kit(), 1, cdl("ROWS_TG", "a b G GB VDD VSS", gate), description("ROWS_TG", gate));
+    cell.nmos("a G b");
+    cell.pmos("a GB/vdd b");
+    CHECK_THROWS_WITH(cell.draw(), ContainsSubstring("the gate G at column 1") && ContainsSubstring("must say where its poly goes"));
+}
+
+TEST_CASE("rows of a stretch with unequal gate counts are refused", "[rows]") {
+    Rows cell = inverter_rows(1);
+    cell.nmos("VSS A Y A VSS");
+    cell.pmos("VDD A Y");
+    CHECK_THROWS_WITH(cell.draw(), ContainsSubstring("2 NMOS and 1 PMOS gate columns"));
+}
+
+TEST_CASE("DFFR_X1 at nf = 1, 2 and 4 passes the own check and reports the count of each group", "[rows][cells]") {
+    for (int nf : {1, 2, 4}) {
+        INFO("nf = " << nf);
+        const Cell cell = baud::generate("DFFR_X1", nf, kit());
+        check_clean(cell);
+        int groups = 0;
+        for (const auto& note : cell.notes)
+            if (note.find("DFFR_X1 group ") == 0) {
+                ++groups;
+                CHECK_THAT(note, ContainsSubstring("nf 1 (requested " + std::to_string(nf)));
+            }
+        CHECK(groups == 5);
+        CHECK(cell.drawn_nf == 1);
     }
+}
+
+TEST_CASE("DFFR_X1 is no larger than the kit's sg13g2_dfrbpq_1", "[rows][cells]") {
+    const Cell cell = baud::generate("DFFR_X1", 1, kit());
+    // 27 sites of 0.48 um by 3.78 um, 48.9888 um2
+    CHECK(cell.width <= 27 * 480);
 }
