@@ -1,0 +1,340 @@
+DFFR_X1
+=======
+
+DFFR_X1 is a rising-edge D flip-flop with an active-low asynchronous reset. Q takes the value of D at each rising edge of CLK. While RESET_B is low, Q is low whatever CLK and D do, and after RESET_B rises Q stays low until the next rising edge of CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - pin
+     - direction
+     - function
+   * - D
+     - input
+     - data, captured at the rising edge of CLK
+   * - CLK
+     - input
+     - clock
+   * - RESET_B
+     - input
+     - asynchronous reset, asserted low
+   * - Q
+     - output
+     - the captured data, low during reset
+   * - VDD, VSS
+     - supply
+     - power and ground
+
+Circuit
+-------
+
+DFFR_X1 is a transmission-gate master-slave flip-flop of 26 devices. One inverter (MN0, MP0) makes cn from CLK. CLK itself drives the device of each clocked pair that must switch first at the rising edge, and cn drives its partner, so the master closes and the slave opens at the CLK edge without waiting for a clock buffer.
+
+While CLK is low, the input transmission gate (MN1, MP1) connects D to the master node m, and mb is the NAND of m and RESET_B (MN2 to MN5, MP2, MP3). The slave transmission gate (MN8, MP6) is off, and the slave keeper holds the slave node s. At the rising edge of CLK the input gate closes, the master keeper (MP4, MP5, MN6, MN7), a clocked inverter of mb, closes the master loop, and the slave gate passes mb to s. Q is the inverter of s (MN13, MP11), so Q follows s after one gate. The inverter sf of s (MN9, MP7) feeds only the slave keeper (MP8 to MP10, MN10 to MN12), a clocked NAND of sf and RESET_B, which keeps Q's load out of the storage loop.
+
+D reaches only the diffusion of the input gate. The NAND's pull-down is folded into two stacks, over x1 and over x2, so that each stacked device stays within 0.58 um while the pull-down that discharges s through MN8 has twice the width.
+
+When RESET_B is low, MP3 pulls mb high and MN3 and MN5 cut the NAND's pull-down, so mb is high in both clock phases. While CLK is high the slave gate passes mb to s. While CLK is low the slave keeper's MP9 pulls s high and MN12 cuts its pull-down. s is therefore high and Q low in either phase, no device drives against another, and a CLK edge during reset moves no node that Q sees. mb stays high until RESET_B rises, so Q stays low after the release until the next rising edge.
+
+Every device is an sg13_lv_nmos or sg13_lv_pmos. The reference CDL, cells/DFFR_X1/DFFR_X1.cdl, splits each device into two fingers of half its width, named NAME_1 and NAME_2. The table gives the total width, which the layout at nf = 1 draws as one finger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12 18 17 17
+
+   * - device
+     - kind
+     - W (um)
+     - L (um)
+     - gate
+     - source
+     - drain
+   * - MN0
+     - NMOS
+     - 0.96
+     - 0.13
+     - CLK
+     - VSS
+     - cn
+   * - MP0
+     - PMOS
+     - 0.58
+     - 0.13
+     - CLK
+     - VDD
+     - cn
+   * - MN1
+     - NMOS
+     - 0.30
+     - 0.13
+     - cn
+     - D
+     - m
+   * - MP1
+     - PMOS
+     - 0.74
+     - 0.13
+     - CLK
+     - D
+     - m
+   * - MN2
+     - NMOS
+     - 0.58
+     - 0.13
+     - m
+     - x1
+     - mb
+   * - MN3
+     - NMOS
+     - 0.58
+     - 0.13
+     - RESET_B
+     - VSS
+     - x1
+   * - MN4
+     - NMOS
+     - 0.58
+     - 0.13
+     - m
+     - x2
+     - mb
+   * - MN5
+     - NMOS
+     - 0.58
+     - 0.13
+     - RESET_B
+     - VSS
+     - x2
+   * - MP2
+     - PMOS
+     - 1.12
+     - 0.13
+     - m
+     - VDD
+     - mb
+   * - MP3
+     - PMOS
+     - 0.58
+     - 0.13
+     - RESET_B
+     - VDD
+     - mb
+   * - MP4
+     - PMOS
+     - 0.58
+     - 0.13
+     - mb
+     - VDD
+     - x3
+   * - MP5
+     - PMOS
+     - 0.58
+     - 0.13
+     - cn
+     - x3
+     - m
+   * - MN6
+     - NMOS
+     - 0.42
+     - 0.13
+     - CLK
+     - x4
+     - m
+   * - MN7
+     - NMOS
+     - 0.42
+     - 0.13
+     - mb
+     - VSS
+     - x4
+   * - MN8
+     - NMOS
+     - 0.30
+     - 0.13
+     - CLK
+     - mb
+     - s
+   * - MP6
+     - PMOS
+     - 0.86
+     - 0.13
+     - cn
+     - mb
+     - s
+   * - MN9
+     - NMOS
+     - 0.30
+     - 0.13
+     - s
+     - VSS
+     - sf
+   * - MP7
+     - PMOS
+     - 0.36
+     - 0.13
+     - s
+     - VDD
+     - sf
+   * - MP8
+     - PMOS
+     - 0.42
+     - 0.13
+     - sf
+     - VDD
+     - x5
+   * - MP9
+     - PMOS
+     - 0.42
+     - 0.13
+     - RESET_B
+     - VDD
+     - x5
+   * - MP10
+     - PMOS
+     - 0.42
+     - 0.13
+     - CLK
+     - x5
+     - s
+   * - MN10
+     - NMOS
+     - 0.42
+     - 0.13
+     - cn
+     - x6
+     - s
+   * - MN11
+     - NMOS
+     - 0.42
+     - 0.13
+     - sf
+     - x7
+     - x6
+   * - MN12
+     - NMOS
+     - 0.42
+     - 0.13
+     - RESET_B
+     - VSS
+     - x7
+   * - MN13
+     - NMOS
+     - 0.96
+     - 0.13
+     - s
+     - VSS
+     - Q
+   * - MP11
+     - PMOS
+     - 1.12
+     - 0.13
+     - s
+     - VDD
+     - Q
+
+CLK reaches the gates of MN0, MP0, MP1, MN6, MN8 and MP10, 3.42 um of gate width against 1.86 um in sg13g2_dfrbpq_1, whose CLK drives its first clock inverter alone. This larger clock input is the price of taking the clock buffer out of the timing paths.
+
+Circuit study
+-------------
+
+The testbench benches/dffr/study.py simulates the schematic of each circuit in ngspice at slow_1p08V_125C, with the kit's models and the header of signoff's decks. D and CLK are straight ramps with a 50 ps slew from 20 to 80 %, Q carries 5 fF, and delays are taken at 50 % of VDD. A first rising edge of CLK stores the old value and a second one, at 3 ns, captures the new one.
+
+Setup and hold are found for a rising and a falling D by bisection on the time from the CLK edge to the D edge. A point fails when Q ends on the wrong value, or when its clock-to-Q is more than 10 % over that of a reference point with the D edge 1.5 ns before the CLK edge (setup) or 1 ns after it (hold). The bisection starts from a fixed bracket, stops below 0.5 ps or 2 % of the value, never below 0.1 ps, after at most 16 steps, and reports the passing side. Each search is one ngspice run whose .control loop runs the bisection and prints one line a step. The testbench measures every step again from its waveform, replays the same bisection and fails on any difference. Clock-to-Q is that of the reference point of the setup searches. Reset-to-Q is the worst of four cases, CLK high or low with D high or low, from RESET_B falling to Q falling with Q high before, and Q must stay below 10 % of VDD through a CLK edge during reset.
+
+The kit's sg13g2_dfrbpq_1, simulated from the kit's own netlist, is the second simulation of the method, and its setup for a rising D must come within 5 % of 205 ps. The testbench joins the fingers of the CDL before it simulates, as the layout at nf = 1 does, because the models' narrow-width terms move the figures of 0.15 um fingers simulated apart.
+
+.. list-table:: Figures in ps at slow_1p08V_125C on the schematic. Rise and fall name the D edge for setup and hold and the Q edge for clock-to-Q.
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10 10
+
+   * - circuit
+     - setup rise
+     - setup fall
+     - hold rise
+     - hold fall
+     - clock-to-Q rise
+     - clock-to-Q fall
+     - reset-to-Q
+     - devices
+   * - sg13g2_dfrbpq_1
+     - 206.2
+     - 191.8
+     - -78.7
+     - -31.5
+     - 263.3
+     - 256.0
+     - 359.8
+     - 32
+   * - A
+     - 35.6
+     - 57.9
+     - 46.4
+     - 34.1
+     - 243.8
+     - 245.2
+     - 339.8
+     - 26
+   * - B
+     - 187.7
+     - 168.1
+     - -68.1
+     - -24.7
+     - 252.0
+     - 250.4
+     - 347.6
+     - 32
+   * - C
+     - 207.6
+     - 207.6
+     - -75.3
+     - -134.1
+     - 255.0
+     - 227.1
+     - 189.8
+     - 26
+   * - D
+     - 113.3
+     - 112.4
+     - -30.5
+     - -21.6
+     - 177.1
+     - 169.8
+     - 352.7
+     - 26
+   * - DFFR_X1
+     - 113.3
+     - 112.4
+     - -30.5
+     - -21.6
+     - 177.1
+     - 169.8
+     - 352.7
+     - 26
+
+The table was made by
+
+.. code-block:: sh
+
+   $PYTHON_EXE benches/dffr/study.py --runs build/dffr
+
+which runs 30 ngspice runs, five for each circuit, and took 67 s of ngspice time and 10 s on 8 workers.
+
+The widths of every candidate were tuned on this testbench, those of A, C and D within the layout limits.
+
+.. list-table:: The candidates in benches/dffr/candidates/.
+   :header-rows: 1
+   :widths: 10 90
+
+   * - circuit
+     - topology
+   * - A
+     - Transmission-gate master-slave with no input gate as in DFFR_X1, but with two clock inverters making cn and cp. The input gate and the slave gate take cn and cp, and the NAND has one pull-down stack.
+   * - B
+     - The topology of sg13g2_dfrbpq_1, two clock inverters, an input NAND, a master inverter, a slave NAND and two output inverters. Its 32 devices and 12 wide devices are outside the layout limits of 28 and 8.
+   * - C
+     - A clocked inverter of D as the master input, reset by a pull-up on the master node, a master inverter driving the slave gate, and Q driven from the slave's NAND with RESET_B.
+   * - D
+     - DFFR_X1.
+
+D is the only candidate that meets all three targets, setup at most 160 ps, hold at most 0 ps and clock-to-Q at most 240 ps, with 46.7 ps, 21.6 ps and 62.9 ps to spare. A's input gate closes when cp rises, two inverter delays after CLK, so a D edge that comes 46 ps after the clock still reaches the master and A's hold is positive. B and C delay D with an input stage ahead of the master, which costs their setup, and keep two gates between the slave node and Q, which costs their clock-to-Q. In D the master closes at the CLK edge through MP1, so hold is negative without an input stage, and the slave opens at the same edge through MN8 with Q one inverter after s.
