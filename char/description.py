@@ -19,12 +19,25 @@ class Pin:
     function: str = ""
 
 
+# the ff group of a flip-flop, in Liberty's terms
+@dataclass(frozen=True)
+class Flop:
+    clocked_on: str
+    next_state: str
+    clear: str = ""
+
+
 @dataclass(frozen=True)
 class Cell:
     name: str
     function: str
     kit_cell: str
     pins: tuple
+    flop: Flop = None
+
+    @property
+    def sequential(self):
+        return self.flop is not None
 
     @property
     def inputs(self):
@@ -80,12 +93,57 @@ def read_cell(name, root=REPO):
         if entry.get("direction") not in ("input", "output"):
             raise DescriptionError(f"{path}: pin {entry.get('name')!r} has direction {entry.get('direction')!r}")
         pins.append(Pin(entry["name"], entry["direction"], entry.get("function", "")))
-    cell = Cell(name, data.get("function", ""), data.get("kit_cell", ""), tuple(pins))
+    flop = read_flop(data, [pin.name for pin in pins if pin.direction == "input"], path) if "ff" in data else None
+    cell = Cell(name, data.get("function", ""), data.get("kit_cell", ""), tuple(pins), flop)
     if not cell.inputs or not cell.outputs:
         raise DescriptionError(f"{path}: a cell needs at least one input and one output pin")
+    if flop:
+        for pin in cell.outputs:
+            if pin.function != "IQ":
+                raise DescriptionError(f"{path}: output {pin.name} of a flip-flop has function {pin.function!r}, not 'IQ'")
+        return cell
     for pin in cell.outputs:
         try:
             cell.expression(pin.name)
         except DescriptionError as error:
             raise DescriptionError(f"{path}: {error}") from None
     return cell
+
+
+def read_flop(data, inputs, path):
+    entry = data["ff"]
+    if not isinstance(entry, dict):
+        raise DescriptionError(f"{path}: ff is not a table")
+    unknown = sorted(set(entry) - {"clocked_on", "next_state", "clear"})
+    if unknown:
+        raise DescriptionError(f"{path}: ff has unknown keys {', '.join(unknown)}")
+    for key in ("clocked_on", "next_state"):
+        if key not in entry:
+            raise DescriptionError(f"{path}: ff has no {key}")
+    for key, text in entry.items():
+        parse_function(text, inputs, f"{path} ff {key}")
+    return Flop(entry["clocked_on"], entry["next_state"], entry.get("clear", ""))
+
+
+def combinational(names, root=REPO):
+    """The cells among names whose description holds no flip-flop, in the order given."""
+    return [name for name in names if not read_cell(name, root).sequential]
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(description="print the combinational cells among those named")
+    parser.add_argument("--combinational", nargs="+", required=True, metavar="CELL")
+    args = parser.parse_args(argv)
+    try:
+        print(" ".join(combinational(args.combinational)))
+    except DescriptionError as error:
+        print(f"description: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -27,8 +27,12 @@ CANDIDATES = (
     ("B", HERE / "candidates" / "dffr_b.spice"),
     ("C", HERE / "candidates" / "dffr_c.spice"),
     ("D", HERE / "candidates" / "dffr_d.spice"),
+    ("E", HERE / "candidates" / "dffr_e.spice"),
+    ("K", HERE / "candidates" / "dffr_k.spice"),
+    ("O", HERE / "candidates" / "dffr_o.spice"),
+    ("Q", HERE / "candidates" / "dffr_q.spice"),
 )
-CHOSEN = "D"
+CHOSEN = "Q"
 CELL = ("DFFR_X1", REPO / "cells" / "DFFR_X1" / "DFFR_X1.cdl")
 KIT_NETLIST = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 

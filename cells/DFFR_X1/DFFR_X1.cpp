@@ -29,9 +29,8 @@ Cell build_dffr(const Tech& t, int nf) {
     cell.diffusion_break();
 
     // master-to-slave gate, slave keeper and inverters
-    cell.nmos("mb CLK/below s RESET_B/above x6 sf/below VSS s/band/above sf ~sf/below/band -");
-    cell.pmos("mb cn2/vdd s");
-    cell.pmos("VDD RESET_B s sf VDD s sf . -");
+    cell.nmos("mb CLK/below s cn2/vss x7 RESET_B/above x6 sf/below VSS s/band/above sf ~sf/below/band -");
+    cell.pmos("mb cn2/vdd s . VDD RESET_B s sf VDD s sf . -");
     cell.diffusion_break();
 
     // output inverter

@@ -687,8 +687,13 @@ struct RowsLayout {
                 const int dl = device_at(g, row, true), dr = device_at(g, row, false);
                 if (shared(g, row)) {
                     Coord need = contacted(g, row) ? std::max(half_gap(dl), half_gap(dr)) : poly_space / 2;
-                    // the taller side's Act.c and the step's Gat.d from the shorter gate
-                    if (devices[dl].w != devices[dr].w) need = std::max(need, t.snap_up((t.rule("Act_c") + poly_activ + 1) / 2));
+                    // the taller side's Act.c and the step's Gat.d from the shorter gate, or from its contact pad
+                    if (devices[dl].w != devices[dr].w) {
+                        need = std::max(need, t.snap_up((t.rule("Act_c") + poly_activ + 1) / 2));
+                        for (const auto& part : parts)
+                            if ((part.column + 1 == static_cast<int>(g) || part.column == static_cast<int>(g)) && (part.pad[row + 1] || part.pad[row + 3]))
+                                total_need = std::max(total_need, t.rule("Act_c") + pad / 2 - l / 2 + poly_activ);
+                    }
                     lead_need = std::max(lead_need, need);
                     trail_need = std::max(trail_need, need);
                     continue;
@@ -696,8 +701,16 @@ struct RowsLayout {
                 if (dl >= 0) lead_need = std::max(lead_need, half_gap(dl));
                 if (dr >= 0) trail_need = std::max(trail_need, half_gap(dr));
                 if (dl >= 0 && dr >= 0) middle_need = std::max(middle_need, half_end(dl) + activ_space + half_end(dr));
-                if (dl >= 0 && g < columns.size() && columns[g].gate[row][0] == '~') beside.push_back({half_end(dl) + poly_activ, 0});
-                if (dr >= 0 && g > 0 && columns[g - 1].gate[row][0] == '~') beside.push_back({0, half_end(dr) + poly_activ});
+                // a passing poly keeps Gat.d from the island's end, and so does its contact pad beside the row
+                auto pad_beside = [&](int column) {
+                    for (const auto& part : parts)
+                        if (part.column == column && (part.pad[row + 1] || part.pad[row + 3])) return pad / 2 - l / 2;
+                    return Coord(0);
+                };
+                if (dl >= 0 && g < columns.size() && columns[g].gate[row][0] == '~')
+                    beside.push_back({half_end(dl) + poly_activ + pad_beside(static_cast<int>(g)), 0});
+                if (dr >= 0 && g > 0 && columns[g - 1].gate[row][0] == '~')
+                    beside.push_back({0, half_end(dr) + poly_activ + pad_beside(static_cast<int>(g) - 1)});
             }
             bool pads = false;
             for (const auto& part : parts)
@@ -835,6 +848,22 @@ struct RowsLayout {
                         moved = true;
                         break;
                     }
+                }
+            }
+            // diffusion of neighbouring islands, also across columns with no device in the row
+            for (int row = 0; row < 2 && !moved; ++row) {
+                const Placed* previous = nullptr;
+                for (const auto& d : devices) {
+                    if (d.row != row) continue;
+                    if (previous && !(previous->column + 1 == d.column && shared(d.column, row))) {
+                        const Coord space = device_x0(d) - device_x1(*previous);
+                        if (space < t.rule("Act_b")) {
+                            push(4 * (previous->column + 1), t.rule("Act_b") - space);
+                            moved = true;
+                            break;
+                        }
+                    }
+                    previous = &d;
                 }
             }
             if (!moved) return;
