@@ -43,12 +43,12 @@ std::vector<std::string> split(const std::string& text) {
 
 const char* row_name(int row) { return row == 0 ? "NMOS" : "PMOS"; }
 const char* channel_name(Channel c) {
-    static const char* names[] = {"band", "VSS-side channel", "VDD-side channel", "NMOS inner channel", "PMOS inner channel"};
+    static const char* names[] = {"band", "VSS-side channel", "VDD-side channel"};
     return names[static_cast<int>(c)];
 }
 
-// items of the five Metal1 channels, then the two poly lines
-constexpr int metal_channels = 5, below_line = 5, above_line = 6, all_channels = 7;
+// items of the three Metal1 channels, then the two poly lines
+constexpr int metal_channels = 3, below_line = 3, above_line = 4, all_channels = 5;
 const char* side_name(int side) { return side == 0 ? "poly line below the NMOS row" : "poly line above the PMOS row"; }
 
 }
@@ -418,7 +418,7 @@ struct RowsLayout {
         std::string net;
         bool n_region = false, p_region = false;
         bool passes[2] = {false, false};  // "~": no device in that row
-        bool pad[metal_channels] = {false, false, false, false, false};
+        bool pad[metal_channels] = {false, false, false};
         bool line[2] = {false, false};
     };
     struct Item {
@@ -531,11 +531,6 @@ struct RowsLayout {
                 const int d = columns[c].device[row];
                 return part.passes[row] || (d >= 0 && devices[d].stand == Stand::band);
             };
-            auto reaches_inner = [&](int row) {
-                if (!(row == 0 ? part.n_region : part.p_region)) return false;
-                const int d = columns[c].device[row];
-                return part.passes[row] || (d >= 0 && devices[d].stand == Stand::rail);
-            };
             for (const auto& mark : wanted) {
                 if (mark == "below" || mark == "above") {
                     const int side = mark == "below" ? 0 : 1;
@@ -550,13 +545,8 @@ struct RowsLayout {
                     if (!reaches_rail(row))
                         throw ParameterError(fail(place + " cannot reach the " + channel_name(row == 0 ? Channel::vss : Channel::vdd)));
                     part.pad[row + 1] = true;
-                } else if (mark == "nmos" || mark == "pmos") {
-                    const int row = mark == "nmos" ? 0 : 1;
-                    if (!reaches_inner(row))
-                        throw ParameterError(fail(place + " cannot reach the " + channel_name(row == 0 ? Channel::nmos : Channel::pmos)));
-                    part.pad[row + 3] = true;
                 } else {
-                    throw ParameterError(fail(place + ": unknown mark /" + mark + ", use below, above, band, vss, vdd, nmos or pmos"));
+                    throw ParameterError(fail(place + ": unknown mark /" + mark + ", use below, above, band, vss or vdd"));
                 }
             }
             if (wanted.empty()) {
@@ -602,7 +592,7 @@ struct RowsLayout {
                     if (d < 0 || !contacted(g, row)) continue;
                     const std::string& net = left ? gaps[g].left[row] : gaps[g].right[row];
                     const int key = 4 * static_cast<int>(g) + (left ? 0 : 1);
-                    const int rail = row == 0 ? 1 : 2, inner = row == 0 ? 3 : 4;
+                    const int rail = row == 0 ? 1 : 2;
                     const bool band_side = devices[d].stand == Stand::band;
                     nodes.push_back({static_cast<int>(g), row, left});
                     node_items.emplace_back();
@@ -616,18 +606,8 @@ struct RowsLayout {
                         continue;
                     }
                     bool any = false;
-                    const bool on_inner = has_channel(net, row == 0 ? Channel::nmos : Channel::pmos);
-                    if (on_inner) {
-                        if (band_side)
-                            throw ParameterError(fail("net " + net + " at " + devices[d].where + " stands against the band, where the " +
-                                                      channel_name(row == 0 ? Channel::nmos : Channel::pmos) + " has no room"));
-                        add(inner, {net, key, m1 / 2});
-                        any = true;
-                    }
                     if (has_channel(net, Channel::band)) {
                         add(0, {net, key, m1 / 2});
-                        // the stub to the band crosses the inner channel beside a device against the rail
-                        if (!band_side && !on_inner) add(inner, {net, key, m1 / 2, true});
                         any = true;
                     }
                     if (has_channel(net, row == 0 ? Channel::vss : Channel::vdd)) {
@@ -641,13 +621,13 @@ struct RowsLayout {
                         throw ParameterError(fail("net " + net + " at " + devices[d].where + " reaches none of its channels"));
                 }
 
-        // a device against the rail closes the rail-side channel, one against the band the inner one
+        // a device against the rail closes the rail-side channel beside it
         for (const auto& d : devices) {
-            const bool rail_side = d.stand == Stand::rail;
-            const int closed = rail_side ? (d.row == 0 ? 1 : 2) : (d.row == 0 ? 3 : 4);
-            const std::string name = rail_side ? "(a device against the rail)" : "(a device against the band)";
+            if (d.stand != Stand::rail) continue;
+            const int closed = d.row == 0 ? 1 : 2;
             const int left_key = shared(d.column, d.row) ? 4 * d.column : 4 * d.column + 1;
-            for (int key : {left_key, 4 * d.column + 2, 4 * (d.column + 1)}) items[closed].push_back({name, key, t.rule("Act_b"), true});
+            for (int key : {left_key, 4 * d.column + 2, 4 * (d.column + 1)})
+                items[closed].push_back({"(a device against the rail)", key, t.rule("Act_b"), true});
         }
 
         const Coord band_half = std::max(pad_half_band(), pad / 2);
@@ -691,7 +671,7 @@ struct RowsLayout {
                     if (devices[dl].w != devices[dr].w) {
                         need = std::max(need, t.snap_up((t.rule("Act_c") + poly_activ + 1) / 2));
                         for (const auto& part : parts)
-                            if ((part.column + 1 == static_cast<int>(g) || part.column == static_cast<int>(g)) && (part.pad[row + 1] || part.pad[row + 3]))
+                            if ((part.column + 1 == static_cast<int>(g) || part.column == static_cast<int>(g)) && part.pad[row + 1])
                                 total_need = std::max(total_need, t.rule("Act_c") + pad / 2 - l / 2 + poly_activ);
                     }
                     lead_need = std::max(lead_need, need);
@@ -704,7 +684,7 @@ struct RowsLayout {
                 // a passing poly keeps Gat.d from the island's end, and so does its contact pad beside the row
                 auto pad_beside = [&](int column) {
                     for (const auto& part : parts)
-                        if (part.column == column && (part.pad[row + 1] || part.pad[row + 3])) return pad / 2 - l / 2;
+                        if (part.column == column && part.pad[row + 1]) return pad / 2 - l / 2;
                     return Coord(0);
                 };
                 if (dl >= 0 && g < columns.size() && columns[g].gate[row][0] == '~')
@@ -824,8 +804,7 @@ struct RowsLayout {
     Coord track_height() const { return std::max(t.rule("V1_a") + 2 * t.rule("V1_c1"), cut + 2 * t.rule("M1_c1")); }
 
     const char* channel_title(int channel) const {
-        static const char* titles[] = {"band", "VSS-side channel", "VDD-side channel", "NMOS inner channel", "PMOS inner channel",
-                                       "poly line below the NMOS row", "poly line above the PMOS row"};
+        static const char* titles[] = {"band", "VSS-side channel", "VDD-side channel", "poly line below the NMOS row", "poly line above the PMOS row"};
         return titles[channel];
     }
 
@@ -965,10 +944,6 @@ struct RowsLayout {
         track_y1[2] = s.height - s.rail_half - rail_space;
         if (pad_over_foreign_line(2)) track_y1[2] = std::min(track_y1[2], line_y[1] + l - clear + height / 2);
         track_y0[2] = track_y1[2] - height;
-        track_y1[3] = s.band_low - m1_space;
-        track_y0[3] = track_y1[3] - height;
-        track_y0[4] = s.band_high + m1_space;
-        track_y1[4] = track_y0[4] + height;
         track_y0[1] = t.snap_up(track_y0[1]);
         track_y1[1] = track_y0[1] + height;
     }
@@ -1000,9 +975,8 @@ struct RowsLayout {
                 const int d = columns[part.column].device[row];
                 if (d >= 0) r.include(devices[d].y0 - cap, devices[d].y1 + cap);
                 if (part.line[row]) r.include(line_y[row], line_y[row] + l);
-                for (int channel : {row + 1, row + 3})
-                    if (part.pad[channel]) r.include(track_centre(channel) - pad / 2, track_centre(channel) + pad / 2);
-                if (part.passes[row] && !part.line[row] && !part.pad[row + 1] && !part.pad[row + 3])
+                if (part.pad[row + 1]) r.include(track_centre(row + 1) - pad / 2, track_centre(row + 1) + pad / 2);
+                if (part.passes[row] && !part.line[row] && !part.pad[row + 1])
                     throw ParameterError(fail("the poly of " + part.net + " passes the " + row_name(row) + " row at column " +
                                               std::to_string(part.column + 1) + " and joins nothing beyond it"));
                 // poly passing a row runs from its attachments through the row towards the band
@@ -1036,9 +1010,7 @@ struct RowsLayout {
             for (int channel = 1; channel < metal_channels; ++channel) {
                 const Part& part = parts[i];
                 if (!part.pad[channel]) continue;
-                const int row = channel == 1 || channel == 3 ? 0 : 1;
-                // rail-side pads lie beyond the device, inner ones between the device and the band
-                const bool beyond = channel <= 2;
+                const int row = channel == 1 ? 0 : 1;
                 const Coord cx = column_x[part.column] + l / 2, cy = track_centre(channel);
                 for (const auto& d : devices) {
                     if (d.row != row) continue;
@@ -1046,8 +1018,7 @@ struct RowsLayout {
                     const bool own = d.column == part.column;
                     const Coord need = own ? cut / 2 + t.rule("Cnt_e") : pad / 2 + t.rule("Gat_d");
                     if (!own && (ax1 + t.rule("Gat_d") <= cx - pad / 2 || cx + pad / 2 + t.rule("Gat_d") <= ax0)) continue;
-                    const bool low_side = (row == 0) == beyond;
-                    const Coord room = low_side ? d.y0 - cy : cy - d.y1;
+                    const Coord room = row == 0 ? d.y0 - cy : cy - d.y1;
                     if (room < need)
                         throw ParameterError(fail("device " + d.name + " at " + d.where + " is too tall for the contact of " + part.net +
                                                   " in the " + channel_name(static_cast<Channel>(channel)) + " (" + um(room) + " um, needs " +
@@ -1137,15 +1108,14 @@ struct RowsLayout {
                         body.add("Activ", {x - pad / 2, low, x + pad / 2, high});
                     }
 
-                    // keep clear of other nets in the channel beside the device, rail-side or inner
-                    const int beside = band_side ? row + 1 : row + 3;
-                    const bool beyond_low = (row == 0) == band_side;
-                    for (const auto& span : metal_spans[beside]) {
-                        if (span.net == net || span.x1 + m1_space <= x - m1 / 2 || x + m1 / 2 + m1_space <= span.x0) continue;
-                        if (span.net[0] == '(') continue;
-                        if (beyond_low) low = std::max(low, track_y1[beside] + m1_space + end - activ_contact);
-                        else high = std::min(high, track_y0[beside] - m1_space - end + activ_contact);
-                    }
+                    // keep clear of other nets in the rail-side channel beside a device against the band
+                    const int beside = row + 1;
+                    if (band_side)
+                        for (const auto& span : metal_spans[beside]) {
+                            if (span.net == net || span.x1 + m1_space <= x - m1 / 2 || x + m1 / 2 + m1_space <= span.x0) continue;
+                            if (row == 0) low = std::max(low, track_y1[beside] + m1_space + end - activ_contact);
+                            else high = std::min(high, track_y0[beside] - m1_space - end + activ_contact);
+                        }
                     if (high - low < cut + 2 * activ_contact)
                         throw ParameterError(fail("net " + net + " at " + devices[d].where + " has no room for a contact beside the " +
                                                   channel_name(static_cast<Channel>(beside))));
@@ -1165,10 +1135,6 @@ struct RowsLayout {
                     if (band_side && has_channel(net, row == 0 ? Channel::vss : Channel::vdd)) {
                         if (row == 0) stub(track_y0[1], metal.y1);
                         else stub(metal.y0, track_y1[2]);
-                    }
-                    if (!band_side && has_channel(net, row == 0 ? Channel::nmos : Channel::pmos)) {
-                        if (row == 0) stub(metal.y0, track_y1[3]);
-                        else stub(track_y0[4], metal.y1);
                     }
                 }
 
@@ -1219,7 +1185,7 @@ struct RowsLayout {
             else if (shape.layer == "GatPoly") extent(shape.box, s.margin_poly);
             else if (shape.layer == "Metal1") extent(shape.box, s.margin_metal1);
         }
-        std::array<std::vector<Span>, metal_channels> wires{spans(0), spans(1), spans(2), spans(3), spans(4)};
+        std::array<std::vector<Span>, metal_channels> wires{spans(0), spans(1), spans(2)};
         for (const auto& list : wires)
             for (const auto& span : list)
                 if (!span.crossing) extent({span.x0, 0, span.x1, 0}, s.margin_metal1);

@@ -12,9 +12,8 @@
 namespace baud {
 
 enum class Stand { band, rail };
-// band, the two rail-side channels, and the two inner channels that open
-// between the band and devices standing against the rail
-enum class Channel { band, vss, vdd, nmos, pmos };
+// the band between the rows and the two rail-side channels
+enum class Channel { band, vss, vdd };
 
 // A cell drawn from a stick diagram. Each nmos() and pmos() call adds a run of
 // tokens to its row: diffusion nets and gate nets in turn, left to right. A gate

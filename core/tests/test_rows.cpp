@@ -186,3 +186,20 @@ TEST_CASE("DFFR_X1 is no larger than the kit's sg13g2_dfrbpq_1", "[rows][cells]"
     // 27 sites of 0.48 um by 3.78 um, 48.9888 um2
     CHECK(cell.width <= 27 * 480);
 }
+
+TEST_CASE("devices standing against the rail draw clean and close the rail-side channel", "[rows]") {
+    Rows standing = inverter_rows(1);
+    standing.nmos("VSS A Y", baud::Stand::rail);
+    standing.pmos("VDD A Y", baud::Stand::rail);
+    standing.channel("Y", Channel::band);
+    standing.pin("A", Direction::input);
+    standing.pin("Y", Direction::output);
+    check_clean(standing.draw());
+
+    Rows closed = inverter_rows(1);
+    closed.nmos("VSS A Y", baud::Stand::rail);
+    closed.pmos("VDD A Y");
+    closed.channel("Y", Channel::vss);
+    closed.channel("Y", Channel::band);
+    CHECK_THROWS_WITH(closed.draw(), ContainsSubstring("net Y at NMOS row, column 1 stands against the rail"));
+}
