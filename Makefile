@@ -24,7 +24,7 @@ READ_CHAR_CELLS := $(READ_CELLS); cells=$$($(PYTHON_EXE) char/description.py --c
 FINGERED = $(PYTHON_EXE) lvs/fingered.py --cell $(1) --gds $(BUILD)/fingers/nf$(2)/$(1).gds \
   --reference cells/$(1)/$(1).cdl --run-dir $(LVS)/nf$(2)/$(1)
 
-.PHONY: all deps core cells extract char lib views update-views fingers lvs-fingers lvs-cell probe hand-check fault-cell fault-fingers lef picture pcells test unit pytest signoff signoff-fingers clean
+.PHONY: all deps core cells extract char lib views update-views fingers lvs-fingers lvs-cell probe hand-check dffr-study fault-cell fault-fingers lef picture pcells test unit pytest signoff signoff-fingers clean
 
 all: deps core cells extract char views
 
@@ -96,6 +96,10 @@ probe: core
 # INV_X1's delays in the committed typical Liberty against the hand-written bench
 hand-check: extract
 	$(PYTHON_EXE) benches/inv_delay/check.py lib/baud_slice_typ_1p20V_27C.lib
+
+# the kit's flip-flop, every candidate and the cell's CDL on the schematic bench at slow_1p08V_125C
+dffr-study:
+	$(PYTHON_EXE) benches/dffr/study.py --runs $(BUILD)/dffr
 
 # signoff plants each fault in a copy in another folder, where the tree in build/core would
 # still build the original sources, so a fault build configures a tree of its own. A tree

@@ -3,7 +3,7 @@ Design review
 
 This table records each finding of the Design review of the baud-slice plan (R1 to R23, from three rounds) and each case of the issue "Cases from a second review of the plan" (I1 to I4), with the fix now in the plan and the test or run that covers it. The severities of I1 to I4 are the project's own, because the second review gave none. A part that is not built yet keeps its planned fix and says so in the last column.
 
-The layout engine, INV_X1, XOR2_X1, the PCells, the fingered LVS and its probe are built. R1, R2, R3, R19 and I3 are covered by tests of that work, and R5 and R9 by the fault entries of signoff/baud_slice.toml.
+The layout engine, the row builder, INV_X1, XOR2_X1, DFFR_X1, the PCells, the fingered LVS and its probe are built. R1, R2, R3, R19, R20, R21 and I3 are covered by tests of that work, and R5 and R9 by the fault entries of signoff/baud_slice.toml.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ The layout engine, INV_X1, XOR2_X1, the PCells, the fingered LVS and its probe a
      - Judged by the project's 10 % clock-to-Q push-out rule, the kit's own sg13g2_dfrbpq_1 schematic needs about 205 ps of setup for a rising D at slow 125 C, so a flip-flop copied from the kit misses the 197 ps setup row before any parasitics.
      - high
      - The rule stays. The characteriser's constraint search is run once on the kit's dfrbpq_1 and must land within 5 % of 205 ps, and DFFR_X1 is chosen on a schematic bench at slow 125 C with at most 160 ps setup and 240 ps clock-to-Q.
-     - Not built yet (DFFR_X1 study bench and constraint characterisation).
+     - The DFFR_X1 study bench (benches/dffr/) measures the kit's dfrbpq_1 by the rule, and the pytest case test_the_kit_flip_flop_gives_its_rising_d_setup holds its rising-D setup within 5 % of 205 ps. ``benches/dffr/study.py`` gives the chosen DFFR_X1 137.6 ps setup and 188.5 ps clock-to-Q at schematic level (doc/cells/DFFR_X1.rst). The characteriser's own constraint search on the kit cell is not built yet.
    * - R15
      - Seven PRBS slices with a separate XOR in front of every D close their loop at about 1.4 GHz at the kit's speed, short of the 1.6 GHz row.
      - high
@@ -108,17 +108,17 @@ The layout engine, INV_X1, XOR2_X1, the PCells, the fingered LVS and its probe a
      - Counting fingers device by device breaks shared gate columns. XOR2_X1 at nf = 4 would put 2 NMOS fingers under 4 PMOS fingers, and INV_X1 at nf = 7 was refused because its PMOS alone could take 7.
      - high
      - Devices that share gate columns or diffusion form a group and take one count, the largest from their base count up to the request that is legal for every device of the group. INV_X1 and XOR2_X1 both draw with one group.
-     - The ctest cases "a finger group takes the largest count legal for every device" (0.55 um with 1.0 um at nf = 4, in both orders) and "INV_X1 reports the finger count each device took" (nf = 7, 8 and 16 draw 4), and the pytest case test_a_large_nf_draws_the_count_legal_for_both_devices. ``make lvs-fingers`` lists the count that each device or group took in build/lvs/fingers.txt.
+     - The ctest cases "a finger group takes the largest count legal for every device" (0.55 um with 1.0 um at nf = 4, in both orders), "INV_X1 reports the finger count each device took" (nf = 7, 8 and 16 draw 4) and the row builder's "devices of 0.55 um and 1.0 um sharing a column take one legal count at nf = 4", and the pytest case test_a_large_nf_draws_the_count_legal_for_both_devices. ``make lvs-fingers`` lists the count that each device or group took in build/lvs/fingers.txt.
    * - R20
      - Repeating a cell's nf = 1 declaration mirrored can move a net across another's track, so XOR2_X1 would have no nf = 2 form from its nf = 1 declaration.
      - high
      - Mirrored repetition serves only where the channels still fit. A cell declares each finger count that needs another arrangement, and each declaration is checked against the reference.
-     - XOR2_X1 draws its nf = 2 form from a generator of its own, which signoff's drc and lvs judge through signoff/baud_slice_fingers.toml. The row builder and its declaration check are not built yet.
+     - XOR2_X1 draws its nf = 2 form from a generator of its own, which signoff's drc and lvs judge through signoff/baud_slice_fingers.toml. The row builder draws the mirrored form only where every net still reaches its channels and refuses it otherwise, naming the net. DFFR_X1's mirrored form leaves x4 without a channel, so its source holds it at one finger with that reason, which every count line prints. The ctest cases of the row builder refuse a missing device, a device on a wrong net and a wrong W, naming the device.
    * - R21
      - One band track and one poly line on each side cannot bring both clock polarities to the NMOS and PMOS sides of a flip-flop's two opposite transmission-gate pairs.
      - high
      - A cell has three Metal1 channels (the band and the space between each rail and the devices standing against the band) and two poly lines that a split column may cut into segments. DFFR_X1 is worked out channel by channel on paper before the builder is written.
-     - Not built yet (DFFR_X1 and the row builder).
+     - The stick diagram in doc/cells/DFFR_X1.rst gives each channel's nets. The row builder draws DFFR_X1 from it, with CLK and cn2 reaching both sides of the three split columns through the lines, the rail-side channels and two poly tabs, and signoff's drc and lvs pass it. The ctest cases "a split column of a transmission gate draws clean with its gates on the rail-side channels" and "a net cut by another on its channel is refused with both nets named".
    * - R22
      - Inside one ngspice run, a measure that fails keeps the previous step's value and ngspice still exits 0, so a bisection reads a failed step as a pass and reports too small a setup.
      - high

@@ -5,11 +5,9 @@ namespace baud {
 
 namespace {
 
-// The stick diagram of doc/cells/DFFR_X1.rst, left to right. CLK runs on the
-// poly line below the NMOS row from the master's clock inverter to the slave's
-// transmission gate. The line above the PMOS row carries CLK to the input
-// gate, then m to the NAND, then RESET_B to the slave keeper, then s to the
-// output inverter.
+// The line above the PMOS row carries CLK, m, RESET_B and s in turn, so cn
+// cannot cross from the master to the slave, and the slave has a clock
+// inverter of its own for cn2.
 Cell build_dffr(const Tech& t, int nf) {
     Rows cell("DFFR_X1", t, nf);
     cell.finger_limit(1, "its mirrored form leaves the inner node x4 without a channel, and no other arrangement is declared");

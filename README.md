@@ -4,7 +4,7 @@ baud-slice is a cell library for the IHP SG13G2 kit (`ihp-sg13g2`), drawn with t
 
 Every cell sits on the kit's CoreSite of 0.48 um by 3.78 um, with Metal1 VSS and VDD rails on its lower and upper edges and a tap strip under each rail, so it abuts the kit's sg13g2_stdcell cells in flipped rows. Devices stand in two rows with vertical gates, PMOS above the NWell edge and NMOS below it, and pins lie on vertical Metal2 tracks while inner wiring stays in GatPoly and Metal1. The edges and dimensions are fixed in the Slice template document in doc/.
 
-The library now holds the layout engine with its command-line tool `baudgen`, the fingered LVS through the kit's deck, the characteriser, and two cells, INV_X1 and XOR2_X1, each with its reference CDL, LEF, Liberty at the typical and the slow 125 C corner, Verilog model and datasheet. Every other part of the plan is not built yet and has a row in signoff/pending.
+The library now holds the layout engine with its command-line tool `baudgen` and its row builder, the fingered LVS through the kit's deck, the characteriser, and three cells. INV_X1 and XOR2_X1 each have their reference CDL, LEF, Liberty at the typical and the slow 125 C corner, Verilog model and datasheet. DFFR_X1, the flip-flop, has its reference CDL, LEF, layout drawn by the row builder, Verilog function model and the schematic study that chose its circuit, and gets its Liberty with the constraint search. Every other part of the plan is not built yet and has a row in signoff/pending.
 
 ## Getting started
 
@@ -48,7 +48,8 @@ signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff
 | `make fingers` | draws every cell at nf = 1, 2 and 4 through the own check, and keeps what baudgen printed beside each GDS as build/fingers/nfK/NAME.txt |
 | `make lvs-fingers` | runs the fingered LVS on every cell at nf = 1, 2 and 4, writes the report to build/lvs/fingers.txt and prints it, and fails unless every run matches |
 | `make lvs-cell CELL=NAME NF=K` | runs the fingered LVS on build/fingers/nfK/NAME.gds alone, with nothing rebuilt, and fails unless it matches |
-| `make char` | characterises every cell at typ_1p20V_27C and slow_1p08V_125C and writes build/lib/baud_slice_CORNER.lib |
+| `make char` | characterises every combinational cell at typ_1p20V_27C and slow_1p08V_125C and writes build/lib/baud_slice_CORNER.lib |
+| `make dffr-study` | runs the DFFR_X1 study bench on the kit's flip-flop, every candidate and the cell's CDL at slow_1p08V_125C, and prints the table of doc/cells/DFFR_X1.rst |
 | `make lib` | runs `make char` and copies both Liberty files into lib/ |
 | `make extract` | runs `signoff extract signoff/baud_slice.toml`, which writes the extracted netlist of every cell to build/extracted |
 | `make hand-check` | runs the hand check of INV_X1's delays on lib/baud_slice_typ_1p20V_27C.lib |
@@ -91,8 +92,9 @@ Each refusal names the option, key or file, and writes nothing.
 |---|---|---|---|---|
 | INV_X1 | Y = !A | 3 | 5.4432 | 1, 2, 4 (nf = 3 falls back to 2, and nf = 5 and above to 4) |
 | XOR2_X1 | Y = A ^ B, as AOI21(A, B, NOR(A, B)) | 8 | 14.5152 | 1, 2 |
+| DFFR_X1 | Q = D at the rising edge of CLK, Q = 0 while RESET_B is low | 25 | 45.36 | 1 (nf = 2 and 4 are held at 1, see Row builder) |
 
-The areas are those that `signoff run signoff/baud_slice.toml` measured on the committed generators at nf = 1, and equal those of sg13g2_inv_1 and sg13g2_xor2_1. Its 0.55 um NMOS cannot be split in four on the 5 nm grid, so nf = 4 falls back to 2 fingers, in 15 sites.
+The areas are those that `signoff run signoff/baud_slice.toml` measured on the committed generators at nf = 1. INV_X1 and XOR2_X1 equal sg13g2_inv_1 and sg13g2_xor2_1, and DFFR_X1 is two sites narrower than sg13g2_dfrbpq_1 (48.9888 um2). Its 0.55 um NMOS cannot be split in four on the 5 nm grid, so nf = 4 falls back to 2 fingers, in 15 sites.
 
 `make fingers` draws every cell at nf = 1, 2 and 4 through the own check, prints the counts and keeps them beside each GDS.
 
@@ -119,6 +121,35 @@ The cells are built from three primitives, which the PCells and `baudgen primiti
 A MosStack refuses a finger w/nf off the 5 nm grid, below 0.15 um or taller than its device's row in the slice, a diffusion net that is also a gate net, and a source that is its own drain. A series stack of k gates with nf above 1 is nf branches, every other one mirrored, with each inner node strapped in Metal1. The stack does not join the pieces of its outer nets or its gates, which is the wiring's work in a cell. With gate_contacts = alternate, even gates take a pad above the stack and odd gates below it, each clear of the stack's poly, Activ and Metal1.
 
 Drawn alone, a primitive has no tie beside it. tests/python/test_primitive_drc.py runs the kit's DRC deck on five primitives and allows only the latch-up rules LU.a and LU.b, which need a tie within 20 um.
+
+## Row builder
+
+A cell source can declare its rows instead of drawing them, as a stick diagram in code, and the row builder (core/src/rows.*) draws it on the slice template. DFFR_X1 is drawn this way, and INV_X1 and XOR2_X1 are still drawn by hand. Widths, lengths and kinds come from the reference CDL and base counts from the cell description, which the core builds in when it is compiled, so the declaration holds nets only.
+
+```cpp
+Rows cell("DFFR_X1", t, nf);
+cell.nmos("D cn/vss m . m CLK/below x4 mb VSS");
+cell.pmos("D CLK/above m ~m/above/band m cn/vdd x3 mb VDD");
+cell.channel("m", Channel::band);
+cell.pin("D", Direction::input);
+return cell.draw();
+```
+
+Each `nmos` and `pmos` call adds diffusion and gate nets in turn, left to right, and both rows share the gate columns. A stretch ends with `diffusion_break()`, and its two rows must hold the same number of gates.
+
+| token | meaning |
+|---|---|
+| a net between gates | the diffusion node there, shared by the devices on either side |
+| `\|` between two nets | a break in that row's diffusion |
+| `.` as a gate | no device and no poly in that row |
+| `~NET` as a gate | the poly of NET passes the row without a device |
+| `-` as diffusion | nothing, beside a column with no device |
+| `/below`, `/above` after a gate | its poly joins the line below the NMOS row or above the PMOS row |
+| `/band`, `/vss`, `/vdd` after a gate | a contact in the band or in the rail-side channel, which needs the device to stand against the band |
+
+A gate with no mark takes a contact in the band, and a split column (different gate nets in the two rows) must mark both gates. A row run stands against the band unless `Stand::rail` is given. `channel(NET, ...)` names the channels that NET's diffusion reaches, and `pin(NET, ...)` puts a Metal2 pin on a routing track over the first wire of NET.
+
+The builder matches every declared device to the reference by kind, gate and diffusion nets, and refuses a missing device, an extra one or one on a wrong net, naming it, and a description whose W differs from the CDL. It places the columns by the kit's rules, widens a gap wherever two nets' wires or a wire and a contact come closer than M1.b or Gat.b, and refuses a net whose pieces no channel joins, naming the net and the net that cut it. Devices that share a column or diffusion take one finger count, and a stretch whose groups take more than their base count is drawn as mirrored copies, which serve only where every net still reaches its channels. `finger_limit(K, reason)` holds every group at K fingers for a written reason, which the count lines print. DFFR_X1 uses it because its mirrored form leaves x4 without a channel.
 
 ## Fingered LVS
 
@@ -326,16 +357,16 @@ signoff/baud_slice.toml lists five faults. signoff's faults check applies each p
 |---|---|
 | core/ | C++17 layout engine, `baudgen`, CMake, Catch2 tests |
 | pcells/ | the KLayout PCell library BaudSlice and its example script |
-| cells/NAME/ | generator source, hand-written reference CDL with split fingers, cell description (pins, directions, function) |
+| cells/NAME/ | generator source or row declaration, hand-written reference CDL with split fingers, cell description (pins, directions, function, a flip-flop's ff table, device widths and base counts) |
 | lef/ | committed LEF of every cell, with site.lef defining CoreSite |
 | verilog/ | committed Verilog models with specify delays, written by `make update-views` |
 | views/ | the Verilog and datasheet generators |
-| doc/ | slice template, design review table, characterisation corners, datasheets of every cell written by `make update-views`, descriptions of parts not built yet |
+| doc/ | slice template, design review table, characterisation corners, datasheets of every cell written by `make update-views`, cell documents with circuit, study and stick diagram in doc/cells, descriptions of parts not built yet |
 | signoff/ | signoff configurations at nf = 1 and for the fingered forms, locked limits, pending list |
 | lvs/ | normaliser and driver of the fingered LVS, the nf-variant probe and its listed misses |
 | char/ | the characteriser: corners, deck writer, runner, measurement and Liberty writer |
 | lib/ | committed Liberty of the two CI corners, written by `make lib` |
-| benches/ | hand-written ngspice benches and their checkers, such as the hand check of INV_X1's delays |
+| benches/ | hand-written ngspice benches and their checkers, such as the hand check of INV_X1's delays and the DFFR_X1 study in benches/dffr |
 | tests/python | pytest tests of baudgen and its primitives, the GDS read-back, the picture script, the cell lists of the signoff configurations, the kit's DRC on primitives drawn alone, the normaliser and driver of the fingered LVS, the probe, and the hand check |
 | tests/klayout | the PCell test, run in `klayout -zz` |
 | tests/cases | the project's own test inputs, such as signoff configurations with a wrong cell list and the references of the fingered LVS tests |
