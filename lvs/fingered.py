@@ -19,6 +19,9 @@ NET_ONLY = re.compile(r"NET_ONLY (enabled|mode)|Selected NET_ONLY option: true")
 FALLBACK = r"(?:, fell back to the largest count legal for (?:both devices|every device))?"
 DEVICE_LINE = re.compile(r"(\S+) (\S+) (\S+) w=\d+\.\d+ um: nf (\d+), finger \d+\.\d+ um \(requested (\d+) x base (\d+)" + FALLBACK + r"\)")
 GROUP_LINE = re.compile(r"(\S+) (all \S+ devices): nf (\d+) \(requested (\d+) x base (\d+)" + FALLBACK + r"\)")
+# the row builder's count line of each group, which may be held at a count for a written reason
+ROWS_LINE = re.compile(r"(\S+) (group [A-Za-z0-9_ ]+?): nf (\d+) \(requested (\d+) x base (\d+)"
+                       r"(?:, fell back to the largest count legal for every device|, held at \d+ because [^()]+)?\)")
 SUMMARY_LINE = re.compile(r"(\S+) nf=(\d+)(?: \(requested (\d+)\))?: \d+(?:\.\d+)? x \d+(?:\.\d+)? um, own check clean")
 
 
@@ -61,7 +64,7 @@ def read_fingers(path, cell):
         where = f"{path} line {number}"
         if device := DEVICE_LINE.fullmatch(line):
             name, label, count, request = device.group(1), device.group(2), device.group(4), device.group(5)
-        elif group := GROUP_LINE.fullmatch(line):
+        elif group := GROUP_LINE.fullmatch(line) or ROWS_LINE.fullmatch(line):
             name, label, count, request = group.group(1), group.group(2), group.group(3), group.group(4)
         elif summary := SUMMARY_LINE.fullmatch(line):
             name, label, count, request = summary.group(1), None, None, summary.group(3) or summary.group(2)

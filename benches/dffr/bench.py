@@ -30,9 +30,8 @@ CANDIDATES = (
     ("E", HERE / "candidates" / "dffr_e.spice"),
     ("K", HERE / "candidates" / "dffr_k.spice"),
     ("O", HERE / "candidates" / "dffr_o.spice"),
-    ("Q", HERE / "candidates" / "dffr_q.spice"),
 )
-CHOSEN = "Q"
+CHOSEN = "O"
 CELL = ("DFFR_X1", REPO / "cells" / "DFFR_X1" / "DFFR_X1.cdl")
 KIT_NETLIST = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 

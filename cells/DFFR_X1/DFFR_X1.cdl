@@ -15,12 +15,12 @@ MP5_1 m cn x3 VDD sg13_lv_pmos w=0.29u l=0.13u
 MP5_2 x3 cn m VDD sg13_lv_pmos w=0.29u l=0.13u
 MP4_1 x3 mb VDD VDD sg13_lv_pmos w=0.29u l=0.13u
 MP4_2 VDD mb x3 VDD sg13_lv_pmos w=0.29u l=0.13u
-MN2_1 mb m x1 VSS sg13_lv_nmos w=0.27u l=0.13u
-MN2_2 x1 m mb VSS sg13_lv_nmos w=0.27u l=0.13u
+MN2_1 mb m x1 VSS sg13_lv_nmos w=0.29u l=0.13u
+MN2_2 x1 m mb VSS sg13_lv_nmos w=0.29u l=0.13u
 MN3_1 x1 RESET_B VSS VSS sg13_lv_nmos w=0.27u l=0.13u
 MN3_2 VSS RESET_B x1 VSS sg13_lv_nmos w=0.27u l=0.13u
-MN4_1 mb m x2 VSS sg13_lv_nmos w=0.27u l=0.13u
-MN4_2 x2 m mb VSS sg13_lv_nmos w=0.27u l=0.13u
+MN4_1 mb m x2 VSS sg13_lv_nmos w=0.29u l=0.13u
+MN4_2 x2 m mb VSS sg13_lv_nmos w=0.29u l=0.13u
 MN5_1 x2 RESET_B VSS VSS sg13_lv_nmos w=0.27u l=0.13u
 MN5_2 VSS RESET_B x2 VSS sg13_lv_nmos w=0.27u l=0.13u
 MP2_1 mb m VDD VDD sg13_lv_pmos w=0.56u l=0.13u

@@ -1306,7 +1306,6 @@ Cell Rows::draw() const {
                                      : group.fell_back ? ", fell back to the largest count legal for every device" : "") +
                              ")");
     }
-    if (!hand_drawn.empty()) cell.notes.push_back(name_ + " drawn apart from its declaration: " + hand_drawn);
     return cell;
 }
 

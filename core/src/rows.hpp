@@ -53,9 +53,6 @@ public:
 
     Cell draw() const;
 
-    // why any part is drawn apart from the declaration, kept in the cell notes
-    std::string hand_drawn;
-
 private:
     struct Token {
         std::string net;

@@ -68,6 +68,9 @@ def baudgen_output(baudgen, tmp_path, cell, nf):
     ("INV_X1", 4, (4, [("MN", 4), ("MP", 4)])),
     ("INV_X1", 3, (3, [("MN", 2), ("MP", 2)])),
     ("XOR2_X1", 4, (4, [("all ten devices", 2)])),
+    ("DFFR_X1", 2, (2, [("group MN0 MP0", 1), ("group MN1 MP1", 1),
+                        ("group MN6 MP5 MN7 MP4 MN3 MP3 MN2 MP2 MN4 MN5 MN14 MP12", 1),
+                        ("group MN8 MP6 MN15 MN10 MP9 MN11 MP8 MN9 MP7", 1), ("group MN13 MP11", 1)])),
 ])
 def test_the_fingers_file_gives_the_requested_nf_and_each_count(baudgen, tmp_path, name, nf, expected):
     fingers = tmp_path / f"{name}.txt"
@@ -86,6 +89,18 @@ def test_a_fingers_line_that_the_parser_does_not_understand_is_an_error(baudgen,
     fingers.write_text(baudgen_output(baudgen, tmp_path, "INV_X1", 2) + extra + "\n")
     with pytest.raises(fingered.DriverError, match=message):
         fingered.read_fingers(fingers, "INV_X1")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("DFFR_X1 group MN0 MP0: nf 1 (requested 2 x base 1, held at 1 because a (reason) in brackets)", "line 1 is not a line"),
+    ("DFFR_X1 group MN0 MP0: nf one (requested 2 x base 1)", "line 1 is not a line"),
+    ("DFFR_X1 group MN0 MP0: nf 1 (requested 2 x base 1, held because)", "line 1 is not a line"),
+])
+def test_a_garbled_group_line_of_the_row_builder_is_an_error(tmp_path, line, message):
+    fingers = tmp_path / "DFFR_X1.txt"
+    fingers.write_text(line + "\nDFFR_X1 nf=1 (requested 2): 12 x 3.78 um, own check clean\n")
+    with pytest.raises(fingered.DriverError, match=message):
+        fingered.read_fingers(fingers, "DFFR_X1")
 
 
 def test_a_fingers_file_of_two_runs_is_an_error(baudgen, tmp_path):
