@@ -29,13 +29,15 @@ DFFR_X1 is a rising-edge D flip-flop with an active-low asynchronous reset. Q ta
 Circuit
 -------
 
-DFFR_X1 is a transmission-gate master-slave flip-flop of 26 devices. One inverter (MN0, MP0) makes cn from CLK. CLK itself drives the device of each clocked pair that must switch first at the rising edge, and cn drives its partner, so the master closes and the slave opens at the CLK edge without waiting for a clock buffer.
+DFFR_X1 is a transmission-gate master-slave flip-flop of 27 devices. Two inverters make the complement of CLK. The first (MN0, MP0) makes cn for the master, and the second (MN14, MP12) makes cn2 for the slave. CLK itself drives the device of each clocked pair that must switch first at the rising edge, and cn or cn2 drives its partner, so the master closes and the slave opens at the CLK edge without waiting for a clock buffer.
 
-While CLK is low, the input transmission gate (MN1, MP1) connects D to the master node m, and mb is the NAND of m and RESET_B (MN2 to MN5, MP2, MP3). The slave transmission gate (MN8, MP6) is off, and the slave keeper holds the slave node s. At the rising edge of CLK the input gate closes, the master keeper (MP4, MP5, MN6, MN7), a clocked inverter of mb, closes the master loop, and the slave gate passes mb to s. Q is the inverter of s (MN13, MP11), so Q follows s after one gate. The inverter sf of s (MN9, MP7) feeds only the slave keeper (MP8 to MP10, MN10 to MN12), a clocked NAND of sf and RESET_B, which keeps Q's load out of the storage loop.
+While CLK is low, the input transmission gate (MN1, MP1) connects D to the master node m, and mb is the NAND of m and RESET_B (MN2 to MN5, MP2, MP3). The slave transmission gate (MN8, MP6) is off, and the slave keeper holds the slave node s. At the rising edge of CLK the input gate closes, the master keeper (MP4, MP5, MN6, MN7), a clocked inverter of mb, closes the master loop, and the slave gate passes mb to s. Q is the inverter of s (MN13, MP11), so Q follows s after one gate. The inverter sf of s (MN9, MP7) feeds only the slave keeper, which keeps Q's load out of the storage loop.
 
-D reaches only the diffusion of the input gate. The NAND's pull-down is folded into two stacks, over x1 and over x2, so that each stacked device stays within 0.58 um while the pull-down that discharges s through MN8 has twice the width.
+The slave keeper is a NAND of sf and RESET_B that drives s. Its pull-down, MN10 and MN11 in series, is clocked. MN15 cuts it while cn2 is low, which is while CLK is high and the slave gate is open, so a high s written over a low one meets the pull-down only for the delay of the second clock inverter. Its pull-up, MP8 and MP9 in parallel, is ratioed and not clocked. When the slave gate writes a low s over a high one, MP8 stays on until sf rises, and MN8 and MP6 must overpower it. MP8 is therefore at the cell's minimum width of 0.30 um, as is MP9, and MN8 is 0.72 um. The fight costs clock-to-Q for a rising Q. In the study below DFFR_X1 takes 188.5 ps for a rising Q and 176.5 ps for a falling Q, against 177.1 ps and 169.8 ps for candidate D, whose slave keeper is clocked at both ends.
 
-When RESET_B is low, MP3 pulls mb high and MN3 and MN5 cut the NAND's pull-down, so mb is high in both clock phases. While CLK is high the slave gate passes mb to s. While CLK is low the slave keeper's MP9 pulls s high and MN12 cuts its pull-down. s is therefore high and Q low in either phase, no device drives against another, and a CLK edge during reset moves no node that Q sees. mb stays high until RESET_B rises, so Q stays low after the release until the next rising edge.
+The D input reaches only the diffusion of the input gate. The NAND's pull-down is folded into two stacks, over x1 and over x2, so that each stacked device is 0.54 um while the pull-down that discharges s through MN8 has twice the width.
+
+When RESET_B is low, MP3 pulls mb high and MN3 and MN5 cut the NAND's pull-down, so mb is high in both clock phases. While CLK is high the slave gate passes mb to s. While CLK is low the slave keeper's MP9 pulls s high and MN10 cuts its pull-down. s is therefore high and Q low in either phase, no device drives against another, and a CLK edge during reset moves no node that Q sees. mb stays high until RESET_B rises, so Q stays low after the release until the next rising edge.
 
 Every device is an sg13_lv_nmos or sg13_lv_pmos. The reference CDL, cells/DFFR_X1/DFFR_X1.cdl, splits each device into two fingers of half its width, named NAME_1 and NAME_2. The table gives the total width, which the layout at nf = 1 draws as one finger.
 
@@ -80,28 +82,28 @@ Every device is an sg13_lv_nmos or sg13_lv_pmos. The reference CDL, cells/DFFR_X
      - m
    * - MN2
      - NMOS
-     - 0.58
+     - 0.54
      - 0.13
      - m
      - x1
      - mb
    * - MN3
      - NMOS
-     - 0.58
+     - 0.54
      - 0.13
      - RESET_B
      - VSS
      - x1
    * - MN4
      - NMOS
-     - 0.58
+     - 0.54
      - 0.13
      - m
      - x2
      - mb
    * - MN5
      - NMOS
-     - 0.58
+     - 0.54
      - 0.13
      - RESET_B
      - VSS
@@ -148,18 +150,32 @@ Every device is an sg13_lv_nmos or sg13_lv_pmos. The reference CDL, cells/DFFR_X
      - mb
      - VSS
      - x4
+   * - MN14
+     - NMOS
+     - 0.42
+     - 0.13
+     - CLK
+     - VSS
+     - cn2
+   * - MP12
+     - PMOS
+     - 0.62
+     - 0.13
+     - CLK
+     - VDD
+     - cn2
    * - MN8
      - NMOS
-     - 0.30
+     - 0.72
      - 0.13
      - CLK
      - mb
      - s
    * - MP6
      - PMOS
-     - 0.86
+     - 0.82
      - 0.13
-     - cn
+     - cn2
      - mb
      - s
    * - MN9
@@ -178,46 +194,39 @@ Every device is an sg13_lv_nmos or sg13_lv_pmos. The reference CDL, cells/DFFR_X
      - sf
    * - MP8
      - PMOS
-     - 0.42
+     - 0.30
      - 0.13
      - sf
      - VDD
-     - x5
+     - s
    * - MP9
      - PMOS
-     - 0.42
+     - 0.30
      - 0.13
      - RESET_B
      - VDD
-     - x5
-   * - MP10
-     - PMOS
+     - s
+   * - MN15
+     - NMOS
      - 0.42
      - 0.13
-     - CLK
-     - x5
+     - cn2
+     - x7
      - s
    * - MN10
      - NMOS
      - 0.42
      - 0.13
-     - cn
+     - RESET_B
      - x6
-     - s
+     - x7
    * - MN11
      - NMOS
      - 0.42
      - 0.13
      - sf
-     - x7
-     - x6
-   * - MN12
-     - NMOS
-     - 0.42
-     - 0.13
-     - RESET_B
      - VSS
-     - x7
+     - x6
    * - MN13
      - NMOS
      - 0.96
@@ -233,7 +242,7 @@ Every device is an sg13_lv_nmos or sg13_lv_pmos. The reference CDL, cells/DFFR_X
      - VDD
      - Q
 
-CLK reaches the gates of MN0, MP0, MP1, MN6, MN8 and MP10, 3.42 um of gate width against 1.86 um in sg13g2_dfrbpq_1, whose CLK drives its first clock inverter alone. This larger clock input is the price of taking the clock buffer out of the timing paths.
+CLK reaches the gates of MN0, MP0, MP1, MN6, MN8, MN14 and MP12, 4.46 um of gate width against 1.86 um in sg13g2_dfrbpq_1, whose CLK drives its first clock inverter alone. This larger clock input is the price of taking the clock buffer out of the timing paths.
 
 Circuit study
 -------------
@@ -242,7 +251,7 @@ The testbench benches/dffr/study.py simulates the schematic of each circuit in n
 
 Setup and hold are found for a rising and a falling D by bisection on the time from the CLK edge to the D edge. A point fails when Q ends on the wrong value, or when its clock-to-Q is more than 10 % over that of a reference point with the D edge 1.5 ns before the CLK edge (setup) or 1 ns after it (hold). The bisection starts from a fixed bracket, stops below 0.5 ps or 2 % of the value, never below 0.1 ps, after at most 16 steps, and reports the passing side. Each search is one ngspice run whose .control loop runs the bisection and prints one line a step. The testbench measures every step again from its waveform, replays the same bisection and fails on any difference. Clock-to-Q is that of the reference point of the setup searches. Reset-to-Q is the worst of four cases, CLK high or low with D high or low, from RESET_B falling to Q falling with Q high before, and Q must stay below 10 % of VDD through a CLK edge during reset.
 
-The kit's sg13g2_dfrbpq_1, simulated from the kit's own netlist, is the second simulation of the method, and its setup for a rising D must come within 5 % of 205 ps. The testbench joins the fingers of the CDL before it simulates, as the layout at nf = 1 does, because the models' narrow-width terms move the figures of 0.15 um fingers simulated apart.
+The kit's sg13g2_dfrbpq_1, simulated from the kit's own netlist, is the second simulation of the method, and its setup for a rising D must come within 5 % of 205 ps. It gives 206.2 ps. The testbench joins the fingers of the CDL before it simulates, as the layout at nf = 1 does, because the models' narrow-width terms move the figures of 0.15 um fingers simulated apart.
 
 .. list-table:: Figures in ps at slow_1p08V_125C on the schematic. Rise and fall name the D edge for setup and hold and the Q edge for clock-to-Q.
    :header-rows: 1
@@ -302,15 +311,51 @@ The kit's sg13g2_dfrbpq_1, simulated from the kit's own netlist, is the second s
      - 169.8
      - 352.7
      - 26
-   * - DFFR_X1
-     - 113.3
-     - 112.4
-     - -30.5
-     - -21.6
-     - 177.1
-     - 169.8
-     - 352.7
+   * - E
+     - 122.9
+     - 115.6
+     - -27.1
+     - -17.5
+     - 265.1
+     - 267.5
+     - 220.5
      - 26
+   * - K
+     - 141.7
+     - 124.7
+     - -2.9
+     - -10.4
+     - 178.4
+     - 243.9
+     - 232.3
+     - 26
+   * - O
+     - 137.6
+     - 115.6
+     - -40.4
+     - -12.1
+     - 184.7
+     - 176.5
+     - 249.6
+     - 27
+   * - Q
+     - 137.6
+     - 113.0
+     - -40.8
+     - -10.9
+     - 188.5
+     - 176.5
+     - 249.6
+     - 27
+   * - DFFR_X1
+     - 137.6
+     - 113.0
+     - -40.8
+     - -10.9
+     - 188.5
+     - 176.5
+     - 249.6
+     - 27
 
 The table was made by
 
@@ -318,9 +363,9 @@ The table was made by
 
    $PYTHON_EXE benches/dffr/study.py --runs build/dffr
 
-which runs 30 ngspice runs, five for each circuit, and took 67 s of ngspice time and 10 s on 8 workers.
+which runs 50 ngspice runs, five for each circuit, and took 121 s of ngspice time and 16 s on 8 workers.
 
-The widths of every candidate were tuned on this testbench, those of A, C and D within the layout limits.
+The widths of A to D were tuned on this testbench, those of A, C and D within the layout limits. E, K, O and Q keep D's master and are sized within the row builder's limits given below.
 
 .. list-table:: The candidates in benches/dffr/candidates/.
    :header-rows: 1
@@ -329,12 +374,26 @@ The widths of every candidate were tuned on this testbench, those of A, C and D 
    * - circuit
      - topology
    * - A
-     - Transmission-gate master-slave with no input gate as in DFFR_X1, but with two clock inverters making cn and cp. The input gate and the slave gate take cn and cp, and the NAND has one pull-down stack.
+     - Transmission-gate master-slave with no input stage as in D, but with two clock inverters making cn and cp. The input gate and the slave gate take cn and cp, and the NAND has one pull-down stack.
    * - B
      - The topology of sg13g2_dfrbpq_1, two clock inverters, an input NAND, a master inverter, a slave NAND and two output inverters. Its 32 devices and 12 wide devices are outside the layout limits of 28 and 8.
    * - C
      - A clocked inverter of D as the master input, reset by a pull-up on the master node, a master inverter driving the slave gate, and Q driven from the slave's NAND with RESET_B.
    * - D
-     - DFFR_X1.
+     - One clock inverter making cn for the master and the slave, the slave gate taking CLK and cn, and a slave keeper clocked at both ends by CLK and cn. Its master is that of DFFR_X1 with the NAND's pull-down at 0.58 um.
+   * - E
+     - D's master with MN3 and MN5 at 0.54 um, a second clock inverter (MN14, MP12) making cn2 for the slave gate, MN8 at 0.42 um, MP6 at 0.82 um, and an unclocked slave keeper whose four devices are 0.30 um.
+   * - K
+     - E with MN8 at 0.96 um and the second clock inverter at 0.72 um NMOS and 1.00 um PMOS.
+   * - O
+     - E with MN15, gated by cn2, in series with the keeper's pull-down, the pull-down at 0.42 um, MN8 at 0.72 um and the second clock inverter at 0.42 um NMOS and 0.62 um PMOS.
+   * - Q
+     - O with MN2 and MN4 at 0.54 um, the circuit of DFFR_X1.
 
-D is the only candidate that meets all three targets, setup at most 160 ps, hold at most 0 ps and clock-to-Q at most 240 ps, with 46.7 ps, 21.6 ps and 62.9 ps to spare. A's input gate closes when cp rises, two inverter delays after CLK, so a D edge that comes 46 ps after the clock still reaches the master and A's hold is positive. B and C delay D with an input stage ahead of the master, which costs their setup, and keep two gates between the slave node and Q, which costs their clock-to-Q. In D the master closes at the CLK edge through MP1, so hold is negative without an input stage, and the slave opens at the same edge through MN8 with Q one inverter after s.
+D is the only candidate of A to D that meets all three targets, setup at most 160 ps, hold at most 0 ps and clock-to-Q at most 240 ps, with 46.7 ps, 21.6 ps and 62.9 ps to spare, and it was chosen first. A's input gate closes when cp rises, two inverter delays after CLK, so a D edge that comes 46 ps after the clock still reaches the master and A's hold is positive. B and C delay D with an input stage ahead of the master, which costs their setup, and keep two gates between the slave node and Q, which costs their clock-to-Q. In D the master closes at the CLK edge through MP1, so hold is negative without an input stage, and the slave opens at the same edge through MN8 with Q one inverter after s.
+
+D could not be drawn by the row builder. With one Metal1 track in the band, two rail-side channels and two poly lines, D's slave encloses s between its transmission gate and its clocked keeper, and RESET_B would have to cross the slave's clock columns, where every channel is taken by CLK and cn. E to Q therefore give the slave a clock inverter of its own for cn2 and a keeper whose pull-up is not clocked.
+
+The row builder sets three width limits for these candidates. A poly line of another net passing a gate's end keeps Gat.b from it, so a device whose column such a line passes is at most 0.73 um for an NMOS and 1.01 um for a PMOS. Gate contacts in the rail-side channels of DFFR_X1 sit over poly lines of other nets, and the builder moves each such channel's track clear of its line. An NMOS whose gate is contacted in the VSS-side channel is then at most 0.54 um, and a PMOS whose gate is contacted in the VDD-side channel at most 0.82 um. These limits take MN3 and MN5 from D's 0.58 um to 0.54 um and MP6 from 0.86 um to 0.82 um.
+
+E misses clock-to-Q by 27.5 ps, because its slave gate fights the keeper's pull-down as well as its pull-up. K widens the slave gate's NMOS and the second clock inverter and still misses clock-to-Q by 3.9 ps. O cuts the pull-down with MN15 while the slave gate is open and meets all three targets, so only the ratioed pull-up is left to fight the slave gate. Q differs from O only in MN2 and MN4, which it sizes at 0.54 um like MN3 and MN5 in the same stacks. Against O this costs 3.8 ps of clock-to-Q for a rising Q and 1.2 ps of hold for a falling D, and gains 2.6 ps of setup for a falling D. DFFR_X1 is Q, and it meets the targets with 22.4 ps, 10.9 ps and 51.5 ps to spare.
