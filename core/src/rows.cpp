@@ -95,7 +95,6 @@ struct RowsLayout {
     struct Column {
         std::string gate[2];
         int device[2] = {-1, -1};
-        Coord x = 0;  // left edge of the poly
     };
     // per gap and row: the net ending the island on the left and the one starting the island on the right
     struct Gap {
@@ -436,7 +435,7 @@ struct RowsLayout {
     Coord line_y[2] = {0, 0};
     Coord track_y0[metal_channels] = {}, track_y1[metal_channels] = {};
     std::vector<Item> items[all_channels];
-    std::vector<Coord> column_x, lead, middle, trail, total;
+    std::vector<Coord> column_x, lead, middle, trail;
 
     Coord cut = 0, m1 = 0, m1_space = 0, pad = 0;
 
@@ -763,7 +762,6 @@ struct RowsLayout {
         std::iota(order.begin(), order.end(), 0);
         std::stable_sort(order.begin(), order.end(), [&](int a, int b) { return items[channel][a].key < items[channel][b].key; });
         std::vector<Span> result;
-        std::map<std::string, std::string> last_cut;
         std::set<std::string> seen;
         for (int index : order) {
             const Item& item = items[channel][index];
@@ -1057,7 +1055,7 @@ struct RowsLayout {
         vertical_checks(ranges);
 
         Cell body;
-        const Coord cap = t.rule("Gat_c"), end = t.rule("M1_c1"), activ_contact = t.rule("Cnt_c");
+        const Coord end = t.rule("M1_c1"), activ_contact = t.rule("Cnt_c");
 
         // diffusion
         for (std::size_t i = 0; i < devices.size(); ++i) {
@@ -1170,7 +1168,6 @@ struct RowsLayout {
         }
         for (int side = 0; side < 2; ++side)
             for (const auto& segment : spans(below_line + side)) body.add("GatPoly", {segment.x0, line_y[side], segment.x1, line_y[side] + l}, segment.net);
-        (void)cap;
 
         // shift the body so that every layer keeps half its spacing from the cell edge
         Coord left = 0, right = 0;

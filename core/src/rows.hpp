@@ -21,9 +21,9 @@ enum class Channel { band, vss, vdd };
 // through the row without a device, and "|" between two diffusion nets breaks
 // the row's diffusion. Gate columns are shared by both rows, so the rows of one
 // stretch must hold the same number of gate tokens; diffusion_break() ends it.
-// A gate token says where its poly goes: "_" to the line below the NMOS row,
-// "^" to the line above the PMOS row, "@band", "@vss" or "@vdd" to a contact in
-// that channel. A gate with no mark takes a contact in the band.
+// Marks after a gate net say where its poly goes: "/below" and "/above" to
+// the poly lines, "/band", "/vss" and "/vdd" to a contact in that channel. A
+// gate with no mark takes a contact in the band.
 class Rows {
 public:
     Rows(std::string name, const Tech& t, int nf);
@@ -54,10 +54,6 @@ public:
     Cell draw() const;
 
 private:
-    struct Token {
-        std::string net;
-        Stand stand = Stand::band;
-    };
     struct Run {
         std::vector<std::string> tokens;
         Stand stand = Stand::band;
