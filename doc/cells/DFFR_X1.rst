@@ -381,7 +381,7 @@ The widths of A to D were tuned on this testbench, those of A, C and D within th
 
 D is the only candidate of A to D that meets all three targets, setup at most 160 ps, hold at most 0 ps and clock-to-Q at most 240 ps, with 46.7 ps, 21.6 ps and 62.9 ps to spare, and it was chosen first. A's input gate closes when cp rises, two inverter delays after CLK, so a D edge that comes 46 ps after the clock still reaches the master and A's hold is positive. B and C delay D with an input stage ahead of the master, which costs their setup, and keep two gates between the slave node and Q, which costs their clock-to-Q. In D the master closes at the CLK edge through MP1, so hold is negative without an input stage, and the slave opens at the same edge through MN8 with Q one inverter after s.
 
-D could not be drawn by the row builder. With one Metal1 track in the band, two rail-side channels and two poly lines, D's slave encloses s between its transmission gate and its clocked keeper, and RESET_B would have to cross the slave's clock columns, where every channel is taken by CLK and cn. E, K and O therefore give the slave a clock inverter of its own for cn2 and a keeper whose pull-up is not clocked.
+Working out D's stick diagram by hand found no arrangement that the row builder could draw, and D was not declared. With one Metal1 track in the band, two rail-side channels and two poly lines, D's slave encloses s between its transmission gate and its clocked keeper, and RESET_B would have to cross the slave's clock columns, where every channel is taken by CLK and cn. E, K and O therefore give the slave a clock inverter of its own for cn2 and a keeper whose pull-up is not clocked.
 
 The row builder sets three width limits for these candidates. A poly line of another net passing a gate's end keeps Gat.b from it, so a device whose column such a line passes is at most 0.73 um for an NMOS and 1.01 um for a PMOS. Gate contacts in the rail-side channels of DFFR_X1 sit over poly lines of other nets, and the builder moves each such channel's track clear of its line. An NMOS whose gate is contacted in the VSS-side channel is then at most 0.54 um, and a PMOS whose gate is contacted in the VDD-side channel at most 0.82 um. These limits take MN3 and MN5 from D's 0.58 um to 0.54 um and MP6 from 0.86 um to 0.82 um.
 
