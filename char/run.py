@@ -15,13 +15,18 @@ class RunError(Exception):
     pass
 
 
-def run_deck(folder, deck_text, name="deck"):
-    """Run one deck in a fresh folder of its own and return the lines it printed under the tag."""
+def run_deck(folder, deck_text, name="deck", files=None, allowed=None):
+    """Run one deck in a fresh folder of its own and return the lines it printed under the tag.
+
+    files maps the names of further files in the folder to their text. An error line that the pattern allowed
+    matches, such as a measure that a search step expects to fail, does not stop the run."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spiceinit())
+    for file_name, text in (files or {}).items():
+        (folder / file_name).write_text(text)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
 
@@ -37,6 +42,6 @@ def run_deck(folder, deck_text, name="deck"):
     if result.returncode != 0:
         raise RunError(f"ngspice exited {result.returncode}")
     for line in (result.stdout + result.stderr).splitlines():
-        if ERROR_LINE.match(line):
+        if ERROR_LINE.match(line) and not (allowed and allowed.match(line)):
             raise RunError(f"ngspice printed {line.strip()!r}")
     return [line.split()[1:] for line in result.stdout.splitlines() if line.startswith(TAG + " ")]

@@ -3,15 +3,14 @@ import math
 import re
 import shutil
 import string
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from char.corners import CornerError, find_corner, header, kit_root, spiceinit
+from char.corners import CornerError, find_corner, header, kit_root
 from char.decks import SLEW_SHARE, TAG
 from char.measure import MeasureError, read_wrdata
-from char.run import ERROR_LINE, TIMEOUT_S, RunError
+from char.run import run_deck
 
 from benches.dffr.search import (FLOOR_PS, MAX_STEPS, PUSH_OUT, STOP_PS, STOP_SHARE, Bisection, SearchError,
                                  Verdict, check_ends, data_to_clock, judge, reset_to_q, worse)
@@ -413,31 +412,9 @@ MEASURE_FAILED = re.compile(r"^\s*Error: measure\s+(tclk|tq|qend)\s")
 
 def run(folder, circuit, deck):
     """Run one deck in a fresh folder of its own; return the tagged lines and the seconds it took."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "circuit.spice").write_text(circuit.text)
-    (folder / "deck.sp").write_text(deck)
-
     start = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise RunError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise RunError(f"ngspice ran longer than {TIMEOUT_S} s") from None
-    seconds = time.monotonic() - start
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-
-    if result.returncode != 0:
-        raise RunError(f"ngspice exited {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if ERROR_LINE.match(line) and not MEASURE_FAILED.match(line):
-            raise RunError(f"ngspice printed {line.strip()!r}")
-    return [line.split()[1:] for line in result.stdout.splitlines() if line.startswith(TAG + " ")], seconds
+    lines = run_deck(folder, deck, files={"circuit.spice": circuit.text}, allowed=MEASURE_FAILED)
+    return lines, time.monotonic() - start
 
 
 def numbers(line, count, what):

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -239,6 +240,23 @@ def test_a_failing_ngspice_run_is_an_error(tmp_path):
     with pytest.raises(RunError):
         run_deck(tmp_path / "run", "* broken\nx1 a b nosuchcell\n.control\nrun\nquit\n.endc\n.end\n")
     assert (tmp_path / "run" / "ngspice.log").is_file()
+
+
+# a deck whose measure fails, as at a failing step of a search inside the deck, reading a file beside it
+FAILED_MEASURE_DECK = ("* failed measure\n.include source.spice\nr1 a 0 1k\n.control\ntran 10p 1n\n"
+                       "meas tran tq when v(a)=5 rise=1\necho baudchar done\nquit\n.endc\n.end\n")
+
+
+def test_an_allowed_error_line_lets_the_run_through(tmp_path):
+    lines = run_deck(tmp_path / "run", FAILED_MEASURE_DECK, files={"source.spice": "v1 a 0 pwl(0 0 1n 1)\n"},
+                     allowed=re.compile(r"^\s*Error: measure\s+tq\s"))
+    assert lines == [["done"]]
+
+
+@pytest.mark.parametrize("allowed", [None, re.compile(r"^\s*Error: measure\s+tclk\s")])
+def test_an_error_line_that_is_not_allowed_stops_the_run(tmp_path, allowed):
+    with pytest.raises(RunError, match="Error: measure  tq"):
+        run_deck(tmp_path / "run", FAILED_MEASURE_DECK, files={"source.spice": "v1 a 0 pwl(0 0 1n 1)\n"}, allowed=allowed)
 
 
 def test_missing_extracted_netlist_stops_with_cell_and_corner(tmp_path, monkeypatch):
