@@ -203,3 +203,31 @@ TEST_CASE("devices standing against the rail draw clean and close the rail-side 
     closed.channel("Y", Channel::band);
     CHECK_THROWS_WITH(closed.draw(), ContainsSubstring("net Y at NMOS row, column 1 stands against the rail"));
 }
+
+TEST_CASE("a mirrored stretch whose inner node then appears twice is refused naming the node", "[rows]") {
+    const std::vector<Device> nand{{"MN0", "sg13_lv_nmos", "x", "A", "VSS", 0.42}, {"MN1", "sg13_lv_nmos", "Y", "B", "x", 0.42},
+                                   {"MP0", "sg13_lv_pmos", "Y", "A", "VDD", 0.42}, {"MP1", "sg13_lv_pmos", "Y", "B", "VDD", 0.42}};
+    auto declare = [&](int nf) {
+        Rows cell("ROWS_NAND", kit(), nf, cdl("ROWS_NAND", "A B Y VDD VSS", nand), description("ROWS_NAND", nand));
+        cell.nmos("VSS A/below x B/above Y");
+        cell.pmos("VDD A VDD B Y");
+        cell.channel("Y", Channel::band);
+        cell.pin("A", Direction::input);
+        cell.pin("B", Direction::input);
+        cell.pin("Y", Direction::output);
+        return cell.draw();
+    };
+    CHECK_THROWS_WITH(declare(1), ContainsSubstring("MP0"));
+    auto valid = [&](int nf) {
+        Rows cell("ROWS_NAND", kit(), nf, cdl("ROWS_NAND", "A B Y VDD VSS", nand), description("ROWS_NAND", nand));
+        cell.nmos("VSS A/vss x B/vdd Y");
+        cell.pmos("Y A VDD B Y");
+        cell.channel("Y", Channel::band);
+        cell.pin("A", Direction::input);
+        cell.pin("B", Direction::input);
+        cell.pin("Y", Direction::output);
+        return cell.draw();
+    };
+    check_clean(valid(1));
+    CHECK_THROWS_WITH(valid(2), ContainsSubstring("net x") && ContainsSubstring("reaches none of its channels"));
+}
