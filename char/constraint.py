@@ -237,13 +237,15 @@ def next_bracket(previous, lowest):
     return max(previous + NEIGHBOUR_SPAN_PS, lowest + 2 * NEIGHBOUR_SPAN_PS), max(previous - NEIGHBOUR_SPAN_PS, lowest)
 
 
-def grid_search(decides, kind, ramps):
-    """The search over the grid points in order, each bracket centred on the result before it."""
+def grid_search(decides, kind, pin_slews):
+    """The search over the grid points in order, each bracket centred on the result before it.
+
+    decides holds a pass/fail function of x in ps for each point, pin_slews the constrained pin's slew in ns."""
     results = []
-    for index, (decide, ramp) in enumerate(zip(decides, ramps)):
-        lowest = ramp + PULSE_TOP_PS if kind.pulse else LOWEST_PS
+    for index, (decide, pin_slew) in enumerate(zip(decides, pin_slews)):
+        lowest = ramp_ps(pin_slew) + PULSE_TOP_PS if kind.pulse else LOWEST_PS
         if index == 0:
-            passing, failing = (ramp + kind.passing, lowest) if kind.pulse else (kind.passing, kind.failing)
+            passing, failing = first_bracket(kind, pin_slew)
         else:
             passing, failing = next_bracket(results[-1], lowest)
         value, _ = search(decide, f"{kind.name} point {index}", passing, failing, lowest, kind.pulse)
@@ -491,11 +493,24 @@ def step_file(index, step):
     return f"point_{index}_step_{step}"
 
 
-def constraint_deck(cell_name, kind, corner, netlist, ports_instance, load_pf=LOAD_PF, points=None):
-    """One run that searches every grid point of one constraint in order."""
+def first_bracket(kind, pin_slew):
+    lowest = ramp_ps(pin_slew) + PULSE_TOP_PS if kind.pulse else LOWEST_PS
+    if kind.pulse:
+        return ramp_ps(pin_slew) + kind.passing, lowest
+    return kind.passing, kind.failing
+
+
+def constraint_deck(cell_name, kind, corner, netlist, ports_instance, load_pf=LOAD_PF, points=None, header_file=None,
+                    bracket=None):
+    """One run that searches every grid point of one constraint in order.
+
+    header_file replaces the characteriser's header with a file of the same models and options, such as the one
+    that signoff gives its benches. bracket replaces the first point's passing and failing ends."""
     vdd = corner.vdd
     chosen = grid(kind) if points is None else points
-    lines = [header(corner, f"{cell_name} {kind.name} at {corner.name}"), f'.include "{netlist}"', ports_instance,
+    title = f"{cell_name} {kind.name} at {corner.name}"
+    top = f'* {title}\n.include "{header_file}"' if header_file else header(corner, title)
+    lines = [top, f'.include "{netlist}"', ports_instance,
              f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
     for name in ("clk", "d", "reset_b"):
         lines.append(f"v{name} {name} 0 pulse(0 0 0 1p 1p 1n 2n)")
@@ -504,9 +519,7 @@ def constraint_deck(cell_name, kind, corner, netlist, ports_instance, load_pf=LO
     for index, (pin_slew, related_slew) in enumerate(chosen):
         pin_ramp, clock_ramp = ramp_ps(pin_slew), ramp_ps(related_slew)
         lowest = pin_ramp + PULSE_TOP_PS if kind.pulse else LOWEST_PS
-        passing, failing = kind.passing, kind.failing
-        if kind.pulse:
-            passing, failing = pin_ramp + kind.passing, lowest
+        passing, failing = bracket or first_bracket(kind, pin_slew)
         lines += point_lines(kind, vdd, index, pin_ramp, clock_ramp, passing, failing, lowest)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", chosen
@@ -577,24 +590,24 @@ def placed(waveform, kind, vdd, x):
     return sign * (edge - clock) * 1e12
 
 
-def replay(lines, kind, points, folder, vdd, where):
+def replay(lines, kind, points, folder, vdd, where, bracket=None):
     """Check every printed step against the same search in Python and against its own waveform.
 
-    Returns the passing side of each grid point in ps and the number of steps run."""
+    Returns the passing side of each grid point in ps, the number of steps run and each point's reference
+    clock-to-Q in ps (nan for a search that keeps Q low)."""
     name = f"{where} {kind.name}"
     if not lines or lines[0] != ["threads", "1"]:
         raise ConstraintError(f"{name}: the run does not report one thread")
     rows = lines[1:]
     results = []
+    references = []
     total = 0
     position = 0
     for index, (pin_slew, _) in enumerate(points):
         label = f"{name} point {index}"
         lowest = ramp_ps(pin_slew) + PULSE_TOP_PS if kind.pulse else LOWEST_PS
         if index == 0:
-            passing, failing = kind.passing, kind.failing
-            if kind.pulse:
-                passing, failing = ramp_ps(pin_slew) + kind.passing, lowest
+            passing, failing = bracket or first_bracket(kind, pin_slew)
         else:
             passing, failing = next_bracket(results[-1], lowest)
         state = Search(label, passing, failing, lowest, kind.pulse)
@@ -637,10 +650,11 @@ def replay(lines, kind, points, folder, vdd, where):
                 raise ConstraintError(f"{label}: ngspice ended on {ngspice_passing:g} and {ngspice_failing:g} ps, "
                                       f"the search on {state.passing:g} and {state.failing:g} ps")
         results.append(state.passing)
+        references.append(reference if reference is not None else math.nan)
         total += count
     if position != len(rows):
         raise ConstraintError(f"{name}: {len(rows) - position} lines after the last point")
-    return results, total
+    return results, total, references
 
 
 def check_step(folder, kind, vdd, index, count, x, delay, ok, reference, label):
@@ -673,16 +687,19 @@ class Outcome:
     values: list
     steps: int
     points: list
+    clock_to_q: list
 
 
 def run_kind(folder, cell_name, kind, corner, netlist, ports_instance, files=None, load_pf=LOAD_PF, points=None,
-             keep=False):
-    deck, chosen = constraint_deck(cell_name, kind, corner, netlist, ports_instance, load_pf, points)
+             keep=False, header_file=None, bracket=None):
+    deck, chosen = constraint_deck(cell_name, kind, corner, netlist, ports_instance, load_pf, points, header_file,
+                                   bracket)
     lines = run_deck(folder, deck, kind.name, files=files, allowed=MEASURE_FAILED)
-    values, steps = replay(lines, kind, chosen, folder, corner.vdd, f"{cell_name} at {corner.name}")
+    values, steps, references = replay(lines, kind, chosen, folder, corner.vdd, f"{cell_name} at {corner.name}",
+                                       bracket)
     if not keep:
         shutil.rmtree(folder)
-    return Outcome(kind, values, steps, chosen)
+    return Outcome(kind, values, steps, chosen, references)
 
 
 def kinds_for(cell):
