@@ -8,11 +8,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
+import sympy
+from liberty.boolean_functions import parse_boolean_function
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from char.corners import CornerError, kit_root
-from char.description import DescriptionError
+from char.description import DescriptionError, Flop
 
 REPO = Path(__file__).resolve().parents[1]
 
@@ -27,6 +29,8 @@ PREFIX = "baud_slice_"
 
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
+CONSTRAINED_VARIABLES = ("constrained_pin_transition",)
+RELATED_VARIABLES = ("related_pin_transition",)
 TIME_UNITS = {"ps": 1e-3, "ns": 1.0}
 CAPACITANCE_UNITS = {"ff": 1e-3, "pf": 1.0}
 VOLTAGE_UNITS = {"mv": 1e-3, "v": 1.0}
@@ -52,6 +56,54 @@ class Corner:
     process: str
     voltage: float
     temperature: float
+
+
+# one index of a table, in ns or pF
+@dataclass(frozen=True)
+class Axis:
+    name: str
+    plural: str
+    variables: tuple
+    unit: str
+
+
+INPUT_SLEW = Axis("input slew", "slews", SLEW_VARIABLES, "ns")
+LOAD = Axis("load", "loads", LOAD_VARIABLES, "pF")
+CONSTRAINED_SLEW = Axis("constrained pin slew", "constrained pin slews", CONSTRAINED_VARIABLES, "ns")
+RELATED_SLEW = Axis("related pin slew", "related pin slews", RELATED_VARIABLES, "ns")
+
+
+# the pins of a flip-flop by their part in its ff group
+@dataclass(frozen=True)
+class Roles:
+    clock: str
+    rising: bool
+    data: tuple
+    clear: str
+    clear_low: bool
+
+    @property
+    def clock_edge(self):
+        return "rising" if self.rising else "falling"
+
+    # the clear's edges that assert and release it
+    @property
+    def asserted(self):
+        return "fall" if self.clear_low else "rise"
+
+    @property
+    def release(self):
+        return "rise" if self.clear_low else "fall"
+
+
+# a delay, constraint or pulse width of a flip-flop; edge is the output's for a delay, else the constrained pin's
+@dataclass(frozen=True)
+class Timing:
+    kind: str
+    pin: str
+    edge: str
+    figure: Figure
+    output: str = ""
 
 
 def shown(path):
@@ -137,6 +189,43 @@ def nearest_corner(name, candidates):
         raise ViewError(f"no kit corner of process {corner.process} for {name} among {', '.join(sorted(candidates))}")
     return min(same, key=lambda other: (round(abs(other.voltage - corner.voltage), 6),
                                         round(abs(other.temperature - corner.temperature), 6), other.name)).name
+
+
+def single_pin(expression, key, where):
+    if isinstance(expression, sympy.Symbol):
+        return expression.name, True
+    if isinstance(expression, sympy.Not) and isinstance(expression.args[0], sympy.Symbol):
+        return expression.args[0].name, False
+    raise ViewError(f"{where}: ff {key} {expression} is not one pin or its inverse")
+
+
+def flop_roles(flop, inputs, where):
+    expressions = {}
+    for key in ("clocked_on", "next_state", "clear"):
+        written = getattr(flop, key)
+        try:
+            expressions[key] = parse_boolean_function(written) if written.strip() else None
+        except Exception:
+            raise ViewError(f"{where}: ff {key} {written!r} cannot be parsed") from None
+        unknown = sorted(symbol.name for symbol in (expressions[key].free_symbols if expressions[key] is not None else ())
+                         if symbol.name not in inputs)
+        if unknown:
+            raise ViewError(f"{where}: ff {key} {written!r} names {', '.join(unknown)}, which are not input pins")
+    if expressions["clocked_on"] is None or expressions["next_state"] is None:
+        raise ViewError(f"{where}: ff has no {'clocked_on' if expressions['clocked_on'] is None else 'next_state'}")
+    clock, rising = single_pin(expressions["clocked_on"], "clocked_on", where)
+    clear, clear_high = single_pin(expressions["clear"], "clear", where) if expressions["clear"] is not None else ("", False)
+    read = {symbol.name for symbol in expressions["next_state"].free_symbols}
+    return Roles(clock, rising, tuple(pin for pin in inputs if pin in read), clear, not clear_high)
+
+
+def equivalent(first, second):
+    if not first.strip() or not second.strip():
+        return not first.strip() and not second.strip()
+    try:
+        return sympy.satisfiable(sympy.Xor(parse_boolean_function(first), parse_boolean_function(second))) is False
+    except Exception:
+        return False
 
 
 def kit_folder():
@@ -257,17 +346,77 @@ class LibertyCell:
     def groups(self, output, kind, related):
         return [group for group in self.pin(output).get_groups(kind) if related in text(group.get("related_pin", "")).split()]
 
-    def delay(self, related, output, table, slew, load, every=False):
-        """A delay or slew table of the arc in ns, from its group without when, or the worst of its groups if it has
-        none or every is set."""
-        groups = [group for group in self.groups(output, "timing", related)
-                  if text(group.get("timing_type", "combinational")) == "combinational"]
+    def flop(self):
+        found = self.group.get_groups("ff")
+        if len(found) != 1:
+            raise ViewError(f"{self.where}: {'no' if not found else len(found)} ff groups")
+        group = found[0]
+        if "preset" in group:
+            raise ViewError(f"{self.where}: the ff group has a preset, which the views do not model")
+        return Flop(*(text(group.get(key, "")) for key in ("clocked_on", "next_state", "clear")))
+
+    def roles(self):
+        return flop_roles(self.flop(), self.pins("input"), self.where)
+
+    # the groups of one timing type, those without when unless every is set or none lacks it
+    def timing(self, pin, related, kind, every):
+        groups = [group for group in self.groups(pin, "timing", related)
+                  if text(group.get("timing_type", "combinational")) == kind]
         if not groups:
-            raise ViewError(f"{self.where}: no combinational timing group of pin {output} related to {related}")
+            raise ViewError(f"{self.where}: no {kind} timing group of pin {pin} related to {related}")
         if not every:
             groups = [group for group in groups if "when" not in group] or groups
-        figures = [self.lookup(group, table, slew, load, f"{table} of {related} to {output}") for group in groups]
+        return groups
+
+    def worst(self, groups, table, points, what):
+        figures = [self.lookup(group, table, points, what) for group in groups]
         return Figure(max(figure.value for figure in figures) * self.library.time, all(figure.on_grid for figure in figures))
+
+    def delay(self, related, output, table, slew, load, every=False, kind="combinational"):
+        """A delay or slew table of the arc in ns, from its group without when, or the worst of its groups if it has
+        none or every is set."""
+        what = f"{table} of {related} to {output}" + ("" if kind == "combinational" else f" ({kind})")
+        return self.worst(self.timing(output, related, kind, every), table, ((INPUT_SLEW, slew), (LOAD, load)), what)
+
+    def constraint(self, pin, related, kind, table, slew, related_slew, every=False):
+        """A setup, hold, recovery or removal table in ns at the constrained and related pin slews, chosen as delay
+        chooses."""
+        return self.worst(self.timing(pin, related, kind, every), table,
+                          ((CONSTRAINED_SLEW, slew), (RELATED_SLEW, related_slew)), f"{table} of the {kind} of {pin} to {related}")
+
+    def pulse_width(self, pin, table, slew, every=False):
+        """A min_pulse_width table in ns at the pin's slew, rise_constraint for the high pulse."""
+        return self.worst(self.timing(pin, pin, "min_pulse_width", every), table, ((CONSTRAINED_SLEW, slew),),
+                          f"{table} of the min_pulse_width of {pin}")
+
+    def flop_delays(self, roles, output, slew, load, every=False):
+        """A flip-flop's clock to output rise and fall and its clear to output fall, at one input slew and load."""
+        found = [Timing("delay", roles.clock, edge, self.delay(roles.clock, output, f"cell_{edge}", slew, load, every,
+                                                               f"{roles.clock_edge}_edge"), output)
+                 for edge in ("rise", "fall")]
+        if roles.clear:
+            found.append(Timing("delay", roles.clear, "fall", self.delay(roles.clear, output, "cell_fall", slew, load, every, "clear"), output))
+        return found
+
+    def flop_limits(self, roles, slew, every=False):
+        """Each data pin's setup and hold on each edge, the clear's recovery and removal, and the clock's and the clear's
+        pulse widths, with every pin at one slew."""
+        found = []
+        for pin in roles.data:
+            for edge in ("rise", "fall"):
+                found += [Timing(kind, pin, edge, self.constraint(pin, roles.clock, f"{kind}_{roles.clock_edge}", f"{edge}_constraint",
+                                                                  slew, slew, every))
+                          for kind in ("setup", "hold")]
+        if roles.clear:
+            found += [Timing(kind, roles.clear, roles.release, self.constraint(roles.clear, roles.clock, f"{kind}_{roles.clock_edge}",
+                                                                               f"{roles.release}_constraint", slew, slew, every))
+                      for kind in ("recovery", "removal")]
+        found += [Timing("width", roles.clock, edge, self.pulse_width(roles.clock, f"{edge}_constraint", slew, every))
+                  for edge in ("rise", "fall")]
+        if roles.clear:
+            found.append(Timing("width", roles.clear, roles.asserted,
+                                self.pulse_width(roles.clear, f"{roles.asserted}_constraint", slew, every)))
+        return found
 
     def energy(self, related, output, slew, load):
         """Rise plus fall internal energy of the arc in pJ, from its group without when, or the largest of its groups."""
@@ -276,13 +425,14 @@ class LibertyCell:
             raise ViewError(f"{self.where}: no internal_power group of pin {output} related to {related}")
         sums = []
         for group in [group for group in groups if "when" not in group] or groups:
-            edges = [self.lookup(group, table, slew, load, f"{table} of {related} to {output}") for table in ("rise_power", "fall_power")]
+            edges = [self.lookup(group, table, ((INPUT_SLEW, slew), (LOAD, load)), f"{table} of {related} to {output}")
+                     for table in ("rise_power", "fall_power")]
             sums.append(Figure(sum(edge.value for edge in edges), all(edge.on_grid for edge in edges)))
         scale = self.library.voltage ** 2 * self.library.capacitance
         return Figure(max(figure.value for figure in sums) * scale, all(figure.on_grid for figure in sums))
 
-    # input slew in ns and load in pF, the value in the library's units
-    def lookup(self, group, kind, slew, load, what):
+    # points are (axis, value) pairs in the caller's order, slews in ns and loads in pF; the value is in the library's units
+    def lookup(self, group, kind, points, what):
         if "when" in group:
             what += f" when {text(group['when'])}"
         tables = group.get_groups(kind)
@@ -294,27 +444,36 @@ class LibertyCell:
         if template is None:
             raise ViewError(f"{self.where}: {what} names template {name!r}, which the library does not define")
 
-        variables = [text(template.get(f"variable_{number}", "")) for number in (1, 2)]
-        indexes = [self.array(table if key in table else template, key, what)[0] for key in ("index_1", "index_2")]
+        axes = [axis for axis, _ in points]
+        variables = [text(template.get(f"variable_{number}", "")) for number in (1, 2, 3)]
+        variables = variables[:variables.index("")] if "" in variables else variables
+        order = [next((index for index, axis in enumerate(axes) if variable in axis.variables), None) for variable in variables]
+        if None in order or sorted(order) != list(range(len(axes))):
+            raise ViewError(f"{self.where}: {what} is indexed by {' and '.join(variables) or 'nothing'}, "
+                            f"not by {' and '.join(axis.name for axis in axes)}")
+        indexes = [self.array(table if key in table else template, key, what)[0] for key in ("index_1", "index_2")[:len(axes)]]
         values = self.array(table, "values", what)
-        if variables[0] in LOAD_VARIABLES and variables[1] in SLEW_VARIABLES:
-            indexes.reverse()
-            values = values.T
-        elif not (variables[0] in SLEW_VARIABLES and variables[1] in LOAD_VARIABLES):
-            raise ViewError(f"{self.where}: {what} is indexed by {' and '.join(variables)}, not by input slew and load")
-        slews, loads = indexes
-        if values.shape != (len(slews), len(loads)):
-            raise ViewError(f"{self.where}: {what} has {values.shape[0]} x {values.shape[1]} values "
-                            f"for {len(slews)} slews and {len(loads)} loads")
-        for axis in (slews, loads):
-            if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+        shape = (len(indexes[0]), len(indexes[1])) if len(indexes) == 2 else (1, len(indexes[0]))
+        if values.shape != shape:
+            counts = " and ".join(f"{len(index)} {axes[place].plural}" for index, place in zip(indexes, order))
+            raise ViewError(f"{self.where}: {what} has {values.shape[0]} x {values.shape[1]} values for {counts}")
+        for index in indexes:
+            if any(later <= earlier for earlier, later in zip(index, index[1:])):
                 raise ViewError(f"{self.where}: {what} has an index that does not rise")
 
-        slews, loads = slews * self.library.time, loads * self.library.capacitance
-        for name, point, axis, unit in (("input slew", slew, slews, "ns"), ("load", load, loads, "pF")):
-            if bracket(axis, point) is None:
-                raise ViewError(f"{self.where}: {what}: {name} {point:g} {unit} lies outside the table's {axis[0]:g} to {axis[-1]:g} {unit}")
-        return interpolate(slews, loads, values, slew, load)
+        if order == [1, 0]:
+            indexes.reverse()
+            values = values.T
+        scales = {"ns": self.library.time, "pF": self.library.capacitance}
+        indexes = [index * scales[axis.unit] for index, axis in zip(indexes, axes)]
+        for axis, (_, point), index in zip(axes, points, indexes):
+            if bracket(index, point) is None:
+                raise ViewError(f"{self.where}: {what}: {axis.name} {point:g} {axis.unit} lies outside the table's "
+                                f"{index[0]:g} to {index[-1]:g} {axis.unit}")
+        if len(indexes) == 1:
+            # a table of one index is read as a column against a second index of one point
+            return interpolate(indexes[0], (0.0,), values.T, points[0][1], 0.0)
+        return interpolate(*indexes, values, points[0][1], points[1][1])
 
     def array(self, group, key, what):
         if key not in group:

@@ -328,16 +328,20 @@ datasheet.py --cell NAME --liberty FILE [--liberty FILE ...] --lef FILE -o DIR [
 
 The model keeps the port order of the description and gives each output its function as a continuous assignment. Its specify block holds one path for each input that an output's function reads, with the rise and fall delays of cell_rise and cell_fall at the nominal point of 0.05 ns input slew and 0.005 pF load, in ns with four decimals. A path takes the timing group without a `when` condition, or the worst of the input's groups when it has none. A point that is not on a table's grid is interpolated bilinearly.
 
+A flip-flop's model follows the [ff] table of its description, which must agree with the ff group of the Liberty. A register IQ takes next_state at the clocked_on edge and is cleared while clear is true, and every output is assigned from it. The specify block holds an edge-sensitive path from the clock edge, with cell_rise and cell_fall of the rising_edge group, and one from the edge that asserts the clear, with cell_fall of the clear group. Its limits are the Liberty's at 0.05 ns on every pin: a $setuphold for each edge of each data pin, a $recrem for the release of the clear, and a $width for the clock high, the clock low and the asserted clear. Negative holds and removals keep their sign. Icarus Verilog warns that it does not run timing checks. signoff's liberty check compares each path delay, setup and hold with the range of the Liberty's tables but does not read $recrem or $width, so tests/python/test_views.py compares those with the Liberty.
+
 The datasheet gives the function, the pins with their capacitance at each corner, the area from the LEF, the delay and output slew of each arc at 50 ps input slew and loads of 5 fF and 20 fF, the leakage of the cell and of each state, the internal energy of each arc, and a comparison of area and delay with the kit cell that the description names. Each corner is compared with the kit's corner of the same process that is nearest in voltage, then in temperature, so typ_1p20V_27C meets the kit's typ_1p20V_25C. The datasheet takes the worst of an arc's timing groups on both sides, because the group without `when` of the kit's sg13g2_xor2_1 is its faster side state. Every table names the Liberty file that it comes from and the command on that file's first line, and marks each figure that is interpolated.
 
-A missing or unreadable Liberty, a cell that the Liberty lacks, an input without a timing arc, a function that names an unknown pin and a nominal point outside a table each stop the generator with a message that names the cell and the file, exit 1, and leave every file as it was.
+A flip-flop's datasheet gives the ff table, the pins and the area, and at each corner the clock to output rise and fall delays, the clear to output delay, setup and hold for each edge of each data pin, recovery and removal of the clear and the minimum pulse widths, at 50 ps slews and 5 fF, with the kit cell's figure beside each. The kit cell's pins are matched by their part in its ff group, and a kit corner other than the cell's is named under its table. Leakage and internal energy are not given for a flip-flop.
+
+A missing or unreadable Liberty, a cell that the Liberty lacks, an input without a timing arc, a function that names an unknown pin, a flip-flop's missing ff group, timing group or table, an ff group that differs from the description, a garbled table and a nominal point outside a table each stop the generator with a message that names the cell and the file, exit 1, and leave every file as it was.
 
 | target | result |
 |---|---|
 | `make views` | characterises every cell that `baudgen list` names with `make char`, runs both generators on build/lib/ and lef/, and writes build/views/verilog and build/views/datasheets |
 | `make update-views` | copies the Liberty into lib/ with `make lib`, runs both generators on lib/ and copies the results into verilog/ and doc/datasheets/ |
 
-`make views LIBERTY=DIR` reads the Liberty from another folder. The committed views are written from the committed Liberty, which their tables name, and tests/python/test_views.py fails when they differ from what the generators write from lib/ now. The same file runs the generators on the Liberty files of tests/cases/views, which have the characteriser's form and made-up figures, and simulates each model in Icarus Verilog over every input state.
+`make views LIBERTY=DIR` reads the Liberty from another folder. The committed views are written from the committed Liberty, which their tables name, and tests/python/test_views.py fails when they differ from what the generators write from lib/ now. The same file runs the generators on the Liberty files of tests/cases/views, which have the characteriser's form and made-up figures, and simulates each model in Icarus Verilog over every input state. trial_flop_typ_1p20V_27C.lib and trial_flop_slow_1p08V_125C.lib add DFFR_X1 in the flip-flop's Liberty form with made-up figures.
 
 ## Planted faults
 
