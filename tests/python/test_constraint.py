@@ -273,6 +273,8 @@ def test_the_kit_flip_flop_gives_the_study_benchs_rising_d_setup(tmp_path):
 
 # the dffr bench against the Liberty
 
+# The bench takes clock-to-Q from its unpushed reference step and the Liberty from its own delay deck, so that figure
+# is a second simulation. Setup and hold come from the same search at the same slews.
 @pytest.mark.parametrize("corner_name", [TYPICAL, SLOW])
 def test_the_dffr_bench_agrees_with_the_liberty(tmp_path, corner_name):
     corner = find_corner(corner_name)
@@ -283,9 +285,12 @@ def test_the_dffr_bench_agrees_with_the_liberty(tmp_path, corner_name):
                    "SIGNOFF_DIR": str(tmp_path / "runs")}
     figures = signoff_bench.measure(environment)
     cell = Library(REPO / "lib" / f"baud_slice_{corner.name}.lib").cell("DFFR_X1")
-    setup = max(cell.constraint("D", "setup_rising", edge, 0.05, 0.05).value for edge in ("rise", "fall")) * 1e3
-    hold = max(cell.constraint("D", "hold_rising", edge, 0.05, 0.05).value for edge in ("rise", "fall")) * 1e3
-    for bench, liberty in ((figures["setup_ps"], setup), (figures["hold_ps"], hold)):
+    setup, hold = (max(cell.constraint("D", "CLK", kind, f"{edge}_constraint", 0.05, 0.05).value
+                       for edge in ("rise", "fall")) * 1e3 for kind in ("setup_rising", "hold_rising"))
+    clock_to_q = max(cell.delay("CLK", "Q", table, 0.05, 0.005, kind="rising_edge").value
+                     for table in ("cell_rise", "cell_fall")) * 1e3
+    for bench, liberty in ((figures["setup_ps"], setup), (figures["hold_ps"], hold),
+                           (figures["clk_to_q_ps"], clock_to_q)):
         assert abs(bench - liberty) <= max(2.0, 0.05 * abs(liberty))
 
 
