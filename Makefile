@@ -17,8 +17,6 @@ APT_PACKAGES := cmake g++ make libboost-dev nlohmann-json3-dev catch2 rsync
 
 # The cell list is read from baudgen inside each recipe, after the core target has built it.
 READ_CELLS := cells=$$($(BAUDGEN) list); test -n "$$cells" || { echo "$(BAUDGEN) list names no cells" >&2; exit 1; }
-# The characteriser has no constraint search yet, so flip-flops stay out of the Liberty (signoff/pending).
-READ_CHAR_CELLS := $(READ_CELLS); cells=$$($(PYTHON_EXE) char/description.py --combinational $$cells) || exit 1
 
 # fingered LVS of cell $(1) as make fingers drew it at nf = $(2)
 FINGERED = $(PYTHON_EXE) lvs/fingered.py --cell $(1) --gds $(BUILD)/fingers/nf$(2)/$(1).gds \
@@ -53,7 +51,7 @@ extract: cells
 	@set -e; $(READ_CELLS); signoff extract signoff/baud_slice.toml $$cells
 
 char: extract
-	@set -e; $(READ_CHAR_CELLS); \
+	@set -e; $(READ_CELLS); \
 	$(PYTHON_EXE) char/characterise.py --cells $$cells --corners $(CHAR_CORNERS) --lef $(BUILD)/lef \
 	  --runs $(BUILD)/char -o $(BUILD)/lib
 
@@ -133,7 +131,7 @@ lef: cells
 # Verilog from the typical Liberty, and a datasheet from the Liberty of every corner, the LEF and the kit's Liberty
 define WRITE_VIEWS
 	@mkdir -p $(VIEWS)/verilog $(VIEWS)/datasheets
-	@set -e; $(READ_CHAR_CELLS); for c in $$cells; do \
+	@set -e; $(READ_CELLS); for c in $$cells; do \
 	  $(PYTHON_EXE) views/verilog.py --cell $$c --liberty $(1)/baud_slice_$(TYPICAL).lib -o $(VIEWS)/verilog; \
 	  $(PYTHON_EXE) views/datasheet.py --cell $$c $(foreach k,$(CHAR_CORNERS),--liberty $(1)/baud_slice_$(k).lib) \
 	    --lef lef/$$c.lef -o $(VIEWS)/datasheets; \

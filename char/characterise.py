@@ -8,6 +8,8 @@ from pathlib import Path
 
 sys.path[0] = str(Path(__file__).resolve().parents[1])
 
+from char.constraint import ConstraintError, constraint_jobs, results as constraint_results  # noqa: E402
+from char.constraint import run_job as run_constraint  # noqa: E402
 from char.corners import CornerError, find_corner  # noqa: E402
 from char.decks import LOADS_PF, SLEWS_NS, DeckError, arcs, leakage_deck, timing_deck  # noqa: E402
 from char.description import DescriptionError, read_cell  # noqa: E402
@@ -15,9 +17,12 @@ from char.library import LibertyError, library_text  # noqa: E402
 from char.measure import MeasureError  # noqa: E402
 from char.measure_cell import measure_arc  # noqa: E402
 from char.run import RunError, run_deck  # noqa: E402
+from char.sequential import (capacitance_deck, check_lines, clear_deck, clock_deck, flop_pins, flop_result,  # noqa: E402
+                             grid_lines, leakage_deck as flop_leakage_deck, measure_capacitance, measure_clear,
+                             measure_clock, measure_leakage, side_name, side_states, walk_lines)
 
 REPO = Path(__file__).resolve().parents[1]
-FAILURES = (CornerError, DeckError, DescriptionError, LibertyError, MeasureError, RunError)
+FAILURES = (ConstraintError, CornerError, DeckError, DescriptionError, LibertyError, MeasureError, RunError)
 
 
 class CharacterisationError(Exception):
@@ -41,12 +46,31 @@ def lef_area(path, cell_name):
 
 def jobs_for(cell, corner, netlist, runs):
     """Every deck of one cell at one corner, in a fixed order: the timing arcs, then leakage."""
+    if cell.sequential:
+        return flop_jobs(cell, corner, netlist, runs)
     found = []
     for arc in arcs(cell):
         found.append((f"{cell.name}/{arc.name}", "timing", arc, runs / corner.name / cell.name / arc.name,
                       timing_deck(cell, corner, netlist, arc)))
     found.append((f"{cell.name}/leakage", "leakage", None, runs / corner.name / cell.name / "leakage",
                   leakage_deck(cell, corner, netlist)))
+    return found
+
+
+def flop_jobs(cell, corner, netlist, runs):
+    """The decks of a flop in a fixed order: clock to Q, clear to Q in each side state, input capacitance,
+    leakage, then the constraint searches."""
+    folder = runs / corner.name / cell.name
+    found = [(f"{cell.name}/clock", "clock", None, folder / "clock", clock_deck(cell, corner, netlist))]
+    for side in side_states(cell, flop_pins(cell)):
+        name = f"clear{side_name(side)}"
+        found.append((f"{cell.name}/{name}", "clear", side, folder / name, clear_deck(cell, corner, netlist, side)))
+    found.append((f"{cell.name}/capacitance", "capacitance", None, folder / "capacitance",
+                  capacitance_deck(cell, corner, netlist)))
+    found.append((f"{cell.name}/leakage", "flop_leakage", None, folder / "leakage",
+                  flop_leakage_deck(cell, corner, netlist)))
+    for job in constraint_jobs(cell, corner, netlist, runs):
+        found.append((job.name, "constraint", job, job.folder, None))
     return found
 
 
@@ -75,15 +99,34 @@ def check_points(lines):
 
 
 def run_job(job, cell, corner):
-    name, kind, arc, folder, deck = job
+    name, kind, payload, folder, deck = job
+    if kind == "constraint":
+        return run_constraint(payload, corner)
     lines = run_deck(folder, deck, name.split("/")[-1])
     if kind == "timing":
         check_points(lines)
-        result = measure_arc(folder, cell.name, arc, corner.vdd)
-    else:
+        result = measure_arc(folder, cell.name, payload, corner.vdd)
+    elif kind == "leakage":
         result = read_leakage(lines, cell, corner)
+    elif kind in ("clock", "clear"):
+        check_lines(lines, grid_lines())
+        result = measure_clock(folder, cell, corner) if kind == "clock" else measure_clear(folder, cell, corner, payload)
+    else:
+        check_lines(lines, walk_lines(cell))
+        result = (measure_capacitance if kind == "capacitance" else measure_leakage)(folder, cell, corner)
     shutil.rmtree(folder)
     return result
+
+
+def flop_entry(cell, found):
+    """A flop's FlopResult from its jobs' results, given as (job, result) in job order, with the search
+    Outcome of each constraint job."""
+    by_kind = {}
+    for job, result in found:
+        by_kind.setdefault(job[1], []).append(result)
+    constraints = constraint_results(by_kind.get("constraint", []))
+    return flop_result(by_kind["clock"][0], by_kind["clear"], by_kind["capacitance"][0], by_kind["flop_leakage"][0],
+                       constraints)
 
 
 def characterise(cell_names, corner_names, runs, lef_folder, workers):
@@ -97,7 +140,11 @@ def characterise(cell_names, corner_names, runs, lef_folder, workers):
                 raise CharacterisationError(f"{cell_name} at {corner_name}: {netlist} not found; run make extract")
             for job in jobs_for(cell, corner, netlist, runs):
                 plan.append((corner, cell, job))
+    return run_plan(plan, cell_names, corner_names, lef_folder, workers)
 
+
+def run_plan(plan, cell_names, corner_names, lef_folder, workers):
+    """Run (corner, cell, job) entries in a pool and write the Liberty of each corner from their results."""
     # On the first failure the decks not yet started are cancelled and those running are let finish.
     results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -117,6 +164,9 @@ def characterise(cell_names, corner_names, runs, lef_folder, workers):
             raise CharacterisationError(f"{cell.name} at {corner.name}, deck {job[0]}: {error} "
                                         f"(run folder {job[3]})") from None
         results[(corner.name, job[0])] = future.result()
+    jobs = {(corner.name, cell.name): [] for corner, cell, _ in plan}
+    for corner, cell, job in plan:
+        jobs[(corner.name, cell.name)].append(job)
 
     libraries = {}
     for corner_name in corner_names:
@@ -125,6 +175,11 @@ def characterise(cell_names, corner_names, runs, lef_folder, workers):
         for cell_name in cell_names:
             cell = read_cell(cell_name)
             area = lef_area(Path(lef_folder) / f"{cell_name}.lef", cell_name)
+            if cell.sequential:
+                result = flop_entry(cell, [(job, results[(corner_name, job[0])])
+                                           for job in jobs[(corner_name, cell_name)]])
+                entries.append((cell, area, result, result.leakage))
+                continue
             arc_results = [results[(corner_name, f"{cell_name}/{arc.name}")] for arc in arcs(cell)]
             entries.append((cell, area, arc_results, results[(corner_name, f"{cell_name}/leakage")]))
         libraries[corner_name] = library_text(corner, entries)

@@ -124,26 +124,3 @@ def read_flop(data, inputs, path):
         parse_function(text, inputs, f"{path} ff {key}")
     return Flop(entry["clocked_on"], entry["next_state"], entry.get("clear", ""))
 
-
-def combinational(names, root=REPO):
-    """The cells among names whose description holds no flip-flop, in the order given."""
-    return [name for name in names if not read_cell(name, root).sequential]
-
-
-def main(argv=None):
-    import argparse
-    import sys
-
-    parser = argparse.ArgumentParser(description="print the combinational cells among those named")
-    parser.add_argument("--combinational", nargs="+", required=True, metavar="CELL")
-    args = parser.parse_args(argv)
-    try:
-        print(" ".join(combinational(args.combinational)))
-    except DescriptionError as error:
-        print(f"description: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

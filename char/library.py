@@ -1,9 +1,17 @@
-from char.decks import LOADS_PF, SLEWS_NS, loads_pf
+import math
+
+from char.constraint import CONSTRAINT_SLEWS_NS
+from char.decks import LOADS_PF, SLEWS_NS, DeckError, loads_pf
 from char.measure_cell import TABLES
+from char.sequential import flop_pins
 
 COMMAND = "make char (char/characterise.py)"
 DELAY_TEMPLATE = "delay_template_6x6"
 ENERGY_TEMPLATE = "energy_template_6x6"
+CONSTRAINT_TEMPLATE = "constraint_template_2x2"
+WIDTH_TEMPLATE = "width_template_2"
+TIMING_TYPES = {"setup": "setup_rising", "hold": "hold_rising", "recovery": "recovery_rising",
+                "removal": "removal_rising", "pulse": "min_pulse_width"}
 TIMING_TABLES = TABLES[:4]
 POWER_TABLES = TABLES[4:]
 
@@ -76,10 +84,7 @@ def table(lines, indent, name, template, values, loads):
     lines.append(f"{pad}}}")
 
 
-def cell_group(lines, cell, area, results, leakage):
-    loads = loads_pf(cell.name)
-    lines.append(f"  cell ({cell.name}) {{")
-    lines.append(f"    area : {number(area)};")
+def leakage_groups(lines, leakage):
     lines.append(f"    cell_leakage_power : {number(sum(value for _, value in leakage) / len(leakage))};")
     for state, value in leakage:
         lines.append("    leakage_power () {")
@@ -87,13 +92,27 @@ def cell_group(lines, cell, area, results, leakage):
         lines.append(f"      value : {number(value)};")
         lines.append("    }")
 
+
+def capacitances(lines, rise, fall):
+    lines.append(f"      capacitance : {number(max(rise, fall))};")
+    lines.append(f"      rise_capacitance : {number(rise)};")
+    lines.append(f"      fall_capacitance : {number(fall)};")
+
+
+def cell_group(lines, cell, area, results, leakage):
+    if cell.sequential:
+        flop_group(lines, cell, area, results)
+        return
+    loads = loads_pf(cell.name)
+    lines.append(f"  cell ({cell.name}) {{")
+    lines.append(f"    area : {number(area)};")
+    leakage_groups(lines, leakage)
+
     for pin in cell.inputs:
         rise, fall = pin_capacitance(results, pin)
         lines.append(f"    pin ({pin}) {{")
         lines.append('      direction : "input";')
-        lines.append(f"      capacitance : {number(max(rise, fall))};")
-        lines.append(f"      rise_capacitance : {number(rise)};")
-        lines.append(f"      fall_capacitance : {number(fall)};")
+        capacitances(lines, rise, fall)
         lines.append("    }")
 
     groups = merge_arcs(results)
@@ -128,6 +147,149 @@ def cell_group(lines, cell, area, results, leakage):
     lines.append("  }")
 
 
+def required_constraints(cell):
+    """(kind, pin, related, edge) of every constraint that a flop's Liberty holds, in the order written."""
+    try:
+        pins = flop_pins(cell)
+    except DeckError as error:
+        raise LibertyError(str(error)) from None
+    asserted = "rise" if pins.clear_level else "fall"
+    released = "fall" if pins.clear_level else "rise"
+    found = []
+    for pin in pins.data:
+        found += [(kind, pin, pins.clock, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    found += [(kind, pins.clear, pins.clock, released) for kind in ("recovery", "removal")]
+    found += [("pulse", pins.clock, pins.clock, "rise"), ("pulse", pins.clock, pins.clock, "fall"),
+              ("pulse", pins.clear, pins.clear, asserted)]
+    return found
+
+
+def constraint_name(kind, pin, related, edge):
+    return f"{kind} of {pin} {edge} against {related}" if kind != "pulse" else f"pulse of {pin} {edge}"
+
+
+def checked_values(cell, name, kind, values):
+    """The values of one constraint as rows: one row for a pulse width, one row a constrained pin slew otherwise."""
+    size = len(CONSTRAINT_SLEWS_NS)
+    rows = [values] if kind == "pulse" else values
+    shaped = isinstance(rows, (tuple, list)) and len(rows) == (1 if kind == "pulse" else size)
+    if not shaped or not all(isinstance(found, (tuple, list)) and len(found) == size for found in rows):
+        shape = f"{size} values" if kind == "pulse" else f"{size} rows of {size} values"
+        raise LibertyError(f"{cell.name}: {name} has values {values!r}, not {shape}")
+    try:
+        rows = [[float(value) for value in found] for found in rows]
+    except (TypeError, ValueError):
+        raise LibertyError(f"{cell.name}: {name} has values {values!r}, not numbers") from None
+    if not all(math.isfinite(value) for found in rows for value in found):
+        raise LibertyError(f"{cell.name}: {name} has a value that is not finite")
+    return rows
+
+
+def constraint_tables(cell, constraints):
+    """Each required constraint's rows, keyed as required_constraints names them; a missing one is an error."""
+    required = required_constraints(cell)
+    given = {}
+    for result in constraints:
+        entry = (result.kind, result.pin, result.related, result.edge)
+        name = constraint_name(*entry)
+        if entry not in required:
+            raise LibertyError(f"{cell.name}: {name} is not a constraint of this flop")
+        if entry in given:
+            raise LibertyError(f"{cell.name}: {name} is given twice")
+        given[entry] = checked_values(cell, name, result.kind, result.values)
+    missing = [constraint_name(*entry) for entry in required if entry not in given]
+    if missing:
+        raise LibertyError(f"{cell.name}: no {', no '.join(missing)}")
+    return {entry: given[entry] for entry in required}
+
+
+def constraint_table(lines, name, kind, rows):
+    template_name = WIDTH_TEMPLATE if kind == "pulse" else CONSTRAINT_TEMPLATE
+    lines.append(f"        {name} ({template_name}) {{")
+    lines.append(f'          index_1 ("{row(CONSTRAINT_SLEWS_NS)}");')
+    if kind != "pulse":
+        lines.append(f'          index_2 ("{row(CONSTRAINT_SLEWS_NS)}");')
+    quoted = ", ".join(f'"{row(values)}"' for values in rows)
+    lines.append(f"          values ({quoted});")
+    lines.append("        }")
+
+
+def flop_group(lines, cell, area, result):
+    pins = flop_pins(cell)
+    tables = constraint_tables(cell, result.constraints)
+    loads = loads_pf(cell.name)
+    lines.append(f"  cell ({cell.name}) {{")
+    lines.append(f"    area : {number(area)};")
+    leakage_groups(lines, result.leakage)
+    lines.append("    ff (IQ, IQN) {")
+    lines.append(f'      clocked_on : "{cell.flop.clocked_on}";')
+    lines.append(f'      next_state : "{cell.flop.next_state}";')
+    lines.append(f'      clear : "{cell.flop.clear}";')
+    lines.append("    }")
+
+    for pin in cell.inputs:
+        if pin not in result.capacitance:
+            raise LibertyError(f"{cell.name}: input {pin} has no measured capacitance")
+        lines.append(f"    pin ({pin}) {{")
+        lines.append('      direction : "input";')
+        if pin in pins.data:
+            lines.append("      nextstate_type : data;")
+        if pin == pins.clock:
+            lines.append("      clock : true;")
+        capacitances(lines, *result.capacitance[pin])
+        groups = {}
+        for (kind, constrained, related, edge), rows in tables.items():
+            if constrained == pin:
+                groups.setdefault((kind, related), []).append((edge, rows))
+        for (kind, related), edges in groups.items():
+            lines.append("      timing () {")
+            lines.append(f'        related_pin : "{related}";')
+            lines.append(f"        timing_type : {TIMING_TYPES[kind]};")
+            for edge, rows in sorted(edges, key=lambda item: item[0] != "rise"):
+                constraint_table(lines, f"{edge}_constraint", kind, rows)
+            lines.append("      }")
+        lines.append("    }")
+
+    lines.append(f"    pin ({pins.output}) {{")
+    lines.append('      direction : "output";')
+    lines.append(f'      function : "{cell.outputs[0].function}";')
+    lines.append(f"      max_capacitance : {number(loads[-1])};")
+    lines.append("      timing () {")
+    lines.append(f'        related_pin : "{pins.clock}";')
+    lines.append("        timing_sense : non_unate;")
+    lines.append("        timing_type : rising_edge;")
+    for name in TIMING_TABLES:
+        table(lines, 8, name, DELAY_TEMPLATE, result.clock[name], loads)
+    lines.append("      }")
+    lines.append("      timing () {")
+    lines.append(f'        related_pin : "{pins.clear}";')
+    lines.append(f"        timing_sense : {'negative_unate' if pins.clear_level else 'positive_unate'};")
+    lines.append("        timing_type : clear;")
+    for name in ("cell_fall", "fall_transition"):
+        table(lines, 8, name, DELAY_TEMPLATE, result.clear[name], loads)
+    lines.append("      }")
+    lines.append("      internal_power () {")
+    lines.append(f'        related_pin : "{pins.clock}";')
+    for name in POWER_TABLES:
+        table(lines, 8, name, ENERGY_TEMPLATE, result.clock[name], loads)
+    lines.append("      }")
+    lines.append("    }")
+    lines.append("  }")
+
+
+def constraint_templates(lines):
+    lines.append(f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{")
+    lines.append("    variable_1 : constrained_pin_transition;")
+    lines.append("    variable_2 : related_pin_transition;")
+    lines.append(f'    index_1 ("{row(CONSTRAINT_SLEWS_NS)}");')
+    lines.append(f'    index_2 ("{row(CONSTRAINT_SLEWS_NS)}");')
+    lines.append("  }")
+    lines.append(f"  lu_table_template ({WIDTH_TEMPLATE}) {{")
+    lines.append("    variable_1 : constrained_pin_transition;")
+    lines.append(f'    index_1 ("{row(CONSTRAINT_SLEWS_NS)}");')
+    lines.append("  }")
+
+
 def template(lines, kind, name):
     lines.append(f"  {kind} ({name}) {{")
     lines.append("    variable_1 : input_net_transition;")
@@ -138,7 +300,8 @@ def template(lines, kind, name):
 
 
 def library_text(corner, cells):
-    """cells: (cell, area, results, leakage) in the order they are to appear."""
+    """cells: (cell, area, results, leakage) in the order they are to appear. The results of a flop are a
+    FlopResult, which holds its leakage too."""
     name = f"baud_slice_{corner.name}"
     lines = [f"/* generated by {COMMAND}; do not edit */", f"library ({name}) {{"]
     lines += [
@@ -170,6 +333,8 @@ def library_text(corner, cells):
     ]
     template(lines, "lu_table_template", DELAY_TEMPLATE)
     template(lines, "power_lut_template", ENERGY_TEMPLATE)
+    if any(cell.sequential for cell, *_ in cells):
+        constraint_templates(lines)
     for cell, area, results, leakage in cells:
         cell_group(lines, cell, area, results, leakage)
     lines.append("}")

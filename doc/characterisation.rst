@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The characteriser char/characterise.py writes the Liberty of the two CI corners, and the README's Characterisation section describes its method, grid and failure rules. This document states the five corners of the plan and the rule that keeps every corner's Liberty current. The three extra corners and the search for setup, hold, recovery and removal are not built yet, and signoff/pending lists them.
+The characteriser char/characterise.py writes the Liberty of the two CI corners, and the README's Characterisation section describes its method, grid and failure rules. This document states the five corners of the plan and the rule that keeps every corner's Liberty current. The three extra corners are not built yet, and signoff/pending lists them.
 
 Corners
 -------

@@ -3,7 +3,7 @@ Design review
 
 This table records each finding of the Design review of the baud-slice plan (R1 to R23, from three rounds) and each case of the issue "Cases from a second review of the plan" (I1 to I4), with the fix now in the plan and the test or run that covers it. The severities of I1 to I4 are the project's own, because the second review gave none. A part that is not built yet keeps its planned fix and says so in the last column.
 
-The layout engine, the row builder, INV_X1, XOR2_X1, DFFR_X1, the PCells, the fingered LVS and its probe are built. R1, R2, R3, R19, R20, R21 and I3 are covered by tests of that work, and R5 and R9 by the fault entries of signoff/baud_slice.toml.
+The layout engine, the row builder, INV_X1, XOR2_X1, DFFR_X1, the PCells, the fingered LVS and its probe are built. R1, R2, R3, R19, R20, R21 and I3 are covered by tests of that work, and R5 and R9 by the fault entries of signoff/baud_slice.toml. The characteriser with its constraint search is built, and R7, R11, R14, R18 and R22 are covered by its tests.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ The layout engine, the row builder, INV_X1, XOR2_X1, DFFR_X1, the PCells, the fi
      - CI takes well over 60 minutes on a 2-core machine.
      - high
      - The budget is set and measured for 2 cores, and constraints use a 2 x 2 slew grid with each search started from its neighbour's result. Grid sizes never depend on the core count.
-     - Not built yet (characterisation). .ci/run prints the wall time of each step.
+     - char/constraint.py searches the 2 x 2 grid, each point from its neighbour's result, with one run for each search (tests/python/test_constraint.py, test_each_point_starts_from_its_neighbour). .ci/run prints the wall time of each step, and the closing note of the DFFR_X1 timing issue gives the characterisation's wall time on 8 cores and under ``taskset -c 0,1``.
    * - R5
      - A fault build in signoff's copy reuses a CMake tree that names the original sources, so it fails to build or builds the unpatched code.
      - high
@@ -47,8 +47,8 @@ The layout engine, the row builder, INV_X1, XOR2_X1, DFFR_X1, the PCells, the fi
    * - R7
      - A constraint search to 1 ps can report a value for which the point 30 % short still passes.
      - medium
-     - The search stops below 0.1 ps or 5 % of the value, whichever is smaller, and reports the passing side.
-     - Not built yet. A unit test with a 2 ps setup that must be disturbed at 1.4 ps is planned.
+     - The search reports the passing side and stops below 0.5 ps or 2 % of the value, whichever is smaller, and never below 0.1 ps (the stop of R18, which also meets this case).
+     - tests/python/test_constraint.py. test_a_two_ps_setup_is_disturbed_at_seventy_percent searches a synthetic cell with a 2 ps setup and checks that the reported value works and 70 % of it does not. Other cases put a bracket just inside and just outside the stop width and at the 0.1 ps floor.
    * - R8
      - A corners configuration with only the three extra corners is refused, and so is res = "typical".
      - medium
@@ -68,7 +68,7 @@ The layout engine, the row builder, INV_X1, XOR2_X1, DFFR_X1, the PCells, the fi
      - ngspice starts two threads by default, so a pool of one worker per core oversubscribes the machine.
      - low
      - Every run sets num_threads=1 in its .spiceinit.
-     - Not built yet. A test that a deck reports one thread is planned.
+     - char/corners.py writes ``set num_threads=1`` first in every run folder's .spiceinit, and tests/python/test_char.py compares those lines with signoff's. Each constraint run prints its thread count, and test_a_run_on_two_threads_fails of tests/python/test_constraint.py refuses a run that reports two.
    * - R12
      - The PRBS rate hand check counts the XOR delay twice and ignores the real loads.
      - low
@@ -83,7 +83,7 @@ The layout engine, the row builder, INV_X1, XOR2_X1, DFFR_X1, the PCells, the fi
      - Judged by the project's 10 % clock-to-Q push-out rule, the kit's own sg13g2_dfrbpq_1 schematic needs about 205 ps of setup for a rising D at slow 125 C, so a flip-flop copied from the kit misses the 197 ps setup row before any parasitics.
      - high
      - The rule stays. The characteriser's constraint search is run once on the kit's dfrbpq_1 and must land within 5 % of 205 ps, and DFFR_X1 is chosen on a schematic bench at slow 125 C with at most 160 ps setup and 240 ps clock-to-Q.
-     - The DFFR_X1 study bench (benches/dffr/) measures the kit's dfrbpq_1 by the rule, and the pytest case test_the_kit_flip_flop_gives_its_rising_d_setup holds its rising-D setup within 5 % of 205 ps. ``benches/dffr/study.py`` gives the chosen DFFR_X1 137.6 ps setup and 188.5 ps clock-to-Q at schematic level (doc/cells/DFFR_X1.rst). The characteriser's own constraint search on the kit cell is not built yet.
+     - The DFFR_X1 study bench (benches/dffr/) measures the kit's dfrbpq_1 by the rule, and the pytest case test_the_kit_flip_flop_gives_its_rising_d_setup holds its rising-D setup within 5 % of 205 ps. ``benches/dffr/study.py`` gives the chosen DFFR_X1 137.6 ps setup and 188.5 ps clock-to-Q at schematic level (doc/cells/DFFR_X1.rst). The characteriser's search (char/constraint.py) gives the kit cell 206.2 ps in test_the_kit_flip_flop_gives_the_study_benchs_rising_d_setup of tests/python/test_constraint.py, which holds it within 5 % of the study bench's figure.
    * - R15
      - Seven PRBS slices with a separate XOR in front of every D close their loop at about 1.4 GHz at the kit's speed, short of the 1.6 GHz row.
      - high
@@ -103,7 +103,7 @@ The layout engine, the row builder, INV_X1, XOR2_X1, DFFR_X1, the PCells, the fi
      - Characterisation by the plan's rules needs about 5,000 ngspice runs at two corners, and loading models alone takes more than the 20 minute budget on 2 cores.
      - high
      - One run holds many points (a .control loop with alter, the bisection inside the deck), searches stop below 0.5 ps or 2 % with a 0.1 ps floor, and the budget is measured on 2 cores with each characterisation issue.
-     - Not built yet (characteriser).
+     - Each constraint search is one ngspice run with its bisection in the .control block, and each delay table is one run of 36 points. tests/python/test_constraint.py, test_many_points_in_one_run_give_the_figures_of_one_point_a_run, runs two grid points in one run and each alone and compares the figures and step counts, and test_a_run_on_two_threads_fails refuses a run that reports two threads.
    * - R19
      - Counting fingers device by device breaks shared gate columns. XOR2_X1 at nf = 4 would put 2 NMOS fingers under 4 PMOS fingers, and INV_X1 at nf = 7 was refused because its PMOS alone could take 7.
      - high
@@ -123,7 +123,7 @@ The layout engine, the row builder, INV_X1, XOR2_X1, DFFR_X1, the PCells, the fi
      - Inside one ngspice run, a measure that fails keeps the previous step's value and ngspice still exits 0, so a bisection reads a failed step as a pass and reports too small a setup.
      - high
      - Each step sets its measure vectors to a failing value first, decides capture from the output at a fixed time and prints one line, and a search whose printed lines or step count differ from what it ran fails.
-     - Not built yet (constraint characterisation).
+     - tests/python/test_constraint.py. test_a_step_whose_measure_failed_is_read_as_a_failure runs DFFR_X1's setup with the failing end's data edge after the clock and checks that ngspice printed a failure with a clock-to-Q other than the step's before. test_a_failing_step_printed_as_a_pass_fails, test_a_missing_step_line_fails, test_a_closing_count_that_differs_fails and test_a_garbled_step_line_fails feed a kept run with one line changed, and each must fail.
    * - R23
      - The first routed block has no clock buffer and no tie cell from the library, and ORFS needs both for clock tree synthesis and tie repair.
      - high

@@ -4,7 +4,7 @@ baud-slice is a cell library for the IHP SG13G2 kit (`ihp-sg13g2`), drawn with t
 
 Every cell sits on the kit's CoreSite of 0.48 um by 3.78 um, with Metal1 VSS and VDD rails on its lower and upper edges and a tap strip under each rail, so it abuts the kit's sg13g2_stdcell cells in flipped rows. Devices stand in two rows with vertical gates, PMOS above the NWell edge and NMOS below it, and pins lie on vertical Metal2 tracks while inner wiring stays in GatPoly and Metal1. The edges and dimensions are fixed in the Slice template document in doc/.
 
-The library now holds the layout engine with its command-line tool `baudgen` and its row builder, the fingered LVS through the kit's deck, the characteriser, and three cells. INV_X1 and XOR2_X1 each have their reference CDL, LEF, Liberty at the typical and the slow 125 C corner, Verilog model and datasheet. DFFR_X1, the flip-flop, has its reference CDL, LEF, layout drawn by the row builder, Verilog function model and the schematic study that chose its circuit, and gets its Liberty with the constraint search. Every other part of the plan is not built yet and has a row in signoff/pending.
+The library now holds the layout engine with its command-line tool `baudgen` and its row builder, the fingered LVS through the kit's deck, the characteriser, and three cells. INV_X1 and XOR2_X1 each have their reference CDL, LEF, Liberty at the typical and the slow 125 C corner, Verilog model and datasheet. DFFR_X1, the flip-flop, has its reference CDL, LEF, layout drawn by the row builder, the schematic study that chose its circuit, Liberty at both corners with its constraint tables, Verilog model with timing checks and datasheet. Every other part of the plan is not built yet and has a row in signoff/pending.
 
 ## Getting started
 
@@ -48,7 +48,7 @@ signoff/baud_slice.toml judges every cell as `make` draws it, at nf = 1. signoff
 | `make fingers` | draws every cell at nf = 1, 2 and 4 through the own check, and keeps what baudgen printed beside each GDS as build/fingers/nfK/NAME.txt |
 | `make lvs-fingers` | runs the fingered LVS on every cell at nf = 1, 2 and 4, writes the report to build/lvs/fingers.txt and prints it, and fails unless every run matches |
 | `make lvs-cell CELL=NAME NF=K` | runs the fingered LVS on build/fingers/nfK/NAME.gds alone, with nothing rebuilt, and fails unless it matches |
-| `make char` | characterises every combinational cell at typ_1p20V_27C and slow_1p08V_125C and writes build/lib/baud_slice_CORNER.lib |
+| `make char` | characterises every cell at typ_1p20V_27C and slow_1p08V_125C and writes build/lib/baud_slice_CORNER.lib |
 | `make dffr-study` | runs the DFFR_X1 study bench on the kit's flip-flop, every candidate and the cell's CDL at slow_1p08V_125C, and prints the table of doc/cells/DFFR_X1.rst |
 | `make lib` | runs `make char` and copies both Liberty files into lib/ |
 | `make extract` | runs `signoff extract signoff/baud_slice.toml`, which writes the extracted netlist of every cell to build/extracted |
@@ -241,6 +241,33 @@ The arcs come from the function in the cell description. For each input, every s
 Where an input has more than one side state, as each input of XOR2_X1 has, the Liberty holds one timing group for each with `when` and `sdf_cond`, and one group without a condition whose every entry is the greater over the side states, as the kit's own Liberty does. Its sense is the side states' sense where they agree, and non_unate where they differ. The internal_power group of an input takes the greater energy over its side states.
 
 Each deck runs in a folder of its own under build/char/CORNER/CELL/, which is removed once its figures are read. A pool with one worker for each processor that the process may use runs the decks, and the results are put together in a fixed order, so every machine writes the same Liberty from the same netlists. Grid sizes, run lengths and the step limit are fixed in char/decks.py. Characterisation stops and writes no Liberty, naming the cell, the corner and the deck and keeping its folder, when ngspice exits non-zero, prints an error line or runs longer than 600 s, when a deck prints another count or order of points than it ran, when a waveform or leakage line is garbled, when an output does not start or end within 2 % of its rail, when a crossing is missing inside its window, or when an extracted netlist is missing or its ports differ from the description.
+
+### Delays of a flip-flop
+
+A cell whose description has an [ff] table is characterised by char/sequential.py, with the same slew and load grid, the same thresholds and one transient a grid point. Every run starts from an operating point with RESET_B low and Q low, and RESET_B rises at 0.1 ns.
+
+| deck | stimulus | Liberty |
+|---|---|---|
+| clock | D rises at 0.4 ns, CLK rises with the grid's slew at 1 ns and 9 ns, and D falls between the two edges, so one transient holds Q rising and Q falling | rising_edge arc of CLK to Q, and the internal_power of Q related to CLK |
+| clear, one for each level of CLK and D | CLK loads a one at 1 ns, CLK and D take the side state by 2.5 ns, and RESET_B falls with the grid's slew at 5 ns | clear arc of RESET_B to Q, the greater over the four side states at every point |
+| capacitance | a walk of input edges 2 ns apart from the cleared state that makes every edge of every input in every state that the edges reach | rise and fall capacitance of each input, the greatest over its edges |
+| leakage | the same walk with each state held 10 ms, under gear integration | leakage_power of each of the 12 reachable states of D, CLK, RESET_B and Q, and their mean as cell_leakage_power |
+
+Inner nodes of a stack whose two devices are both off charge through leakage alone. In the same walk run with a 100 us hold at typ_1p20V_27C, one state's leakage still moved by 1.7 % between the middle and the end of its hold, so the leakage walk holds each state for 10 ms. The characteriser reads each state's leakage half way through its hold and at 99 %, and fails when the two reads, or two visits to one state, differ by more than 1 %. It checks Q at the end of every step of both walks against the level that the [ff] table gives. The times and run lengths of these decks are fixed in char/sequential.py.
+
+### Constraints of a flip-flop
+
+A cell whose description has an [ff] table gets setup and hold of D for each D edge, recovery and removal of RESET_B, and the minimum pulse width of CLK high, CLK low and RESET_B low, all against the rising edge of CLK. char/constraint.py finds each by bisection on a 2 x 2 grid of constrained and related pin slew, 0.05 and 0.4 ns, with 5 fF on Q. The grid points are searched in an order in which each point is next to the one before, and each search after the first starts from a bracket 40 ps either side of its neighbour's result. A bracket whose passing end fails, or whose failing end passes, is widened to twice its width on that side, at most four times. A search stops when the bracket is below 0.5 ps or 2 % of the value, whichever is smaller and never below 0.1 ps, or after 16 bisection steps, and reports the passing side.
+
+| search | the pin that moves | works when |
+|---|---|---|
+| setup, recovery | D or RESET_B, x ps before the tested CLK edge | Q takes the new level, with a clock-to-Q no more than 10 % over a reference step in which the pin moved 1.5 ns earlier |
+| hold | D returns to its old level x ps after the tested edge | as for setup, with the reference 1 ns after the edge |
+| removal | RESET_B rises x ps after the tested edge, D high | Q stays below 10 % of VDD from 0.2 ns before the edge until the read time |
+| pulse width of CLK | a high or a low pulse of x ps, D high | Q rises at the edge that ends the low pulse or starts the high pulse, within the push-out limit |
+| pulse width of RESET_B | a low pulse of x ps, Q high before, CLK held low and held high in two searches | Q is below 10 % of VDD at the read time |
+
+Each search is one ngspice run. Its .control block moves the sources with alter and runs the bisection itself, one transient of 5.1 ns a step, and the capture is read from Q at 5 ns. ngspice keeps the old value of a vector whose measure failed and still exits 0, so every step first sets its measure vectors to a failing value, then measures, and prints one line. The characteriser replays each run: it checks that the run reports one thread, that every printed step stands where the same search in Python puts it, that the count of steps matches the closing line of each point, and that ngspice's verdict of each step agrees with the one read from its waveform. A pulse cannot be narrower than its own ramp and still reach the rail, so at 0.4 ns slew a pulse width search that passes at the ramp reports the ramp plus 1 ps. Where a search has two side states, as the RESET_B pulse has, the Liberty takes the greater.
 
 `make char` characterises every cell that `baudgen list` names and writes build/lib/. `make lib` copies both files into lib/, where they are committed, and their first line names the command. signoff's rebuilt check compares them with the files just built, and its liberty and arcs checks read them through the [[corner]] entries of signoff/baud_slice.toml.
 
