@@ -11,14 +11,14 @@ sys.path[0] = str(Path(__file__).resolve().parents[1])
 from char.constraint import ConstraintError, constraint_jobs, results as constraint_results  # noqa: E402
 from char.constraint import run_job as run_constraint  # noqa: E402
 from char.corners import CornerError, find_corner  # noqa: E402
-from char.decks import LOADS_PF, SLEWS_NS, DeckError, arcs, leakage_deck, timing_deck  # noqa: E402
+from char.decks import DeckError, arcs, grid_lines, leakage_deck, timing_deck  # noqa: E402
 from char.description import DescriptionError, read_cell  # noqa: E402
 from char.library import LibertyError, library_text  # noqa: E402
-from char.measure import MeasureError  # noqa: E402
+from char.measure import MeasureError, check_lines  # noqa: E402
 from char.measure_cell import measure_arc  # noqa: E402
 from char.run import RunError, run_deck  # noqa: E402
-from char.sequential import (capacitance_deck, check_lines, clear_deck, clock_deck, flop_pins, flop_result,  # noqa: E402
-                             grid_lines, leakage_deck as flop_leakage_deck, measure_capacitance, measure_clear,
+from char.sequential import (capacitance_deck, clear_deck, clock_deck, flop_pins, flop_result,  # noqa: E402
+                             leakage_deck as flop_leakage_deck, measure_capacitance, measure_clear,
                              measure_clock, measure_leakage, side_name, side_states, walk_lines)
 
 REPO = Path(__file__).resolve().parents[1]
@@ -92,19 +92,13 @@ def read_leakage(lines, cell, corner):
     return values
 
 
-def check_points(lines):
-    expected = [["point", str(i), str(j)] for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
-    if lines != expected:
-        raise MeasureError(f"printed {len(lines)} point lines, expected {len(expected)} in order")
-
-
 def run_job(job, cell, corner):
     name, kind, payload, folder, deck = job
     if kind == "constraint":
         return run_constraint(payload, corner)
     lines = run_deck(folder, deck, name.split("/")[-1])
     if kind == "timing":
-        check_points(lines)
+        check_lines(lines, grid_lines())
         result = measure_arc(folder, cell.name, payload, corner.vdd)
     elif kind == "leakage":
         result = read_leakage(lines, cell, corner)

@@ -92,15 +92,47 @@ def point_file(slew_index, load_index):
     return f"point_{slew_index}_{load_index}.txt"
 
 
+def ramp_s(slew_ns):
+    """Length in s of a straight rail-to-rail ramp whose 20 to 80 % slew is slew_ns."""
+    return slew_ns / SLEW_SHARE * 1e-9
+
+
+def deck_start(cell, corner, netlist, title):
+    return [header(corner, f"{cell.name} {title} at {corner.name}"), f'.include "{netlist}"', instance(netlist, cell),
+            f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+
+
+def grid_control(cell, load, source, vectors, stop):
+    """The .control block of the slew and load grid, one transient a point: source(ramp) gives the alter line of
+    each slew, and load names the output's capacitor."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for slew_index, slew in enumerate(SLEWS_NS):
+        lines.append(source(ramp_s(slew)))
+        for load_index, capacitance in enumerate(loads_pf(cell.name)):
+            lines += [
+                f"alter {load} = {capacitance * 1e-12:g}",
+                f"tran {PRINT_STEP_PS:g}p {stop:.12g} 0 {MAX_STEP_PS:g}p",
+                f"wrdata {point_file(slew_index, load_index)} {' '.join(vectors)}",
+                f"echo {TAG} point {slew_index} {load_index}",
+                "destroy all",
+            ]
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def grid_lines():
+    """The tagged lines that a grid's .control block prints, in order."""
+    return [["point", str(i), str(j)] for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
+
+
 def timing_deck(cell, corner, netlist, arc):
     """One transient per grid point, the related pin rising then falling, all run from one .control block."""
     vdd = corner.vdd
     start = START_NS * 1e-9
     half = HALF_PERIOD_NS * 1e-9
     related = arc.related.lower()
-    lines = [header(corner, f"{cell.name} {arc.name} at {corner.name}"), f'.include "{netlist}"', instance(netlist, cell),
-             f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
-    first_ramp = SLEWS_NS[0] / SLEW_SHARE * 1e-9
+    lines = deck_start(cell, corner, netlist, arc.name)
+    first_ramp = ramp_s(SLEWS_NS[0])
     lines.append(f"v{related} {related} 0 pulse(0 {vdd:g} {start:g} {first_ramp:g} {first_ramp:g} "
                  f"{half - first_ramp:g} {3 * half:g})")
     for pin, value in arc.side:
@@ -108,26 +140,15 @@ def timing_deck(cell, corner, netlist, arc):
     output = arc.output.lower()
     lines.append(f"cload {output} 0 {loads_pf(cell.name)[0] * 1e-12:g}")
 
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for slew_index, slew in enumerate(SLEWS_NS):
-        ramp = slew / SLEW_SHARE * 1e-9
-        lines.append(f"alter @v{related}[pulse] = [ 0 {vdd:g} {start:g} {ramp:.6g} {ramp:.6g} "
-                     f"{half - ramp:.6g} {3 * half:g} ]")
-        for load_index, load in enumerate(loads_pf(cell.name)):
-            lines += [
-                f"alter cload = {load * 1e-12:g}",
-                f"tran {PRINT_STEP_PS:g}p {(start + 2 * half):g} 0 {MAX_STEP_PS:g}p",
-                f"wrdata {point_file(slew_index, load_index)} v({related}) v({output}) i(vvdd) i(v{related})",
-                f"echo {TAG} point {slew_index} {load_index}",
-                "destroy all",
-            ]
-    lines += ["quit", ".endc", ".end"]
+    def source(ramp):
+        return f"alter @v{related}[pulse] = [ 0 {vdd:g} {start:g} {ramp:.6g} {ramp:.6g} {half - ramp:.6g} {3 * half:g} ]"
+    vectors = [f"v({related})", f"v({output})", "i(vvdd)", f"i(v{related})"]
+    lines += grid_control(cell, "cload", source, vectors, start + 2 * half)
     return "\n".join(lines) + "\n"
 
 
 def leakage_deck(cell, corner, netlist):
-    lines = [header(corner, f"{cell.name} leakage at {corner.name}"), f'.include "{netlist}"', instance(netlist, cell),
-             f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    lines = deck_start(cell, corner, netlist, "leakage")
     for pin in cell.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 0")
     lines.append(".control")

@@ -102,3 +102,16 @@ def integral(waveform, name, start, end):
     points = numpy.concatenate(([start], time[inside], [end]))
     values = numpy.interp(points, time, waveform[name])
     return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(points)) / 2)
+
+
+def check_lines(lines, expected):
+    """The tagged lines must be those expected, in order."""
+    for index, line in enumerate(expected):
+        found = lines[index] if index < len(lines) else None
+        if found != line:
+            shown = "nothing" if found is None else repr(" ".join(found))
+            raise MeasureError(f"printed {len(lines)} lines, expected {len(expected)}: line {index + 1} is {shown}, "
+                               f"expected {' '.join(line)!r}")
+    if len(lines) > len(expected):
+        raise MeasureError(f"printed {len(lines)} lines, expected {len(expected)}: "
+                           f"{' '.join(lines[len(expected)])!r} follows the last")

@@ -2,9 +2,8 @@ import itertools
 from collections import deque
 from dataclasses import dataclass
 
-from char.corners import header
-from char.decks import (HALF_PERIOD_NS, LOADS_PF, MAX_STEP_PS, PRINT_STEP_PS, SLEW_SHARE, SLEWS_NS, TAG, Arc,
-                        DeckError, instance, loads_pf, point_file)
+from char.decks import (HALF_PERIOD_NS, MAX_STEP_PS, PRINT_STEP_PS, SLEWS_NS, TAG, Arc, DeckError, deck_start,
+                        grid_control, loads_pf, point_file, ramp_s)
 from char.description import parse_function
 from char.measure import MeasureError, integral, level_at, read_wrdata
 from char.measure_cell import GUARD_NS, TABLES, check_rail, measure_window
@@ -193,10 +192,6 @@ def side_name(side):
 
 # decks
 
-def ramp_s(slew_ns):
-    return slew_ns / SLEW_SHARE * 1e-9
-
-
 def level_source(name, vdd, changes, start_level):
     """A source that starts at start_level and moves to each (time in s, level) with the fixed slew."""
     points = [(0.0, vdd * start_level)]
@@ -210,31 +205,9 @@ def level_source(name, vdd, changes, start_level):
     return f"v{name.lower()} {name.lower()} 0 pwl({' '.join(f'{at:.12g} {volts:g}' for at, volts in points)})"
 
 
-def deck_start(cell, corner, netlist, title):
-    return [header(corner, f"{cell.name} {title} at {corner.name}"), f'.include "{netlist}"', instance(netlist, cell),
-            f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
-
-
 def load_line(cell, pins):
     output = pins.output.lower()
     return f"c{output} {output} 0 {loads_pf(cell.name)[0] * 1e-12:g}"
-
-
-def grid_control(cell, pins, source, vectors, stop):
-    """The .control block of a 6 x 6 grid: source(ramp) gives the alter line of each slew."""
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for slew_index, slew in enumerate(SLEWS_NS):
-        lines.append(source(ramp_s(slew)))
-        for load_index, load in enumerate(loads_pf(cell.name)):
-            lines += [
-                f"alter c{pins.output.lower()} = {load * 1e-12:g}",
-                f"tran {PRINT_STEP_PS:g}p {stop:.12g} 0 {MAX_STEP_PS:g}p",
-                f"wrdata {point_file(slew_index, load_index)} {' '.join(vectors)}",
-                f"echo {TAG} point {slew_index} {load_index}",
-                "destroy all",
-            ]
-    lines += ["quit", ".endc", ".end"]
-    return lines
 
 
 def clock_vectors(pins):
@@ -263,7 +236,7 @@ def clock_deck(cell, corner, netlist):
     lines.append(f"v{clock} {clock} 0 pulse(0 {vdd:g} {first:g} {ramp:.6g} {ramp:.6g} {window - ramp:.6g} "
                  f"{2 * window:g})")
     lines.append(load_line(cell, pins))
-    lines += grid_control(cell, pins, source, clock_vectors(pins), first + 3 * window)
+    lines += grid_control(cell, f"c{pins.output.lower()}", source, clock_vectors(pins), first + 3 * window)
     return "\n".join(lines) + "\n"
 
 
@@ -295,7 +268,7 @@ def clear_deck(cell, corner, netlist, side):
     lines.append(f"v{clear} {clear} 0 pulse({asserted:g} {released:g} {RELEASE_NS * 1e-9:g} {release:.6g} "
                  f"{ramp_s(SLEWS_NS[0]):.6g} {width:.12g} 1)")
     lines.append(load_line(cell, pins))
-    lines += grid_control(cell, pins, source, clear_vectors(pins), (CLEAR_NS + WINDOW_NS) * 1e-9)
+    lines += grid_control(cell, f"c{pins.output.lower()}", source, clear_vectors(pins), (CLEAR_NS + WINDOW_NS) * 1e-9)
     return "\n".join(lines) + "\n"
 
 
@@ -347,26 +320,9 @@ def leakage_deck(cell, corner, netlist):
 
 # measurement
 
-def grid_lines():
-    return [["point", str(i), str(j)] for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
-
-
 def walk_lines(cell):
     _, steps = walk(cell, flop_pins(cell))
     return [["walk", str(len(steps))]]
-
-
-def check_lines(lines, expected):
-    """The tagged lines must be those expected, in order."""
-    for index, line in enumerate(expected):
-        found = lines[index] if index < len(lines) else None
-        if found != line:
-            shown = "nothing" if found is None else repr(" ".join(found))
-            raise MeasureError(f"printed {len(lines)} lines, expected {len(expected)}: line {index + 1} is {shown}, "
-                               f"expected {' '.join(line)!r}")
-    if len(lines) > len(expected):
-        raise MeasureError(f"printed {len(lines)} lines, expected {len(expected)}: "
-                           f"{' '.join(lines[len(expected)])!r} follows the last")
 
 
 def empty_tables(names, loads):

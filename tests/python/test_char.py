@@ -10,12 +10,12 @@ REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 
 from char import decks  # noqa: E402
-from char.characterise import CharacterisationError, check_points, characterise, main, read_leakage  # noqa: E402
+from char.characterise import CharacterisationError, characterise, main, read_leakage  # noqa: E402
 from char.corners import find_corner, header, kit_root, spiceinit  # noqa: E402
 from char.description import read_cell  # noqa: E402
 from char.decks import Arc  # noqa: E402
 from char.library import merge_arcs, pin_capacitance, worst  # noqa: E402
-from char.measure import MeasureError, Waveform, crossing, delay_and_slew, read_wrdata  # noqa: E402
+from char.measure import MeasureError, Waveform, check_lines, crossing, delay_and_slew, read_wrdata  # noqa: E402
 from char.measure_cell import SETTLED_SHARE, ArcResult, check_rail  # noqa: E402
 from char.run import RunError, run_deck  # noqa: E402
 
@@ -126,13 +126,20 @@ def test_missing_wrdata_fails(tmp_path):
         read_wrdata(tmp_path / "none.txt", ["v(a)"])
 
 
-def test_point_lines_must_match_the_grid():
-    good = [["point", str(i), str(j)] for i in range(len(decks.SLEWS_NS)) for j in range(len(decks.LOADS_PF))]
-    check_points(good)
-    with pytest.raises(MeasureError, match="point lines"):
-        check_points(good[:-1])
-    with pytest.raises(MeasureError, match="point lines"):
-        check_points(list(reversed(good)))
+def test_grid_lines_in_order_pass():
+    check_lines(decks.grid_lines(), decks.grid_lines())
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:-1], "line 36 is nothing"),
+    (lambda lines: lines[:10] + lines[11:], "line 11 is 'point 1 5'"),
+    (lambda lines: [lines[1], lines[0]] + lines[2:], "line 1 is 'point 0 1'"),
+    (lambda lines: lines[:5] + [["point", "0", "5", "junk"]] + lines[6:], "line 6 is 'point 0 5 junk'"),
+    (lambda lines: lines + [["point", "6", "0"]], "'point 6 0' follows the last"),
+])
+def test_a_missing_garbled_or_extra_line_fails(change, message):
+    with pytest.raises(MeasureError, match=message):
+        check_lines(change(decks.grid_lines()), decks.grid_lines())
 
 
 def test_leakage_lines_are_read_and_garbled_ones_fail():

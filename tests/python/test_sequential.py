@@ -15,7 +15,7 @@ from char.corners import find_corner  # noqa: E402
 from char.decks import LOADS_PF, SLEWS_NS, DeckError, point_file  # noqa: E402
 from char.description import Cell, Flop, Pin, read_cell  # noqa: E402
 from char.library import LibertyError, library_text  # noqa: E402
-from char.measure import MeasureError  # noqa: E402
+from char.measure import MeasureError, check_lines  # noqa: E402
 from char.measure_cell import TABLES  # noqa: E402
 from char.run import run_deck  # noqa: E402
 
@@ -102,27 +102,11 @@ def test_the_clear_arc_takes_the_slowest_side_state(first, second):
 
 # printed lines
 
-def test_grid_lines_in_order_pass():
-    sequential.check_lines(sequential.grid_lines(), sequential.grid_lines())
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda lines: lines[:-1], "line 36 is nothing"),
-    (lambda lines: lines[:10] + lines[11:], "line 11 is 'point 1 5'"),
-    (lambda lines: [lines[1], lines[0]] + lines[2:], "line 1 is 'point 0 1'"),
-    (lambda lines: lines[:5] + [["point", "0", "5", "junk"]] + lines[6:], "line 6 is 'point 0 5 junk'"),
-    (lambda lines: lines + [["point", "6", "0"]], "'point 6 0' follows the last"),
-])
-def test_a_missing_garbled_or_extra_line_fails(change, message):
-    with pytest.raises(MeasureError, match=message):
-        sequential.check_lines(change(sequential.grid_lines()), sequential.grid_lines())
-
-
 def test_walk_line_names_the_step_count():
     _, steps = sequential.walk(FLOP, PINS)
     assert sequential.walk_lines(FLOP) == [["walk", str(len(steps))]]
     with pytest.raises(MeasureError, match="line 1 is nothing"):
-        sequential.check_lines([], sequential.walk_lines(FLOP))
+        check_lines([], sequential.walk_lines(FLOP))
 
 
 # point files of the clock deck, drawn as straight ramps
@@ -274,7 +258,7 @@ def test_the_leakage_deck_runs_for_the_drawn_flop(tmp_path):
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make extract", pytrace=False)
     lines = run_deck(tmp_path, sequential.leakage_deck(FLOP, corner, netlist.resolve()), "leakage")
-    sequential.check_lines(lines, sequential.walk_lines(FLOP))
+    check_lines(lines, sequential.walk_lines(FLOP))
     found = sequential.measure_leakage(tmp_path, FLOP, corner)
     assert len(found) == 12
     assert all(value > 0 for _, value in found)
