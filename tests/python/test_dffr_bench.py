@@ -1,5 +1,7 @@
 import math
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -337,3 +339,152 @@ def test_the_kit_flip_flop_gives_its_rising_d_setup(tmp_path):
     assert bench.kit_agrees(figure.figure), figure
     assert figure.steps <= 3 + search.MAX_STEPS
     assert not (tmp_path / "setup_rise").exists()
+
+
+# the inputs of the signoff bench
+
+CASES = REPO / "tests" / "cases" / "dffr_bench"
+HEADERS = REPO / "tests" / "fixtures" / "signoff_header"
+SIGNOFF_BENCH = REPO / "benches" / "dffr" / "signoff_bench.py"
+SLOW_SETTINGS = {"SIGNOFF_CORNER": "slow_1p08V_125C", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "125",
+                 "SIGNOFF_HEADER": str(HEADERS / "slow_1p08V_125C.sp"), "SIGNOFF_NETLIST": str(CASES / "ports.spice")}
+
+
+def snapshot(path):
+    if path.is_file():
+        return [("", path.read_bytes())]
+    return sorted((str(inner.relative_to(path)), inner.read_bytes() if inner.is_file() else None)
+                  for inner in path.rglob("*")) if path.is_dir() else None
+
+
+@pytest.fixture
+def signoff_bench(tmp_path):
+    """Runs the bench with signoff's variables of slow_1p08V_125C, some changed, and an ngspice that only leaves a mark,
+    so that a run that passed every refusal shows as the mark and exit 1."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    mark = tmp_path / "ngspice_ran"
+    (tools / "ngspice").write_text(f'#!/bin/sh\ntouch "{mark}"\nexit 1\n')
+    (tools / "ngspice").chmod(0o755)
+    (tmp_path / "runs").mkdir()
+
+    def run(*arguments, **changed):
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        environment.update(SLOW_SETTINGS, PATH=f"{tools}:{os.environ['PATH']}", SIGNOFF_DIR=str(tmp_path / "runs"))
+        environment.update({key: str(value) for key, value in changed.items()})
+        for key in [key for key, value in environment.items() if value == "unset"]:
+            del environment[key]
+        folder = Path(environment.get("SIGNOFF_DIR", tmp_path / "runs"))
+        before = snapshot(folder)
+        result = subprocess.run([sys.executable, str(SIGNOFF_BENCH), "--jobs", "1", *arguments], env=environment,
+                                capture_output=True, text=True, timeout=120)
+        return result, mark.exists(), snapshot(folder) == before
+
+    return run
+
+
+def refused(outcome, *words):
+    result, ran, untouched = outcome
+    lines = result.stderr.splitlines()
+    assert result.returncode != 0 and len(lines) == 1, result.stderr
+    assert all(word in lines[0] for word in words), lines[0]
+    assert not ran, "ngspice ran before the refusal"
+    assert untouched, "the run folder changed"
+
+
+def reached_ngspice(outcome):
+    result, ran, _ = outcome
+    assert ran and result.returncode == 1, result.stderr
+    assert result.stderr.strip() == "dffr bench: ngspice exited 1", result.stderr
+
+
+def header_copy(folder, name, old, new, source="slow_1p08V_125C.sp"):
+    text = (HEADERS / source).read_text()
+    assert old in text, old
+    path = folder / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("changed", [
+    {}, {"SIGNOFF_VDD": "1.080", "SIGNOFF_TEMP": "125.0"}, {"SIGNOFF_PROCESS": "unset"},
+    {"SIGNOFF_NETLIST": CASES / "continued.spice"},
+    {"SIGNOFF_CORNER": "typ_1p20V_27C", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+     "SIGNOFF_HEADER": HEADERS / "typ_1p20V_27C.sp"},
+], ids=["slow", "same figures written otherwise", "no SIGNOFF_PROCESS", "continued .subckt line", "typical"])
+def test_good_inputs_reach_ngspice(signoff_bench, changed):
+    reached_ngspice(signoff_bench(**changed))
+
+
+@pytest.mark.parametrize("changed, words", [
+    ({"SIGNOFF_CORNER": "nokit_typ"}, ["SIGNOFF_CORNER nokit_typ", "signoff/baud_slice.limits.toml"]),
+    ({"SIGNOFF_VDD": "1.2"}, ["SIGNOFF_VDD 1.2 differs from 1.08 of corner slow_1p08V_125C"]),
+    ({"SIGNOFF_VDD": "1.0801"}, ["SIGNOFF_VDD 1.0801 differs from 1.08 of corner slow_1p08V_125C"]),
+    ({"SIGNOFF_TEMP": "125.001"}, ["SIGNOFF_TEMP 125.001 differs from 125 of corner slow_1p08V_125C"]),
+    ({"SIGNOFF_PROCESS": "tt"}, ["SIGNOFF_PROCESS tt differs from ss of corner slow_1p08V_125C"]),
+    ({"SIGNOFF_VDD": "high"}, ["SIGNOFF_VDD 'high' is not a number"]),
+    ({"SIGNOFF_CORNER": "typ_1p20V_27C", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27",
+      "SIGNOFF_HEADER": HEADERS / "typ_1p20V_27C.sp"}, ["SIGNOFF_VDD 1.08 differs from 1.2 of corner typ_1p20V_27C"]),
+    ({"SIGNOFF_HEADER": "unset"}, ["SIGNOFF_HEADER is not set"]),
+    ({"PDK_ROOT": "unset"}, ["PDK_ROOT is not set"]),
+], ids=["unknown corner", "typical supply", "supply just past", "temperature just past", "process",
+        "supply not a number", "1.08 V at the typical corner", "no header", "no PDK_ROOT"])
+def test_a_setting_that_disagrees_with_the_corner_is_refused(signoff_bench, changed, words):
+    refused(signoff_bench(**changed), *words)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (".param vdd=1.08", ".param vdd=1.2", ["SIGNOFF_VDD 1.08 differs from 1.2 of SIGNOFF_HEADER"]),
+    (".param vdd=1.08", ".param vdd=1.0801", ["SIGNOFF_VDD 1.08 differs from 1.0801 of SIGNOFF_HEADER"]),
+    (".temp 125", ".temp 27", ["SIGNOFF_TEMP 125 differs from 27 of SIGNOFF_HEADER"]),
+    ("cornerMOSlv.lib mos_ss", "cornerMOSlv.lib mos_tt", ["corner slow_1p08V_125C: process ss differs from tt of SIGNOFF_HEADER"]),
+    (".param vdd=1.08", "", ["no .param vdd line"]),
+    (".temp 125", "", ["no .temp line"]),
+    (".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss\n", "", ["no .lib cornerMOSlv.lib line"]),
+    (".param vdd=1.08", ".param vdd=1.08v", ["line 11: vdd '1.08v' is not a number"]),
+    (".param vdd=1.08", ".param vdd=1.08\n.param VDD=1.08", ["line 12 states vdd a second time"]),
+], ids=["1.2 V header", "header supply just past", "header temperature", "header process", "no supply", "no temperature",
+        "no MOS section", "supply not a number", "supply twice"])
+def test_a_header_that_disagrees_or_is_garbled_is_refused(signoff_bench, tmp_path, old, new, words):
+    header = header_copy(tmp_path, "header.sp", old, new)
+    refused(signoff_bench(SIGNOFF_HEADER=header), "SIGNOFF_HEADER", str(header), *words)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("no_reset.spice", ["ports of .subckt DFFR_X1 differ from cells/DFFR_X1/DFFR_X1.toml (missing RESET_B)"]),
+    ("reset_named_rn.spice", ["(missing RESET_B, unknown RN)"]),
+    ("port_twice.spice", ["(named twice D)"]),
+    ("other_cell.spice", ["no .subckt DFFR_X1"]),
+    ("binary.spice", ["extracted netlist is not text"]),
+    ("missing.spice", ["extracted netlist not found"]),
+])
+def test_a_netlist_without_the_ports_of_the_description_is_refused_naming_them(signoff_bench, case, words):
+    refused(signoff_bench(SIGNOFF_NETLIST=CASES / case), "SIGNOFF_NETLIST", case, *words)
+
+
+def test_a_netlist_that_is_a_folder_is_refused(signoff_bench, tmp_path):
+    (tmp_path / "netlist").mkdir()
+    refused(signoff_bench(SIGNOFF_NETLIST=tmp_path / "netlist"), f"SIGNOFF_NETLIST {tmp_path / 'netlist'}: is a folder")
+
+
+def test_a_binary_or_folder_header_is_refused(signoff_bench, tmp_path):
+    refused(signoff_bench(SIGNOFF_HEADER=CASES / "binary.spice"), "SIGNOFF_HEADER", "header is not text")
+    refused(signoff_bench(SIGNOFF_HEADER=tmp_path), f"SIGNOFF_HEADER {tmp_path}: is a folder")
+
+
+def test_a_run_folder_that_is_a_file_is_refused(signoff_bench, tmp_path):
+    (tmp_path / "file").write_text("")
+    refused(signoff_bench(SIGNOFF_DIR=tmp_path / "file"), f"SIGNOFF_DIR {tmp_path / 'file'}: is a file")
+
+
+def test_a_search_folder_that_is_a_file_is_refused(signoff_bench, tmp_path):
+    (tmp_path / "runs" / "hold_D_fall").write_text("")
+    refused(signoff_bench(), f"SIGNOFF_DIR {tmp_path / 'runs' / 'hold_D_fall'}: is a file")
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
+def test_a_job_count_below_one_or_not_a_number_is_refused(signoff_bench, jobs):
+    result, ran, untouched = signoff_bench("--jobs", jobs)
+    assert result.returncode == 2, result.stderr
+    assert result.stderr == f"dffr bench: argument --jobs: {jobs!r} is not a whole number of at least 1\n"
+    assert not ran and untouched

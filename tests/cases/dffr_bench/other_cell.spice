@@ -1,0 +1,3 @@
+* INV_X1 alone
+.subckt INV_X1 A Y VDD VSS
+.ends

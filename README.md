@@ -346,6 +346,26 @@ check.py LIBERTY [--deck DECK] [--netlist NETLIST] [--run-dir DIR]
 
 The bench and the characteriser simulate the same extracted netlist with the same models in ngspice, so the check finds faults in the characteriser's stimulus, measurement, edge and sense assignment, table placement and units, and not in the netlist or the models. tests/python/test_hand_check.py shows that the check fails when the edges are swapped, when the bench triggers the rise delay on the rising input edge, on values just past 3 % of either sign, on bad ngspice output and on a missing netlist. Its two tests of the committed lib/baud_slice_typ_1p20V_27C.lib fail while that file is missing.
 
+## The dffr bench
+
+signoff runs benches/dffr/signoff_bench.py as the [[bench]] dffr once at each corner, on the netlist that it extracted, and judges the rows dffr_clk_to_q, dffr_setup and dffr_hold with the figures it prints. The bench runs the setup and hold searches of char/constraint.py for both edges of D at 50 ps data and clock slews and 5 fF on Q, with signoff's header in place of the characteriser's. It prints the worse edge of clock-to-Q, setup and hold in ps, taking clock-to-Q from the unpushed reference step of the setup search.
+
+The bench checks every input before any ngspice run. A refusal is one line that names the variable, and its file where it names one, exits 1 and writes nothing into SIGNOFF_DIR. Values are compared as numbers, so 1.080 equals 1.08 and 1.0801 is refused.
+
+| input | refused when |
+|---|---|
+| SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR | unset or empty |
+| SIGNOFF_CORNER | no [[corner]] of signoff/baud_slice.limits.toml has that name |
+| SIGNOFF_VDD, SIGNOFF_TEMP | not a number, or different from the corner's or from the header's .param vdd and .temp |
+| SIGNOFF_PROCESS | set and different from the corner's process |
+| SIGNOFF_NETLIST | missing, a folder or not text, without .subckt DFFR_X1, or with ports other than the pins of cells/DFFR_X1/DFFR_X1.toml with VDD and VSS, naming each missing, unknown or repeated port |
+| SIGNOFF_HEADER | missing, a folder or not text, without exactly one .param vdd, .temp and .lib line of cornerMOSlv.lib, or a value that is not a number, or a MOS section other than the corner's process |
+| SIGNOFF_DIR | it, or the folder of one of the four searches in it, is a file |
+| PDK_ROOT | unset, or the kit's ngspice OSDI models are missing |
+| --jobs | not a whole number of at least 1, with exit 2 |
+
+tests/python/test_dffr_bench.py runs the bench on the netlists of tests/cases/dffr_bench and on copies of signoff's headers in tests/fixtures/signoff_header, with an ngspice on PATH that only leaves a mark. Each refusal must come without the mark, and good inputs must reach it.
+
 ## PCells in KLayout
 
 The KLayout library BaudSlice (pcells/baudslice.py) offers the primitives MosStack, ContactColumn and TapStrip as PCells. It takes each PCell's parameters, their order, initial values and choices from libbaudcore.so, and every shape comes from the core through its C interface. A PCell therefore draws the shapes that `baudgen primitive NAME` draws with the same parameters, less the Metal1 pin labels that baudgen adds. Lengths are entered as text in um and reach the core unchanged, so a length that is not a whole number of nm is refused, not rounded.
