@@ -8,11 +8,17 @@ module DFFR_X1 (D, CLK, RESET_B, Q);
   output Q;
 
   reg IQ;
+  reg notifier;
+  reg handled;
 
   assign Q = IQ;
 
-  always @(posedge CLK or negedge RESET_B)
-    if (~RESET_B)
+  always @(posedge CLK or negedge RESET_B or notifier)
+    if (notifier !== handled) begin
+      handled = notifier;
+      IQ <= 1'bx;
+    end
+    else if (~RESET_B)
       IQ <= 1'b0;
     else
       IQ <= D;
@@ -21,12 +27,12 @@ module DFFR_X1 (D, CLK, RESET_B, Q);
   specify
     (posedge CLK => (Q +: D)) = (0.1140, 0.1147);
     (negedge RESET_B => (Q +: 1'b0)) = 0.1494;
-    $setuphold(posedge CLK, posedge D, 0.0893, -0.0411);
-    $setuphold(posedge CLK, negedge D, 0.0635, -0.0095);
-    $recrem(posedge RESET_B, posedge CLK, 0.0605, -0.0186);
-    $width(posedge CLK, 0.1136);
-    $width(negedge CLK, 0.1010);
-    $width(negedge RESET_B, 0.1408);
+    $setuphold(posedge CLK, posedge D, 0.0893, -0.0411, notifier);
+    $setuphold(posedge CLK, negedge D, 0.0635, -0.0095, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.0605, -0.0186, notifier);
+    $width(posedge CLK, 0.1136, 0, notifier);
+    $width(negedge CLK, 0.1010, 0, notifier);
+    $width(negedge RESET_B, 0.1408, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

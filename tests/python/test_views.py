@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -46,15 +47,17 @@ EXPECTED_PAGE = (
 EXPECTED_FLOP_SPECIFY = [
     "(posedge CLK => (Q +: D)) = (0.1110, 0.1062);",
     "(negedge RESET_B => (Q +: 1'b0)) = 0.1500;",
-    "$setuphold(posedge CLK, posedge D, 0.0840, -0.0240);",
-    "$setuphold(posedge CLK, negedge D, 0.0720, -0.0072);",
-    "$recrem(posedge RESET_B, posedge CLK, 0.0600, 0.0300);",
-    "$width(posedge CLK, 0.0900);",
-    "$width(negedge CLK, 0.0900);",
-    "$width(negedge RESET_B, 0.1200);",
+    "$setuphold(posedge CLK, posedge D, 0.0840, -0.0240, notifier);",
+    "$setuphold(posedge CLK, negedge D, 0.0720, -0.0072, notifier);",
+    "$recrem(posedge RESET_B, posedge CLK, 0.0600, 0.0300, notifier);",
+    "$width(posedge CLK, 0.0900, 0, notifier);",
+    "$width(negedge CLK, 0.0900, 0, notifier);",
+    "$width(negedge RESET_B, 0.1200, 0, notifier);",
 ]
-EXPECTED_FLOP_BEHAVIOUR = ["reg IQ;", "assign Q = IQ;", "always @(posedge CLK or negedge RESET_B)", "if (~RESET_B)",
-                           "IQ <= 1'b0;", "else", "IQ <= D;"]
+EXPECTED_FLOP_BEHAVIOUR = ["reg IQ;", "reg notifier;", "reg handled;", "assign Q = IQ;",
+                           "always @(posedge CLK or negedge RESET_B or notifier)", "if (notifier !== handled) begin",
+                           "handled = notifier;", "IQ <= 1'bx;", "end", "else if (~RESET_B)", "IQ <= 1'b0;", "else",
+                           "IQ <= D;"]
 
 # this cell's column of the trial Liberty at typ_1p20V_27C, in ps, with the kit's column marked interpolated
 EXPECTED_FLOP_ROWS = (
@@ -348,7 +351,7 @@ def test_the_verilog_simulates_the_function_in_icarus(tmp_path, name):
     assert "failures 0" in run.stdout, run.stdout + run.stderr
 
 
-@pytest.mark.parametrize("name", ["INV_X1", "XOR2_X1"])
+@pytest.mark.parametrize("name", ["INV_X1", "XOR2_X1", "DFFR_X1"])
 def test_committed_views_are_those_of_the_committed_liberty(tmp_path, name):
     typical, slow = (root / "lib" / f"baud_slice_{corner}.lib" for corner in ("typ_1p20V_27C", "slow_1p08V_125C"))
     for command in (["views/verilog.py", "--cell", name, "--liberty", "lib/" + typical.name],
@@ -400,8 +403,8 @@ def test_a_negative_hold_stays_negative_and_a_small_one_keeps_its_sign(tmp_path)
     result = verilog("DFFR_X1", liberty, tmp_path / "out")
     assert result.returncode == 0, result.stderr
     _, specify = specify_lines(tmp_path / "out" / "DFFR_X1.v")
-    assert "$setuphold(posedge CLK, negedge D, 0.0720, -0.0004);" in specify
-    assert "$setuphold(posedge CLK, posedge D, 0.0840, -0.0240);" in specify
+    assert "$setuphold(posedge CLK, negedge D, 0.0720, -0.0004, notifier);" in specify
+    assert "$setuphold(posedge CLK, posedge D, 0.0840, -0.0240, notifier);" in specify
 
 
 def test_each_setuphold_takes_its_own_edge_and_pin(tmp_path):
@@ -412,8 +415,8 @@ def test_each_setuphold_takes_its_own_edge_and_pin(tmp_path):
         out = tmp_path / name.replace(".lib", "")
         assert verilog("DFFR_X1", liberty, out).returncode == 0
         _, specify = specify_lines(out / "DFFR_X1.v")
-        assert f"$setuphold(posedge CLK, posedge D, 0.0840, {float(hold_rise):.4f});" in specify
-        assert f"$setuphold(posedge CLK, negedge D, {float(setup_fall):.4f}, -0.0072);" in specify
+        assert f"$setuphold(posedge CLK, posedge D, 0.0840, {float(hold_rise):.4f}, notifier);" in specify
+        assert f"$setuphold(posedge CLK, negedge D, {float(setup_fall):.4f}, -0.0072, notifier);" in specify
 
 
 def test_the_flop_verilog_runs_in_icarus_with_its_delays(tmp_path):
@@ -445,6 +448,112 @@ def test_the_flop_verilog_runs_in_icarus_with_its_delays(tmp_path):
     assert compiled.returncode == 0, compiled.stderr
     run = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True, timeout=120)
     assert "failures 0" in run.stdout, run.stdout + run.stderr
+
+
+# timing checks and their notifier
+
+# where each timing check takes its notifier, counting from 0
+NOTIFIER_POSITION = {"$setuphold": 4, "$recrem": 4, "$setup": 3, "$hold": 3, "$recovery": 3, "$removal": 3, "$width": 3,
+                     "$period": 2}
+NO_NOTIFIER = cases / "no_notifier_DFFR_X1.v"
+UNUSED_NOTIFIER = cases / "unused_notifier_DFFR_X1.v"
+SEPARATE_NOTIFIER = cases / "separate_notifier_DFFR_X1.v"
+
+
+def notifier_problems(text):
+    """What keeps a violation of a timing check from setting the stored state to x."""
+    lines = [line.strip() for line in text.splitlines()]
+    checks = [line for line in lines[lines.index("specify") + 1:lines.index("endspecify")] if line.startswith("$")]
+    problems = [] if checks else ["no timing check"]
+    notifiers = set()
+    for check in checks:
+        position = NOTIFIER_POSITION.get(check[:check.index("(")].strip())
+        given = [argument.strip() for argument in check[check.index("(") + 1:check.rindex(")")].split(",")]
+        if position is None:
+            problems.append(f"{check} is not a timing check that this test reads")
+        elif len(given) <= position or not given[position]:
+            problems.append(f"{check} has no notifier")
+        else:
+            notifiers.add(given[position])
+
+    body = "\n".join(lines[:lines.index("specify")])
+    processes = re.split(r"^(?=always @)", body, flags=re.MULTILINE)[1:]
+    for notifier in sorted(notifiers):
+        if f"reg {notifier};" not in lines:
+            problems.append(f"notifier {notifier} is not a reg")
+        for state in re.findall(r"^assign \w+ = (\w+);$", body, re.MULTILINE):
+            storing = [process for process in processes if re.search(rf"^{state} <= ", process, re.MULTILINE)]
+            if len(storing) != 1:
+                problems.append(f"{state} is stored in {len(storing)} processes")
+                continue
+            events = storing[0][storing[0].index("(") + 1:storing[0].index(")")].split(" or ")
+            if notifier not in events:
+                problems.append(f"the process that stores {state} does not wait on {notifier}")
+            if f"{state} <= 1'bx;" not in storing[0]:
+                problems.append(f"the process that stores {state} never sets it to x")
+    return problems
+
+
+def test_every_timing_check_of_the_flop_sets_the_state_to_x_through_its_notifier(tmp_path):
+    assert verilog("DFFR_X1", FLOP_TYPICAL, tmp_path).returncode == 0
+    assert notifier_problems((tmp_path / "DFFR_X1.v").read_text()) == []
+    assert notifier_problems((root / "verilog" / "DFFR_X1.v").read_text()) == []
+
+
+def test_models_whose_notifier_cannot_reach_the_state_are_found(tmp_path):
+    assert verilog("DFFR_X1", FLOP_TYPICAL, tmp_path).returncode == 0
+    one_missing = (tmp_path / "DFFR_X1.v").read_text().replace("0.0600, 0.0300, notifier);", "0.0600, 0.0300);")
+    assert notifier_problems(one_missing) == ["$recrem(posedge RESET_B, posedge CLK, 0.0600, 0.0300); has no notifier"]
+    problems = notifier_problems(NO_NOTIFIER.read_text())
+    assert len(problems) == 6 and all(problem.endswith("has no notifier") for problem in problems), problems
+    assert notifier_problems(UNUSED_NOTIFIER.read_text()) == ["the process that stores IQ does not wait on notifier",
+                                                              "the process that stores IQ never sets it to x"]
+    assert notifier_problems(SEPARATE_NOTIFIER.read_text()) == ["IQ is stored in 2 processes"]
+
+
+# Neither Icarus nor Verilator runs timing checks, so the testbench toggles the notifier as a violation would: from x
+# to 0, then between 0 and 1. Each violation comes at a clock edge that would store the other level, in each order.
+NOTIFIER_STEPS = [
+    ("D = 1; CLK = 0; RESET_B = 0;", None),
+    ("RESET_B = 1;", None), ("CLK = 1;", "clean 1"), ("CLK = 0; D = 0;", None),
+    ("CLK = 1; violation;", "clock then notifier x"), ("CLK = 0;", None), ("CLK = 1;", "clean 0"), ("CLK = 0; D = 1;", None),
+    ("violation; CLK = 1;", "notifier then clock x"), ("CLK = 0;", None), ("CLK = 1;", "clean 1"), ("CLK = 0; D = 0;", None),
+    ("CLK = 1; #0 violation;", "clock, then notifier after the clock's process x"), ("CLK = 0;", None),
+    ("CLK = 1;", "clean 0"), ("violation;", "notifier alone x"), ("RESET_B = 0;", "cleared 0"),
+]
+
+
+def notifier_trial(folder, model):
+    lines = ["`timescale 1ns / 1ps", "module testbench;", "  reg D, CLK, RESET_B;", "  wire Q;",
+             "  DFFR_X1 dut (.D(D), .CLK(CLK), .RESET_B(RESET_B), .Q(Q));",
+             "  task violation; dut.notifier = dut.notifier === 1'b0; endtask", "  initial begin"]
+    for assignments, label in NOTIFIER_STEPS:
+        lines.append(f"    #1 {assignments}")
+        if label:
+            lines.append(f'    #1 $display("{label.rsplit(" ", 1)[0]} %b", Q);')
+    lines += ["    $finish;", "  end", "endmodule"]
+    (folder / "testbench.v").write_text("\n".join(lines) + "\n")
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(folder / "sim"), str(model), str(folder / "testbench.v")],
+                              capture_output=True, text=True, timeout=120)
+    if compiled.returncode != 0:
+        return compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(folder / "sim")], capture_output=True, text=True, timeout=120)
+    return [line for line in run.stdout.splitlines() if not line.startswith(str(folder))]
+
+
+def test_the_notifier_sets_the_flop_to_x_in_icarus_whichever_event_comes_first(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed for this test", pytrace=False)
+    expected = [label for _, label in NOTIFIER_STEPS if label]
+    assert verilog("DFFR_X1", FLOP_TYPICAL, tmp_path).returncode == 0
+    assert notifier_trial(tmp_path, tmp_path / "DFFR_X1.v") == expected
+    assert notifier_trial(tmp_path, root / "verilog" / "DFFR_X1.v") == expected
+
+    assert "Could not find variable ``dut.notifier''" in notifier_trial(tmp_path, NO_NOTIFIER)
+    unused = notifier_trial(tmp_path, UNUSED_NOTIFIER)
+    assert unused[1:4] == ["clock then notifier 0", "clean 0", "notifier then clock 1"], unused
+    separate = notifier_trial(tmp_path, SEPARATE_NOTIFIER)
+    assert separate[1:4] == ["clock then notifier x", "clean 0", "notifier then clock 1"], separate
 
 
 def test_a_liberty_without_the_hold_group_is_refused_naming_it(tmp_path):
