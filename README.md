@@ -418,7 +418,14 @@ A flip-flop's model follows the [ff] table of its description, which must agree 
 
 Every timing check passes the register notifier, which a simulator that runs timing checks toggles on a violation. A change of notifier sets IQ to x, as the notifier of the kit's sg13g2_dfrbpq_1 does, and IQ keeps x until the next clock edge or clear. The notifier is read in the process that stores IQ, so a violation found at a clock edge leaves x whichever of the two events the simulator takes first. No simulator on this machine runs timing checks. Icarus Verilog prints "Timing checks are not supported" for each one and ignores it, and Verilator ignores them with or without --timing. tests/python/test_views.py therefore reads the model for a notifier in every timing check and a process that sets IQ to x on it, and toggles the notifier from an Icarus testbench at a clock edge, before and after the clock in the same time step, and alone.
 
-signoff's liberty check compares each path delay, setup and hold with the range of the Liberty's tables but does not read $recrem or $width, so tests/python/test_views.py compares those with the Liberty.
+signoff's liberty check compares each path delay, setup and hold of the model with the range of the Liberty's tables. Its description names no other timing check, so the rest is the project's to judge.
+
+| part of the model | judged by |
+|---|---|
+| each path delay, and the setup and hold of each $setuphold, within the range of the Liberty's tables | signoff's liberty check |
+| each $recrem and $width | tests/python/test_views.py |
+| every delay and limit against the Liberty's entry at the nominal point | tests/python/test_views.py |
+| the notifier of every timing check, and its path to IQ | tests/python/test_views.py |
 
 The datasheet gives the function, the pins with their capacitance at each corner, the area from the LEF, the delay and output slew of each arc at 50 ps input slew and loads of 5 fF and 20 fF, the leakage of the cell and of each state, the internal energy of each arc, and a comparison of area and delay with the kit cell that the description names. Each corner is compared with the kit's corner of the same process that is nearest in voltage, then in temperature, so typ_1p20V_27C meets the kit's typ_1p20V_25C. The datasheet takes the worst of an arc's timing groups on both sides, because the group without `when` of the kit's sg13g2_xor2_1 is its faster side state. Every table names the Liberty file that it comes from and the command on that file's first line, and marks each figure that is interpolated.
 
