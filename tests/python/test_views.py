@@ -460,15 +460,23 @@ UNUSED_NOTIFIER = cases / "unused_notifier_DFFR_X1.v"
 SEPARATE_NOTIFIER = cases / "separate_notifier_DFFR_X1.v"
 
 
+def timing_checks(text):
+    """Each timing check of the specify block, with its name and its arguments."""
+    lines = [line.strip() for line in text.splitlines()]
+    for check in lines[lines.index("specify") + 1:lines.index("endspecify")]:
+        if check.startswith("$"):
+            yield check, check[:check.index("(")].strip(), [argument.strip() for argument in
+                                                            check[check.index("(") + 1:check.rindex(")")].split(",")]
+
+
 def notifier_problems(text):
     """What keeps a violation of a timing check from setting the stored state to x."""
     lines = [line.strip() for line in text.splitlines()]
-    checks = [line for line in lines[lines.index("specify") + 1:lines.index("endspecify")] if line.startswith("$")]
+    checks = list(timing_checks(text))
     problems = [] if checks else ["no timing check"]
     notifiers = set()
-    for check in checks:
-        position = NOTIFIER_POSITION.get(check[:check.index("(")].strip())
-        given = [argument.strip() for argument in check[check.index("(") + 1:check.rindex(")")].split(",")]
+    for check, name, given in checks:
+        position = NOTIFIER_POSITION.get(name)
         if position is None:
             problems.append(f"{check} is not a timing check that this test reads")
         elif len(given) <= position or not given[position]:
@@ -554,6 +562,50 @@ def test_the_notifier_sets_the_flop_to_x_in_icarus_whichever_event_comes_first(t
     assert unused[1:4] == ["clock then notifier 0", "clean 0", "notifier then clock 1"], unused
     separate = notifier_trial(tmp_path, SEPARATE_NOTIFIER)
     assert separate[1:4] == ["clock then notifier x", "clean 0", "notifier then clock 1"], separate
+
+
+# the limits that signoff's liberty check does not read
+
+def limit_mismatches(text, cell):
+    """Each timing check of DFFR_X1's model whose limits are not the Liberty's entries at 0.05 ns slews."""
+    def constraint(pin, kind, edge):
+        return cell.constraint(pin, "CLK", f"{kind}_rising", f"{edge}_constraint", 0.05, 0.05).value
+
+    expected = {
+        ("$setuphold", "posedge CLK", "posedge D"): (constraint("D", "setup", "rise"), constraint("D", "hold", "rise")),
+        ("$setuphold", "posedge CLK", "negedge D"): (constraint("D", "setup", "fall"), constraint("D", "hold", "fall")),
+        ("$recrem", "posedge RESET_B", "posedge CLK"): (constraint("RESET_B", "recovery", "rise"),
+                                                        constraint("RESET_B", "removal", "rise")),
+        ("$width", "posedge CLK"): (cell.pulse_width("CLK", "rise_constraint", 0.05).value,),
+        ("$width", "negedge CLK"): (cell.pulse_width("CLK", "fall_constraint", 0.05).value,),
+        ("$width", "negedge RESET_B"): (cell.pulse_width("RESET_B", "fall_constraint", 0.05).value,),
+    }
+    found = {}
+    for check, name, given in timing_checks(text):
+        events = 1 if name == "$width" else 2
+        found[(name, *given[:events])] = (check, [float(value) for value in given[events:2 * events]])
+    mismatches = [f"{' '.join(key)} is missing" for key in expected if key not in found]
+    for key, (check, values) in found.items():
+        if key not in expected:
+            mismatches.append(f"{check} is not a check of DFFR_X1")
+        elif any(abs(value - entry) > 0.00005 for value, entry in zip(values, expected[key], strict=True)):
+            mismatches.append(f"{check} against {', '.join(f'{entry:.4f}' for entry in expected[key])} in the Liberty")
+    return mismatches
+
+
+def test_the_recrem_and_width_that_signoff_does_not_read_are_the_liberty_entries_and_no_pending_row_leaves_them_open():
+    cell = Library(root / "lib" / "baud_slice_typ_1p20V_27C.lib").cell("DFFR_X1")
+    committed = (root / "verilog" / "DFFR_X1.v").read_text()
+    assert limit_mismatches(committed, cell) == []
+
+    # the copy with which signoff's liberty check was found to pass a $recrem and a $width of 0.9 ns
+    planted = re.sub(r"(\$recrem\(posedge RESET_B, posedge CLK, )[-0-9.]+", r"\g<1>0.9000", committed)
+    planted = re.sub(r"(\$width\(posedge CLK, )[-0-9.]+", r"\g<1>0.9000", planted)
+    mismatches = limit_mismatches(planted, cell)
+    assert [mismatch[:mismatch.index(",")] for mismatch in mismatches] == ["$recrem(posedge RESET_B", "$width(posedge CLK"]
+
+    pending = (root / "signoff" / "pending").read_text().splitlines()
+    assert [row for row in pending if "$recrem" in row or "$width" in row] == []
 
 
 def test_a_liberty_without_the_hold_group_is_refused_naming_it(tmp_path):
