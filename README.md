@@ -346,6 +346,26 @@ check.py LIBERTY [--deck DECK] [--netlist NETLIST] [--run-dir DIR]
 
 The bench and the characteriser simulate the same extracted netlist with the same models in ngspice, so the check finds faults in the characteriser's stimulus, measurement, edge and sense assignment, table placement and units, and not in the netlist or the models. tests/python/test_hand_check.py shows that the check fails when the edges are swapped, when the bench triggers the rise delay on the rising input edge, on values just past 3 % of either sign, on bad ngspice output and on a missing netlist. Its two tests of the committed lib/baud_slice_typ_1p20V_27C.lib fail while that file is missing.
 
+## The dffr bench
+
+signoff runs benches/dffr/signoff_bench.py as the [[bench]] dffr once at each corner, on the netlist that it extracted, and judges the rows dffr_clk_to_q, dffr_setup and dffr_hold with the figures it prints. The bench runs the setup and hold searches of char/constraint.py for both edges of D at 50 ps data and clock slews and 5 fF on Q, with signoff's header in place of the characteriser's. It prints the worse edge of clock-to-Q, setup and hold in ps, taking clock-to-Q from the unpushed reference step of the setup search.
+
+The bench checks every input before any ngspice run. A refusal is one line that names the variable, and its file where it names one, exits 1 and writes nothing into SIGNOFF_DIR. Values are compared as numbers, so 1.080 equals 1.08 and 1.0801 is refused.
+
+| input | refused when |
+|---|---|
+| SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR | unset or empty |
+| SIGNOFF_CORNER | no [[corner]] of signoff/baud_slice.limits.toml has that name |
+| SIGNOFF_VDD, SIGNOFF_TEMP | not a number, or different from the corner's or from the header's .param vdd and .temp |
+| SIGNOFF_PROCESS | set and different from the corner's process |
+| SIGNOFF_NETLIST | missing, a folder or not text, without .subckt DFFR_X1, or with ports other than the pins of cells/DFFR_X1/DFFR_X1.toml with VDD and VSS, naming each missing, unknown or repeated port |
+| SIGNOFF_HEADER | missing, a folder or not text, without exactly one .param vdd, .temp and .lib line of cornerMOSlv.lib, or a value that is not a number, or a MOS section other than the corner's process |
+| SIGNOFF_DIR | it, or the folder of one of the four searches in it, is a file |
+| PDK_ROOT | unset, or the kit's ngspice OSDI models are missing |
+| --jobs | not a whole number of at least 1, with exit 2 |
+
+tests/python/test_dffr_bench.py runs the bench on the netlists of tests/cases/dffr_bench and on copies of signoff's headers in tests/fixtures/signoff_header, with an ngspice on PATH that only leaves a mark. Each refusal must come without the mark, and good inputs must reach it.
+
 ## PCells in KLayout
 
 The KLayout library BaudSlice (pcells/baudslice.py) offers the primitives MosStack, ContactColumn and TapStrip as PCells. It takes each PCell's parameters, their order, initial values and choices from libbaudcore.so, and every shape comes from the core through its C interface. A PCell therefore draws the shapes that `baudgen primitive NAME` draws with the same parameters, less the Metal1 pin labels that baudgen adds. Lengths are entered as text in um and reach the core unchanged, so a length that is not a whole number of nm is refused, not rounded.
@@ -394,7 +414,18 @@ datasheet.py --cell NAME --liberty FILE [--liberty FILE ...] --lef FILE -o DIR [
 
 The model keeps the port order of the description and gives each output its function as a continuous assignment. Its specify block holds one path for each input that an output's function reads, with the rise and fall delays of cell_rise and cell_fall at the nominal point of 0.05 ns input slew and 0.005 pF load, in ns with four decimals. A path takes the timing group without a `when` condition, or the worst of the input's groups when it has none. A point that is not on a table's grid is interpolated bilinearly.
 
-A flip-flop's model follows the [ff] table of its description, which must agree with the ff group of the Liberty. A register IQ takes next_state at the clocked_on edge and is cleared while clear is true, and every output is assigned from it. The specify block holds an edge-sensitive path from the clock edge, with cell_rise and cell_fall of the rising_edge group, and one from the edge that asserts the clear, with cell_fall of the clear group. Its limits are the Liberty's at 0.05 ns on every pin: a $setuphold for each edge of each data pin, a $recrem for the release of the clear, and a $width for the clock high, the clock low and the asserted clear. Negative holds and removals keep their sign. Icarus Verilog warns that it does not run timing checks. signoff's liberty check compares each path delay, setup and hold with the range of the Liberty's tables but does not read $recrem or $width, so tests/python/test_views.py compares those with the Liberty.
+A flip-flop's model follows the [ff] table of its description, which must agree with the ff group of the Liberty. A register IQ takes next_state at the clocked_on edge and is cleared while clear is true, and every output is assigned from it. The specify block holds an edge-sensitive path from the clock edge, with cell_rise and cell_fall of the rising_edge group, and one from the edge that asserts the clear, with cell_fall of the clear group. Its limits are the Liberty's at 0.05 ns on every pin: a $setuphold for each edge of each data pin, a $recrem for the release of the clear, and a $width for the clock high, the clock low and the asserted clear. Negative holds and removals keep their sign.
+
+Every timing check passes the register notifier, which a simulator that runs timing checks toggles on a violation. A change of notifier sets IQ to x, as the notifier of the kit's sg13g2_dfrbpq_1 does, and IQ keeps x until the next clock edge or clear. The notifier is read in the process that stores IQ, so a violation found at a clock edge leaves x whichever of the two events the simulator takes first. No simulator on this machine runs timing checks. Icarus Verilog prints "Timing checks are not supported" for each one and ignores it, and Verilator ignores them with or without --timing. tests/python/test_views.py therefore reads the model for a notifier in every timing check and a process that sets IQ to x on it, and toggles the notifier from an Icarus testbench at a clock edge, before and after the clock in the same time step, and alone.
+
+signoff's liberty check compares each path delay, setup and hold of the model with the range of the Liberty's tables. Its description names no other timing check, so the rest is the project's to judge.
+
+| part of the model | judged by |
+|---|---|
+| each path delay, and the setup and hold of each $setuphold, within the range of the Liberty's tables | signoff's liberty check |
+| each $recrem and $width | tests/python/test_views.py |
+| every delay and limit against the Liberty's entry at the nominal point | tests/python/test_views.py |
+| the notifier of every timing check, and its path to IQ | tests/python/test_views.py |
 
 The datasheet gives the function, the pins with their capacitance at each corner, the area from the LEF, the delay and output slew of each arc at 50 ps input slew and loads of 5 fF and 20 fF, the leakage of the cell and of each state, the internal energy of each arc, and a comparison of area and delay with the kit cell that the description names. Each corner is compared with the kit's corner of the same process that is nearest in voltage, then in temperature, so typ_1p20V_27C meets the kit's typ_1p20V_25C. The datasheet takes the worst of an arc's timing groups on both sides, because the group without `when` of the kit's sg13g2_xor2_1 is its faster side state. Every table names the Liberty file that it comes from and the command on that file's first line, and marks each figure that is interpolated.
 
