@@ -4,6 +4,7 @@
 #include <cctype>
 #include <charconv>
 #include <cmath>
+#include <cstdio>
 #include <functional>
 #include <limits>
 #include <map>
@@ -55,6 +56,26 @@ std::vector<std::string> lines_of(const std::string& text) {
     std::string where = cell + "." + kind;
     if (line > 0) where += " line " + std::to_string(line);
     throw ReferenceError(where + ": " + text);
+}
+
+// A reader that takes the text as a C string stops at a NUL and drops the rest,
+// so every control byte but tab, LF and CR is refused before the text is read.
+void refuse_control_bytes(const std::string& cell, const std::string& kind, const std::string& text) {
+    static const char* const names[32] = {"NUL", "SOH", "STX", "ETX", "EOT", "ENQ", "ACK", "BEL", "BS", "HT", "LF",
+                                          "VT",  "FF",  "CR",  "SO",  "SI",  "DLE", "DC1", "DC2", "DC3", "DC4", "NAK",
+                                          "SYN", "ETB", "CAN", "EM",  "SUB", "ESC", "FS",  "GS",  "RS",  "US"};
+    int line = 1;
+    for (const char c : text) {
+        const auto byte = static_cast<unsigned char>(c);
+        if (byte == '\n') {
+            ++line;
+            continue;
+        }
+        if (byte == '\t' || byte == '\r' || (byte >= 0x20 && byte != 0x7f)) continue;
+        char code[8];
+        std::snprintf(code, sizeof code, "0x%02x", byte);
+        refuse(cell, kind, line, std::string("the control byte ") + (byte == 0x7f ? "DEL" : names[byte]) + " (" + code + ") is not text");
+    }
 }
 
 // a value held exactly as digits times a power of ten, so that no rounding hides an off-grid length
@@ -141,6 +162,7 @@ struct CdlDevice {
 
 struct Cdl {
     std::vector<std::string> ports;
+    int ports_line = 0;
     std::vector<CdlDevice> devices;
 };
 
@@ -247,6 +269,7 @@ void add_finger(const std::string& cell, Cdl& cdl, const Finger& f) {
     }
 
     CdlDevice& d = *it;
+    if (!has_number && !d.numbered) refuse(cell, "cdl", f.line, f.name + " is named twice, first at line " + std::to_string(d.line));
     if (!has_number || !d.numbered)
         refuse(cell, "cdl", f.line, f.name + " and " + d.first + " (line " + std::to_string(d.line) + ") name one device both with and without a finger number");
     const int number = std::stoi(parts[2].str());
@@ -291,6 +314,7 @@ Cdl read_cdl(const std::string& cell, const std::string& text) {
             if (found) refuse(cell, "cdl", s.line, "a second .SUBCKT " + cell);
             found = true;
             state = State::cell;
+            cdl.ports_line = s.line;
             std::set<std::string> seen;
             for (std::size_t i = 2; i < tokens.size(); ++i) {
                 if (tokens[i].find('=') != std::string::npos) refuse(cell, "cdl", s.line, "cannot read the port '" + tokens[i] + "'");
@@ -563,6 +587,64 @@ std::vector<DescribedDevice> described_devices(const std::string& cell, const st
     return out;
 }
 
+struct DescribedPin {
+    std::string name;
+    Direction direction = Direction::input;
+    int line = 0;
+};
+
+std::vector<DescribedPin> described_pins(const std::string& cell, const std::vector<Table>& tables) {
+    std::vector<DescribedPin> out;
+    for (const Table& table : tables) {
+        if (table.name != "pin") continue;
+        if (!table.array) refuse(cell, "toml", table.line, "pins are listed as [[pin]], not [pin]");
+        for (const auto& [key, value] : table.values)
+            if (key != "name" && key != "direction" && key != "function")
+                refuse(cell, "toml", value.line, "[[pin]] takes name, direction and function, not " + key);
+
+        const Value& name = entry(cell, table, "name", Value::Type::string, "a string");
+        const Value& direction = entry(cell, table, "direction", Value::Type::string, "a string");
+        DescribedPin pin{name.text, Direction::input, name.line};
+        if (direction.text == "output") pin.direction = Direction::output;
+        else if (direction.text != "input")
+            refuse(cell, "toml", direction.line, "pin " + name.text + " direction = " + direction.written + " is not \"input\" or \"output\"");
+        out.push_back(pin);
+    }
+    return out;
+}
+
+// The pins of the description are the ports of the CDL less the supplies, which every cell draws as its rails.
+std::vector<ReferencePin> compare_pins(const std::string& cell, const Cdl& cdl, const std::vector<DescribedPin>& described) {
+    for (const char* supply : {"VDD", "VSS"})
+        if (std::find(cdl.ports.begin(), cdl.ports.end(), supply) == cdl.ports.end())
+            refuse(cell, "cdl", cdl.ports_line, ".SUBCKT " + cell + " has no port " + supply + ", which every cell draws as a rail");
+
+    std::string port_list;
+    for (const std::string& port : cdl.ports) port_list += (port_list.empty() ? "" : " ") + port;
+    std::vector<ReferencePin> out;
+    std::set<std::string> seen;
+    for (const DescribedPin& pin : described) {
+        if (is_supply(pin.name))
+            refuse(cell, "toml", pin.line, "pin " + pin.name + " is a supply, which the cell draws as its rail and the description does not list");
+        if (!seen.insert(pin.name).second) refuse(cell, "toml", pin.line, "pin " + pin.name + " is described twice");
+        if (std::find(cdl.ports.begin(), cdl.ports.end(), pin.name) == cdl.ports.end())
+            refuse(cell, "toml", pin.line, "pin " + pin.name + " is not a port of " + cell + ".cdl, whose .SUBCKT line (line " +
+                                               std::to_string(cdl.ports_line) + ") names " + port_list);
+        out.push_back({pin.name, pin.direction});
+    }
+    for (const std::string& port : cdl.ports)
+        if (!is_supply(port) && !seen.count(port)) refuse(cell, "cdl", cdl.ports_line, "port " + port + " is in no [[pin]] of " + cell + ".toml");
+    return out;
+}
+
+// w_um exactly in nm, false when it is negative or not a whole number of nm
+bool described_nm(const Value& w_um, Coord& nm) {
+    Decimal value;
+    if (!read_decimal(w_um.written, value) || value.negative) return false;
+    if (!value.zero()) value.exponent -= 6;
+    return to_nm(value, nm);
+}
+
 std::string describe(const ReferenceDevice& d) {
     return d.name + " (" + d.kind + ", gate " + d.gate + ", between " + pair_text(d.source, d.drain) + ")";
 }
@@ -575,10 +657,21 @@ const ReferenceDevice* Reference::find(const std::string& name) const {
     return nullptr;
 }
 
+const ReferencePin* Reference::pin(const std::string& name) const {
+    for (const ReferencePin& p : pins)
+        if (p.name == name) return &p;
+    return nullptr;
+}
+
+bool is_supply(const std::string& net) { return net == "VDD" || net == "VSS"; }
+
 Reference parse_reference(const std::string& cell, const std::string& cdl_text, const std::string& description_text) {
+    refuse_control_bytes(cell, "cdl", cdl_text);
+    refuse_control_bytes(cell, "toml", description_text);
     const Cdl cdl = read_cdl(cell, cdl_text);
     const std::vector<Table> tables = read_description(cell, description_text);
     const std::vector<DescribedDevice> described = described_devices(cell, tables);
+    const std::vector<ReferencePin> pins = compare_pins(cell, cdl, described_pins(cell, tables));
 
     // cross-check
     std::map<std::string, const DescribedDevice*> by_name;
@@ -591,6 +684,7 @@ Reference parse_reference(const std::string& cell, const std::string& cdl_text, 
     Reference out;
     out.cell = cell;
     out.ports = cdl.ports;
+    out.pins = pins;
     for (const CdlDevice& c : cdl.devices) {
         auto it = by_name.find(c.device.name);
         if (it == by_name.end()) refuse(cell, "cdl", c.line, c.device.name + " is in no [[device]] of " + cell + ".toml");
@@ -598,10 +692,10 @@ Reference parse_reference(const std::string& cell, const std::string& cdl_text, 
         if (d.kind != c.device.kind)
             refuse(cell, "toml", d.line, c.device.name + " kind " + d.kind + " differs from " + c.device.kind + " in " + cell + ".cdl");
         if (!(std::abs(d.w_um->number) < 1e6)) refuse(cell, "toml", d.w_um->line, c.device.name + " w_um = " + d.w_um->written + " is out of range");
-        const Coord described_w = static_cast<Coord>(std::llround(d.w_um->number * 1000.0 / grid)) * grid;
-        if (described_w != c.device.w)
-            refuse(cell, "toml", d.w_um->line, c.device.name + " w_um = " + d.w_um->written + " is " + um(described_w) + " um on the grid, its fingers in " +
-                                                   cell + ".cdl total " + um(c.device.w) + " um");
+        Coord described_w = 0;
+        if (!described_nm(*d.w_um, described_w) || described_w != c.device.w)
+            refuse(cell, "toml", d.w_um->line, c.device.name + " w_um = " + d.w_um->written + " is not the total of its fingers in " + cell + ".cdl, " +
+                                                   um(c.device.w) + " um");
         ReferenceDevice device = c.device;
         device.base = d.base;
         out.devices.push_back(device);

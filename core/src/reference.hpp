@@ -24,15 +24,27 @@ struct ReferenceDevice {
     int base = 1;
 };
 
+// a signal pin of the description, which lists no supply because the rails are the supplies' pins
+struct ReferencePin {
+    std::string name;
+    Direction direction = Direction::input;
+};
+
 struct Reference {
     std::string cell;
     std::vector<std::string> ports;
+    std::vector<ReferencePin> pins;
     std::vector<ReferenceDevice> devices;
 
     const ReferenceDevice* find(const std::string& name) const;
+    const ReferencePin* pin(const std::string& name) const;
 };
 
-// The CDL gives the devices with their fingers split, the description their base counts.
+bool is_supply(const std::string& net);
+
+// The CDL gives the ports and the devices with their fingers split, the
+// description the pins with their directions and the base counts. The pins are
+// the ports less VDD and VSS, which every CDL must hold.
 Reference parse_reference(const std::string& cell, const std::string& cdl_text, const std::string& description_text);
 const Reference& reference(const std::string& cell);
 

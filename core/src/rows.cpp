@@ -42,6 +42,7 @@ std::vector<std::string> split(const std::string& text) {
 }
 
 const char* row_name(int row) { return row == 0 ? "NMOS" : "PMOS"; }
+std::string direction_name(Direction d) { return d == Direction::input ? "an input" : d == Direction::output ? "an output" : "an inout"; }
 const char* channel_name(Channel c) {
     static const char* names[] = {"band", "VSS-side channel", "VDD-side channel"};
     return names[static_cast<int>(c)];
@@ -64,6 +65,44 @@ Rows::Rows(std::string name, const Tech& t, int nf, const std::string& cdl, cons
 
 const Reference& Rows::reference() const { return own_reference_ ? *own_reference_ : baud::reference(name_); }
 
+// The rail-side channels and the poly lines beside the rows are placed for gates
+// of Gat.a, the length of every device in the library, so the rows draw no other.
+void Rows::check_reference() const {
+    const Coord gate = tech_.rule("Gat_a");
+    const Slice s = Slice::make(tech_);
+    for (const auto& d : reference().devices) {
+        if (d.l != gate)
+            throw ParameterError(name_ + ": " + d.name + " has L = " + um(d.l) + " um, and the rows draw every gate at Gat.a, " + um(gate) + " um");
+
+        // the thinnest finger that any count may give
+        const int request = finger_limit_ > 0 ? std::min(nf_, std::max(1, finger_limit_ / d.base)) : nf_;
+        const long long most = static_cast<long long>(d.base) * request;
+        const bool nmos = d.kind == "sg13_lv_nmos";
+        const Coord row = nmos ? s.nmos_row() : s.pmos_row();
+        if ((d.w - 1) / most + 1 > row)
+            throw ParameterError(name_ + ": " + d.name + " of w = " + um(d.w) + " um is taller than the " + (nmos ? "NMOS" : "PMOS") + " row, " + um(row) +
+                                 " um, in the most fingers it may take, " + std::to_string(most) + " (nf " + std::to_string(request) + " x base " +
+                                 std::to_string(d.base) + (request < nf_ ? ", held by the finger limit" : "") + ")");
+    }
+}
+
+// the declared pins are the pins of the description, with its directions
+void Rows::check_pins() const {
+    const Reference& reference = this->reference();
+    for (const auto& [net, direction] : pins_) {
+        const ReferencePin* described = reference.pin(net);
+        if (!described) throw ParameterError(name_ + ": pin " + net + " is not a port of " + name_ + ".cdl");
+        if (described->direction != direction)
+            throw ParameterError(name_ + ": pin " + net + " is declared " + direction_name(direction) + ", and " + name_ + ".toml gives " +
+                                 direction_name(described->direction));
+    }
+    for (const auto& described : reference.pins) {
+        const bool declared = std::any_of(pins_.begin(), pins_.end(), [&](const auto& pin) { return pin.first == described.name; });
+        if (!declared)
+            throw ParameterError(name_ + ": port " + described.name + ", " + direction_name(described.direction) + " in " + name_ + ".toml, has no pin");
+    }
+}
+
 void Rows::nmos(const std::string& run, Stand stand) { stretches_.back().nmos.push_back({split(run), stand}); }
 void Rows::pmos(const std::string& run, Stand stand) { stretches_.back().pmos.push_back({split(run), stand}); }
 void Rows::diffusion_break() { stretches_.emplace_back(); }
@@ -75,7 +114,12 @@ void Rows::channel(const std::string& net, Channel c) {
     list.push_back(c);
 }
 
-void Rows::pin(const std::string& net, Direction direction) { pins_.push_back({net, direction}); }
+void Rows::pin(const std::string& net, Direction direction) {
+    if (is_supply(net)) throw ParameterError(name_ + ": pin " + net + " is a supply, whose pin is its rail");
+    for (const auto& [declared, ignored] : pins_)
+        if (declared == net) throw ParameterError(name_ + ": pin " + net + " is declared twice");
+    pins_.push_back({net, direction});
+}
 
 void Rows::finger_limit(int fingers, const std::string& reason) {
     if (fingers < 1) throw ParameterError(name_ + ": a finger limit of " + std::to_string(fingers) + " must be at least 1");
@@ -289,8 +333,6 @@ struct RowsLayout {
             devices[i].l = found[i]->l;
         }
         l = devices.front().l;
-        for (const auto& d : devices)
-            if (d.l != l) throw ParameterError(fail("device " + d.name + " has L = " + um(d.l) + " um, and the rows draw one L, " + um(l) + " um"));
 
         // groups: devices sharing a column or diffusion take one finger count
         std::vector<int> parent(devices.size());
@@ -1251,6 +1293,7 @@ struct RowsLayout {
 };
 
 std::vector<Rows::Group> Rows::groups() const {
+    check_reference();
     RowsLayout layout(*this, tech_);
     layout.read();
     layout.match();
@@ -1270,6 +1313,8 @@ std::vector<Rows::Group> Rows::groups() const {
 }
 
 Cell Rows::draw() const {
+    check_reference();
+    check_pins();
     RowsLayout layout(*this, tech_);
     layout.read();
     layout.match();

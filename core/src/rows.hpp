@@ -63,6 +63,8 @@ private:
     };
 
     const Reference& reference() const;
+    void check_reference() const;
+    void check_pins() const;
 
     std::string name_;
     const Tech& tech_;

@@ -4,6 +4,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <set>
@@ -58,7 +59,10 @@ std::string device_entry(const std::string& name, const std::string& kind, const
     return lines({"", "[[device]]", "name = \"" + name + "\"", "kind = \"" + kind + "\"", "w_um = " + w_um, "base_fingers = " + base});
 }
 
-std::string description(const std::string& devices) { return "name = \"ONE\"\n" + devices; }
+// the pins follow the devices, so that a device keeps its line numbers
+const std::string one_pins = lines({"", "[[pin]]", "name = \"A\"", "direction = \"input\"", "", "[[pin]]", "name = \"Y\"", "direction = \"output\""});
+
+std::string description(const std::string& devices, const std::string& pins = one_pins) { return "name = \"ONE\"\n" + devices + pins; }
 
 const std::string one_description = description(device_entry("MN0", nmos, "0.74"));
 
@@ -332,6 +336,12 @@ TEST_CASE("the description reader takes the TOML the cell descriptions use", "[r
         "",
         "[[pin]]",
         "name = \"A\"",
+        "direction = \"input\"",
+        "function = \"\"",
+        "",
+        "[[pin]]",
+        "name = \"Y\"",
+        "direction = 'output'",
         "",
         "  [[device]]  # the only one",
         "names = [\"MN0\"]",
@@ -353,8 +363,8 @@ TEST_CASE("the description reader refuses any other line with its number", "[ref
 
 TEST_CASE("the description reader refuses a key or table given twice", "[reference]") {
     refused(one_cdl, "name = \"ONE\"\nname = \"ONE\"\n" + device_entry("MN0", nmos, "0.74"), "ONE.toml line 2: cannot read 'name = \"ONE\"', key name is given twice");
-    refused(one_cdl, one_description + "[extra]\n[extra]\n", "ONE.toml line 9: cannot read '[extra]', table extra is defined again");
-    refused(one_cdl, one_description + "[device]\n", "table device is defined again");
+    refused(one_cdl, description(device_entry("MN0", nmos, "0.74") + "[extra]\n[extra]\n"), "ONE.toml line 9: cannot read '[extra]', table extra is defined again");
+    refused(one_cdl, description(device_entry("MN0", nmos, "0.74") + "[device]\n"), "table device is defined again");
 }
 
 TEST_CASE("the description reader refuses a device entry it cannot use", "[reference]") {
@@ -375,23 +385,24 @@ TEST_CASE("the description reader refuses a device entry it cannot use", "[refer
 TEST_CASE("the cross-check refuses devices that the CDL and description do not share", "[reference]") {
     refused(one_cdl, description(""), "ONE.cdl line 2: MN0 is in no [[device]] of ONE.toml");
     refused(one_cdl, description(device_entry("MN1", nmos, "0.74")), "ONE.toml line 3: MN1 is not in ONE.cdl");
-    refused(one_cdl, one_description + device_entry("MN1", nmos, "0.74"), "ONE.toml line 9: MN1 is not in ONE.cdl");
-    refused(one_cdl, one_description + device_entry("MN0", nmos, "0.74"), "ONE.toml line 9: MN0 is described twice");
+    refused(one_cdl, description(device_entry("MN0", nmos, "0.74") + device_entry("MN1", nmos, "0.74")), "ONE.toml line 9: MN1 is not in ONE.cdl");
+    refused(one_cdl, description(device_entry("MN0", nmos, "0.74") + device_entry("MN0", nmos, "0.74")), "ONE.toml line 9: MN0 is described twice");
     refused(one_cdl, description(device_entry("MN0", pmos, "0.74")), "ONE.toml line 3: MN0 kind sg13_lv_pmos differs from sg13_lv_nmos in ONE.cdl");
 }
 
-TEST_CASE("the cross-check refuses a w_um one grid step from the CDL's total", "[reference]") {
-    const std::string w_um = GENERATE(as<std::string>{}, "0.735", "0.745", "0.7426", "0.7374", "0.75", "1");
-    refused(one_cdl, description(device_entry("MN0", nmos, w_um)), "ONE.toml line 6: MN0 w_um = " + w_um + " is ");
-    refused(one_cdl, description(device_entry("MN0", nmos, w_um)), "its fingers in ONE.cdl total 0.740 um");
+TEST_CASE("the cross-check refuses a w_um that differs from the CDL's total by any amount", "[reference]") {
+    const std::string w_um = GENERATE(as<std::string>{}, "0.735", "0.745", "0.741", "0.739", "0.7401", "0.7399", "0.7424", "0.7376", "0.75", "1",
+                                      "-0.74", "0", "7.41e-1");
+    refused(one_cdl, description(device_entry("MN0", nmos, w_um)),
+            "ONE.toml line 6: MN0 w_um = " + w_um + " is not the total of its fingers in ONE.cdl, 0.740 um");
 }
 
 TEST_CASE("the cross-check refuses a w_um out of range", "[reference]") {
     refused(one_cdl, description(device_entry("MN0", nmos, "1e300")), "ONE.toml line 6: MN0 w_um = 1e300 is out of range");
 }
 
-TEST_CASE("the cross-check compares w_um after rounding to the grid", "[reference]") {
-    const std::string w_um = GENERATE(as<std::string>{}, "0.74", "0.740", "0.7424", "0.7376", "7.4e-1");
+TEST_CASE("the cross-check takes a w_um equal to the CDL's total in any notation", "[reference]") {
+    const std::string w_um = GENERATE(as<std::string>{}, "0.74", "0.740", "0.7400000", "7.4e-1", "740e-3", "+0.74");
     CHECK(accepted(one_cdl, description(device_entry("MN0", nmos, w_um))).devices[0].w == 740);
 }
 
@@ -490,7 +501,89 @@ TEST_CASE("a declared device on a wrong net is refused with both devices named",
 }
 
 TEST_CASE("an empty declaration matches only an empty reference", "[reference]") {
-    const Reference empty = accepted(lines({".SUBCKT ONE VDD VSS", ".ENDS"}), description(""));
+    const Reference empty = accepted(lines({".SUBCKT ONE VDD VSS", ".ENDS"}), description("", ""));
     CHECK(baud::match_declaration(empty, {}).empty());
     REQUIRE_THROWS_AS(baud::match_declaration(baud::reference("INV_X1"), {}), ReferenceError);
+}
+
+TEST_CASE("a control byte in the CDL or the description is refused naming the byte and its line", "[reference]") {
+    for (int byte = 0; byte < 0x80; ++byte) {
+        CAPTURE(byte);
+        const std::string text(1, static_cast<char>(byte));
+        const std::string cdl = "* a comment that ends in the byte" + text + "\n" + one_cdl;
+        const std::string toml = replaced(one_description, "\n", "\n# a comment that ends in the byte" + text + "\n");
+        const bool allowed = byte == '\t' || byte == '\n' || byte == '\r' || (byte >= 0x20 && byte < 0x7f);
+        if (allowed) {
+            accepted(cdl);
+            accepted(one_cdl, toml);
+            continue;
+        }
+        char code[8];
+        std::snprintf(code, sizeof code, "(0x%02x) is not text", byte);
+        refused(cdl, one_description, "ONE.cdl line 1: the control byte ");
+        refused(cdl, one_description, code);
+        refused(one_cdl, toml, "ONE.toml line 2: the control byte ");
+        refused(one_cdl, toml, code);
+    }
+    refused(replaced(one_cdl, ".ENDS\n", std::string(".ENDS\n\n\n") + '\0'), one_description, "ONE.cdl line 7: the control byte NUL (0x00) is not text");
+    refused(replaced(one_cdl, "MN0_2", "\x1bMN0_2"), one_description, "ONE.cdl line 3: the control byte ESC (0x1b) is not text");
+    refused(one_cdl, one_description + "\x7f", "ONE.toml line 16: the control byte DEL (0x7f) is not text");
+    refused(one_cdl, "\x1f" + one_description, "ONE.toml line 1: the control byte US (0x1f) is not text");
+}
+
+TEST_CASE("the CDL reader refuses a device named twice without finger numbers as a repeated name", "[reference]") {
+    const std::string cdl = replaced(replaced(one_cdl, "MN0_1", "MN0"), "MN0_2", "MN0");
+    refused_cdl(cdl, "ONE.cdl line 3: MN0 is named twice, first at line 2");
+    refused_cdl(replaced(one_cdl, "MN0_1", "MN0"), "ONE.cdl line 3: MN0_2 and MN0 (line 2) name one device both with and without a finger number");
+}
+
+TEST_CASE("the pins of the description are the ports of the CDL less the supplies", "[reference]") {
+    const Reference r = accepted(one_cdl);
+    REQUIRE(r.pins.size() == 2);
+    CHECK(r.pins[0].name == "A");
+    CHECK(r.pins[0].direction == baud::Direction::input);
+    CHECK(r.pins[1].name == "Y");
+    CHECK(r.pins[1].direction == baud::Direction::output);
+    CHECK(r.pin("A") == &r.pins[0]);
+    CHECK(r.pin("VDD") == nullptr);
+    CHECK(r.pin("MN0") == nullptr);
+
+    const Reference& dffr = baud::reference("DFFR_X1");
+    std::vector<std::string> names;
+    for (const auto& pin : dffr.pins) names.push_back(pin.name + (pin.direction == baud::Direction::input ? " in" : " out"));
+    CHECK(names == std::vector<std::string>{"D in", "CLK in", "RESET_B in", "Q out"});
+}
+
+TEST_CASE("a pin of the description that is not a port of the CDL is refused naming it", "[reference]") {
+    refused(one_cdl, replaced(one_description, "name = \"A\"", "name = \"AN\""),
+            "ONE.toml line 10: pin AN is not a port of ONE.cdl, whose .SUBCKT line (line 1) names A Y VDD VSS");
+    refused(replaced(one_cdl, "ONE A Y", "ONE Y"), one_description, "ONE.toml line 10: pin A is not a port of ONE.cdl, whose .SUBCKT line (line 1) names Y VDD VSS");
+    refused(replaced(one_cdl, "ONE A Y", "ONE A"), one_description, "ONE.toml line 14: pin Y is not a port of ONE.cdl");
+}
+
+TEST_CASE("a port of the CDL that is no pin of the description is refused naming it", "[reference]") {
+    refused(replaced(one_cdl, "A Y VDD VSS", "A Y B VDD VSS"), one_description, "ONE.cdl line 1: port B is in no [[pin]] of ONE.toml");
+    refused(one_cdl, description(device_entry("MN0", nmos, "0.74"), ""), "ONE.cdl line 1: port A is in no [[pin]] of ONE.toml");
+    refused("* first\n" + replaced(one_cdl, "ONE A Y", "ONE A Y Z"), one_description, "ONE.cdl line 2: port Z is in no [[pin]] of ONE.toml");
+}
+
+TEST_CASE("a CDL without a supply port and a described supply pin are refused", "[reference]") {
+    refused(replaced(one_cdl, "A Y VDD VSS", "A Y VDD"), one_description, "ONE.cdl line 1: .SUBCKT ONE has no port VSS, which every cell draws as a rail");
+    refused(replaced(one_cdl, "A Y VDD VSS", "A Y VSS"), one_description, "ONE.cdl line 1: .SUBCKT ONE has no port VDD, which every cell draws as a rail");
+    for (const std::string supply : {"VDD", "VSS"})
+        refused(one_cdl, one_description + lines({"", "[[pin]]", "name = \"" + supply + "\"", "direction = \"input\""}),
+                "ONE.toml line 18: pin " + supply + " is a supply, which the cell draws as its rail and the description does not list");
+}
+
+TEST_CASE("the description reader refuses a pin entry it cannot use", "[reference]") {
+    refused(one_cdl, one_description + lines({"", "[[pin]]", "name = \"A\"", "direction = \"input\""}), "ONE.toml line 18: pin A is described twice");
+    refused(one_cdl, replaced(one_description, "direction = \"input\"", "direction = \"inout\""),
+            "ONE.toml line 11: pin A direction = \"inout\" is not \"input\" or \"output\"");
+    refused(one_cdl, replaced(one_description, "direction = \"output\"", "direction = \"Output\""), "ONE.toml line 15: pin Y direction = \"Output\"");
+    refused(one_cdl, replaced(one_description, "direction = \"input\"\n", ""), "ONE.toml line 9: [[pin]] has no direction");
+    refused(one_cdl, replaced(one_description, "name = \"Y\"\n", ""), "ONE.toml line 13: [[pin]] has no name");
+    refused(one_cdl, replaced(one_description, "direction = \"input\"", "direction = 1"), "ONE.toml line 11: direction = 1 is not a string");
+    refused(one_cdl, replaced(one_description, "direction = \"input\"", "direction = \"input\"\ncap = 1"), "ONE.toml line 12: [[pin]] takes name, direction and function, not cap");
+    refused(one_cdl, description(device_entry("MN0", nmos, "0.74"), lines({"", "[pin]", "name = \"A\"", "direction = \"input\""})),
+            "ONE.toml line 9: pins are listed as [[pin]], not [pin]");
 }

@@ -88,7 +88,7 @@ Every cell passes the engine's own spacing check before it is written. The outpu
 | command line | a command or option that baudgen does not take, an option given twice or without a value | 2 |
 | `--nf K` | K is not written in digits alone, is below 1 or is above 2147483647 | 1 |
 | `-o DIR`, `--shapes FILE` | the value is empty, DIR is a file, FILE is a folder or one of the run's outputs, or a target cannot be written | 1 |
-| cell | NAME is not in the library, or no finger count is legal for a group | 1 |
+| cell | NAME is not in the library, the row builder refuses its declaration, CDL or description (see Row builder), or no finger count is legal for a group | 1 |
 | primitive | NAME is not a primitive, a parameter is refused, or the primitive would hold more shapes than the limit in Primitives | 1 |
 | kit | PDK_ROOT is unset, a kit file is missing, unreadable or a folder, or a rule is missing, not a number or not positive (an enclosure may be zero) | 1 |
 
@@ -174,7 +174,21 @@ Each `nmos` and `pmos` call adds diffusion and gate nets in turn, left to right,
 
 A gate with no mark takes a contact in the band, and a split column (different gate nets in the two rows) must mark both gates. A row run stands against the band unless `Stand::rail` is given. `channel(NET, ...)` names the channels that NET's diffusion reaches, and `pin(NET, ...)` puts a Metal2 pin on a routing track over the first wire of NET.
 
-The builder matches every declared device to the reference by kind, gate and diffusion nets, and refuses a missing device, an extra one or one on a wrong net, naming it, and a description whose W differs from the CDL. It places the columns by the kit's rules, widens a gap wherever two nets' wires or a wire and a contact come closer than M1.b or Gat.b, and refuses a net whose pieces no channel joins, naming the net and the net that cut it. Devices that share a column or diffusion take one finger count, and a stretch whose groups take more than their base count is drawn as mirrored copies, which serve only where every net still reaches its channels. `finger_limit(K, reason)` holds every group at K fingers for a written reason, which the count lines print. DFFR_X1 uses it because its mirrored form leaves x4 without a channel.
+The builder matches every declared device to the reference by kind, gate and diffusion nets, and refuses a missing device, an extra one or one on a wrong net, naming it. It places the columns by the kit's rules, widens a gap wherever two nets' wires or a wire and a contact come closer than M1.b or Gat.b, and refuses a net whose pieces no channel joins, naming the net and the net that cut it. Devices that share a column or diffusion take one finger count, and a stretch whose groups take more than their base count is drawn as mirrored copies, which serve only where every net still reaches its channels. `finger_limit(K, reason)` holds every group at K fingers for a written reason, which the count lines print. DFFR_X1 uses it because its mirrored form leaves x4 without a channel.
+
+The declared pins are the `[[pin]]` entries of the description with their directions, and these are the ports of the CDL's .SUBCKT line less VDD and VSS. Every CDL names the supplies as ports, and every cell draws them as its Metal1 rails, which are its VDD and VSS pins, so neither the description nor the declaration lists them. The rows draw every gate at Gat.a, 0.13 um, the length of every device in the library, because a shorter gate breaks Gat.a and the poly lines beside the rows and the gate contacts in the rail-side channels are placed for that length.
+
+Each refusal is one line that names the cell and the device, pin, port or line, and the reference, the description and the pins are checked before any placement.
+
+| input | refused when |
+|---|---|
+| CDL or description | it holds a control byte other than tab, LF and CR, named with its line |
+| CDL | a device is named twice without finger numbers, or the .SUBCKT line lacks VDD or VSS |
+| description | a `[[pin]]` is not a port of the CDL, is VDD or VSS, is given twice or has a direction other than input or output, a port other than VDD and VSS has no `[[pin]]`, or a `w_um` is not exactly the total W of the device's fingers in the CDL, such as 0.962 against 0.96 |
+| reference device | its L is not Gat.a, or its W is taller than its row even at the most fingers it may take, named with the row height |
+| declaration | a `pin()` is on a net that is not a port, on VDD or VSS, given twice, or with a direction other than the description's, or a port has no `pin()` |
+
+The CDL and the description are built into the library by CMake, which ends a text at its first NUL byte. The reader therefore never sees a NUL in cells/NAME/ or the text after it, and `baudgen cell` does not refuse it (tests/misses.md). The other control bytes are refused there, and a NUL is refused in a text given to the builder directly.
 
 ## Fingered LVS
 
