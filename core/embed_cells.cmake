@@ -1,7 +1,11 @@
 file(GLOB folders LIST_DIRECTORIES true ${CELLS_DIR}/*)
 list(SORT folders)
 
+# Each text is embedded as bytes, because file(READ) without HEX ends a text at its first NUL and the
+# reader must see every byte to refuse a control byte with its line.
+set(arrays "")
 set(entries "")
+set(index 0)
 foreach(folder IN LISTS folders)
   if(NOT IS_DIRECTORY ${folder})
     continue()
@@ -15,13 +19,13 @@ foreach(folder IN LISTS folders)
     if(NOT EXISTS ${path})
       continue()
     endif()
-    file(READ ${path} text)
-    # the text goes into a raw string literal, which must not hold its own closing sequence
-    string(FIND "${text}" ")cell_text\"" clash)
-    if(NOT clash EQUAL -1)
-      message(FATAL_ERROR "${path} holds )cell_text\", which closes the raw string that embeds it")
-    endif()
-    string(APPEND entries "        {{\"${cell}\", \"${kind}\"}, R\"cell_text(${text})cell_text\"},\n")
+    file(READ ${path} hex HEX)
+    string(LENGTH "${hex}" digits)
+    math(EXPR size "${digits} / 2")
+    string(REGEX REPLACE "([0-9a-f][0-9a-f])" "0x\\1," bytes "${hex}")
+    string(APPEND arrays "const unsigned char text_${index}[] = {${bytes}0x00};\n")
+    string(APPEND entries "        {{\"${cell}\", \"${kind}\"}, std::string(reinterpret_cast<const char*>(text_${index}), ${size})},\n")
+    math(EXPR index "${index} + 1")
   endforeach()
 endforeach()
 
@@ -32,6 +36,11 @@ file(WRITE ${OUTPUT} "#include <map>
 #include \"reference.hpp\"
 
 namespace baud {
+
+namespace {
+
+${arrays}
+}
 
 const std::string* cell_text(const std::string& cell, const std::string& kind) {
     static const std::map<std::pair<std::string, std::string>, std::string> texts = {

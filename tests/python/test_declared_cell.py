@@ -11,7 +11,6 @@ DFFR = Path("cells") / "DFFR_X1"
 
 # Each case edits DFFR_X1 in a copy of core/ and cells/, rebuilds baudgen there and draws the cell.
 # A .patch case is applied to the declaration, a .cdl or .toml case replaces the cell's own file.
-# The NUL cases are listed misses (tests/misses.md), because the embedded text ends at the NUL.
 REFUSALS = [
     ("DFFR_X1_pin_on_m.patch", "DFFR_X1: pin m is not a port of DFFR_X1.cdl"),
     ("DFFR_X1_RESET_B_pin_left_out.patch", "DFFR_X1: port RESET_B, an input in DFFR_X1.toml, has no pin"),
@@ -31,12 +30,10 @@ REFUSALS = [
     ("DFFR_X1_nul_after_ends.cdl", "DFFR_X1.cdl line 56: the control byte NUL (0x00) is not text"),
     ("DFFR_X1_nul_before_device.cdl", "DFFR_X1.cdl line 10: the control byte NUL (0x00) is not text"),
 ]
-MISSES = {"DFFR_X1_nul_after_ends.cdl", "DFFR_X1_nul_before_device.cdl"}
 
 
 def refusal(cases, message):
-    marks = [pytest.mark.xfail(reason="listed in tests/misses.md")] if cases in MISSES else []
-    return pytest.param(cases.split(), message, id=Path(cases.split()[0]).stem, marks=marks)
+    return pytest.param(cases.split(), message, id=Path(cases.split()[0]).stem)
 
 
 def build(copy):

@@ -188,7 +188,7 @@ Each refusal is one line that names the cell and the device, pin, port or line, 
 | reference device | its L is not Gat.a, or its W is taller than its row even at the most fingers it may take, named with the row height |
 | declaration | a `pin()` is on a net that is not a port, on VDD or VSS, given twice, or with a direction other than the description's, or a port has no `pin()` |
 
-The CDL and the description are built into the library by CMake, which ends a text at its first NUL byte. The reader therefore never sees a NUL in cells/NAME/ or the text after it, and `baudgen cell` does not refuse it (tests/misses.md). The other control bytes are refused there, and a NUL is refused in a text given to the builder directly.
+The CDL and the description are built into the library byte for byte, because CMake's text reading ends a file at its first NUL, so a NUL in cells/NAME/ is refused with its line like any other control byte.
 
 ## Fingered LVS
 
