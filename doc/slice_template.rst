@@ -34,6 +34,9 @@ Outline
    * - Metal2 pin tracks
      - vertical, 0.20 wide, centred on x = 0.24 + 0.48 k, at least 0.72 long
      - Mn.a and Mn.d, on the block's routing grid
+   * - Metal2 keep-out
+     - no Metal2 within 0.36 of either rail centre line
+     - the block's power grid stacks a Via1 on every rail, whose Metal2 pad reaches 0.145 from the centre, and 0.36 is the first 5 nm grid point past that reach plus M2.b (0.21)
 
 Wells, implants and taps
 ------------------------

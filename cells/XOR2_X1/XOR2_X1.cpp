@@ -185,8 +185,8 @@ Cell build_xor2(const Tech& t, int nf) {
 
     // pins on the lower track
     const Coord lower_centre = (lower.y0 + lower.y1) / 2;
-    via_pin(c, t, "B", Direction::input, b_x, lower_centre);
-    via_pin(c, t, "Y", Direction::output, s.track(y_track), lower_centre);
+    via_pin(c, t, s, "B", Direction::input, b_x, lower_centre);
+    via_pin(c, t, s, "Y", Direction::output, s.track(y_track), lower_centre);
 
     char buffer[120];
     std::snprintf(buffer, sizeof buffer, "XOR2_X1 all ten devices: nf 1 (requested %d x base 1%s)", nf, nf > 1 ? ", fell back to the largest count legal for every device" : "");
@@ -351,8 +351,8 @@ Cell build_fingered(const Tech& t, int nf, int fingers) {
     metal(b_left, b_right, y_track, "B");
 
     // pins, Y's reaching from the band to its pad over the PMOS row
-    via_pin(c, t, "A", Direction::input, a_x, centre(y_track));
-    via_pin(c, t, "B", Direction::input, b_x, centre(y_track));
+    via_pin(c, t, s, "A", Direction::input, a_x, centre(y_track));
+    via_pin(c, t, s, "B", Direction::input, b_x, centre(y_track));
     metal2_pin(c, "Y", Direction::output, y_pin_shape, centre(y_track));
 
     char buffer[160];

@@ -10,6 +10,7 @@
 #include <unordered_map>
 
 #include "merge.hpp"
+#include "slice.hpp"
 
 namespace baud {
 
@@ -273,6 +274,21 @@ public:
         }
     }
 
+    // Metal2 of a row cell keeps clear of the power grid's vias on both rails
+    void rail_keepout(const Slice& s) {
+        const std::pair<const char*, Coord> rails[] = {{"VSS", 0}, {"VDD", s.height}};
+        for (const auto& shape : cell_.shapes) {
+            if (shape.layer != "Metal2" || shape.purpose != "drawing") continue;
+            const Rect r = normalised(shape.box);
+            for (const auto& [rail, centre] : rails) {
+                if (std::max({r.y0 - centre, centre - r.y1, Coord{0}}) >= s.metal2_keepout) continue;
+                const std::string net = shape.net.empty() ? "" : " of " + shape.net;
+                out.push_back({"keep-out", "Metal2" + net + " keep-out below " + um(s.metal2_keepout) + " um from the " + rail +
+                                               " rail centre at " + at(r), r});
+            }
+        }
+    }
+
     void grid() {
         for (const auto& s : cell_.shapes) {
             const Rect& r = s.box;
@@ -322,6 +338,9 @@ std::vector<Violation> check_cell(const Cell& cell, const Tech& t) {
     c.wide_space("Metal2", "Mn_e", "Mn_e_w", "Mn_e_cr");
     c.area("Metal2", "Mn_d");
     c.enclosure("Via1", "Metal2", "Mn_c", "Mn_c1");
+
+    // a primitive drawn alone at the origin has no rails, and no boundary
+    if (!cell.rects("prBoundary", "boundary").empty()) c.rail_keepout(Slice::make(t));
     return c.out;
 }
 

@@ -1243,7 +1243,7 @@ struct RowsLayout {
             for (const auto& span : wires[channel])
                 if (!span.crossing) cell.add("Metal1", {span.x0, y0, span.x1, y1}, span.net);
         }
-        for (const auto& pin : pins) via_pin(cell, t, pin.net, pin.direction, pin.x, pin.y);
+        for (const auto& pin : pins) via_pin(cell, t, s, pin.net, pin.direction, pin.x, pin.y);
         cell.devices = body.devices;
         cell.diffusion_um2 = body.diffusion_um2;
         return cell;

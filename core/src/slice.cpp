@@ -16,6 +16,10 @@ Slice Slice::make(const Tech& t) {
     s.band_high = s.pmos_bottom + t.rule("Cnt_c") - t.rule("M1_c1") - t.rule("M1_b");
     s.band_centre = (s.band_low + s.band_high) / 2;
 
+    // Cell Metal2 keeps M2.b from the grid's via pads. A gap of exactly M2.b
+    // passes the kit's deck, and the keep-out is the first grid point past it.
+    s.metal2_keepout = t.snap_up(grid_via_reach + t.rule("Mn_b") + 1);
+
     // half of each spacing rule on either side of an abutment
     s.margin_activ = std::max(t.snap_up(t.rule("Act_b") / 2), t.rule("pSD_c") - s.psd_side);
     s.margin_poly = t.snap_up(t.rule("Gat_b") / 2);
@@ -82,11 +86,22 @@ void metal2_pin(Cell& cell, const std::string& net, Direction direction, const R
     cell.pins.push_back({net, direction, false});
 }
 
-void via_pin(Cell& cell, const Tech& t, const std::string& net, Direction direction, Coord x, Coord y) {
+void via_pin(Cell& cell, const Tech& t, const Slice& s, const std::string& net, Direction direction, Coord x, Coord y) {
     const Coord via = t.rule("V1_a");
     const Coord width = t.rule("Mn_a");
+    Rect shape = centred(x, y, width, t.length_for_area("Mn_d", width));
+
+    // clear of the keep-out, with the Via1's endcaps kept
+    const Coord low = s.metal2_keepout, high = s.height - s.metal2_keepout;
+    if (shape.y0 < low) shape = shape.moved(0, low - shape.y0);
+    if (shape.y1 > high) shape = shape.moved(0, high - shape.y1);
+    const Coord end = via / 2 + t.rule("Mn_c1");
+    if (shape.y0 < low || shape.y0 > y - end || shape.y1 < y + end)
+        throw ParameterError("pin " + net + ": its Via1 at y = " + um(y) + " um leaves no room for its Metal2 outside the rail keep-out of " +
+                             um(s.metal2_keepout) + " um");
+
     cell.add("Via1", centred(x, y, via, via), net);
-    metal2_pin(cell, net, direction, centred(x, y, width, t.length_for_area("Mn_d", width)), y);
+    metal2_pin(cell, net, direction, shape, y);
 }
 
 void signal_pin(Cell& cell, const Tech& t, const Slice& s, const std::string& net, Direction direction, int k) {
@@ -95,7 +110,7 @@ void signal_pin(Cell& cell, const Tech& t, const Slice& s, const std::string& ne
     if (s.band_high - s.band_low < via + 2 * t.rule("V1_c1"))
         throw ParameterError("the band is too low for a Via1 with its endcaps");
     band_metal(cell, t, s, x - via / 2 - t.rule("V1_c"), x + via / 2 + t.rule("V1_c"), net);
-    via_pin(cell, t, net, direction, x, s.band_centre);
+    via_pin(cell, t, s, net, direction, x, s.band_centre);
 }
 
 FingerChoice choose_fingers(const Tech& t, Coord w, int base, int request, Coord row) {

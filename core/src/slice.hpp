@@ -23,6 +23,9 @@ struct Slice {
     Coord psd_side = 70;
     Coord band_centre = 1750;
     Coord band_low = 0, band_high = 0;
+    // reach of the Metal2 pad of the power grid's Via1 from a rail centre, VIA_via1_2_2200_440_1_5_410_410 of the ORFS platform
+    static constexpr Coord grid_via_reach = 145;
+    Coord metal2_keepout = 0;
 
     Coord nmos_bottom = 0, nmos_top = 0, pmos_bottom = 0, pmos_top = 0;
     Coord margin_activ = 0, margin_poly = 0, margin_metal1 = 0;
@@ -45,8 +48,9 @@ Rect band_pad(const Slice& s, Coord x0, Coord x1);
 Coord pad_half(const Tech& t, const Slice& s);
 // a Metal2 pin shape with its label, listed as a pin of the cell
 void metal2_pin(Cell& cell, const std::string& net, Direction direction, const Rect& shape, Coord label_y);
-// Via1 at (x, y) under a Metal2 pin of the least length, on Metal1 the caller draws
-void via_pin(Cell& cell, const Tech& t, const std::string& net, Direction direction, Coord x, Coord y);
+// Via1 at (x, y) under a Metal2 pin of the least length, on Metal1 the caller
+// draws; a pin near a rail slides away from it to keep the Metal2 keep-out
+void via_pin(Cell& cell, const Tech& t, const Slice& s, const std::string& net, Direction direction, Coord x, Coord y);
 // Via1 on the band and a vertical Metal2 pin on track k
 void signal_pin(Cell& cell, const Tech& t, const Slice& s, const std::string& net, Direction direction, int k);
 

@@ -12,6 +12,7 @@
 #include "cells.hpp"
 #include "check.hpp"
 #include "primitives.hpp"
+#include "slice.hpp"
 
 using baud::Cell;
 using baud::Coord;
@@ -135,4 +136,25 @@ TEST_CASE("generate refuses an unknown cell and nf below one", "[cells]") {
     REQUIRE_THROWS_MATCHES(baud::generate("NOCELL_X1", 1, kit()), ParameterError, MessageMatches(ContainsSubstring("NOCELL_X1")));
     REQUIRE_THROWS_MATCHES(baud::generate("INV_X1", 0, kit()), ParameterError, MessageMatches(ContainsSubstring("nf = 0")));
     REQUIRE_THROWS_MATCHES(baud::generate("INV_X1", -1, kit()), ParameterError, MessageMatches(ContainsSubstring("nf = -1")));
+}
+
+TEST_CASE("a pin whose Via1 sits near a rail slides clear of the keep-out with its Via1 enclosed", "[cells]") {
+    const baud::Slice s = baud::Slice::make(kit());
+    auto pin_at = [&](Coord y) {
+        Cell cell = baud::start_cell("probe", 3, kit(), s);
+        baud::via_pin(cell, kit(), s, "A", baud::Direction::input, s.track(1), y);
+        return cell.rects("Metal2").at(0);
+    };
+
+    CHECK(pin_at(680).y0 == 360);
+    CHECK(pin_at(680).y1 == 1080);
+    CHECK(pin_at(site_height - 680).y0 == site_height - 1080);
+    CHECK(pin_at(site_height - 680).y1 == site_height - 360);
+    CHECK(pin_at(s.band_centre).y0 == s.band_centre - 360);
+
+    // the Via1 at 0.505 um keeps its 0.05 um endcap on a pin that starts at 0.36 um, one grid step lower does not
+    CHECK(pin_at(505).y0 == 360);
+    CHECK_THROWS_MATCHES(pin_at(500), ParameterError,
+                         MessageMatches(ContainsSubstring("pin A: its Via1 at y = 0.500 um leaves no room for its Metal2 outside the rail keep-out of 0.360 um")));
+    CHECK_THROWS_MATCHES(pin_at(site_height - 500), ParameterError, MessageMatches(ContainsSubstring("pin A: its Via1 at y = 3.280 um")));
 }

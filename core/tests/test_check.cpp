@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "check.hpp"
+#include "slice.hpp"
 
 using baud::Cell;
 using baud::Coord;
@@ -447,6 +448,35 @@ TEST_CASE("M2.c and M2.c1: Metal2 enclosure of Via1", "[check]") {
     SECTION("a side 5 nm short fails M2.c") { fails_only(cell_for({side - step(), end, side + step(), end + tail}), "M2.c"); }
     SECTION("an endcap 5 nm short fails M2.c1") { fails_only(cell_for({side, end - step(), side, end + tail}), "M2.c1"); }
     SECTION("an endcap 5 nm short on the other axis fails M2.c1") { fails_only(cell_for({end + tail, side, end - step(), side}), "M2.c1"); }
+}
+
+// a row cell of three sites holding one Metal2 pin shape of the least area
+Cell row_with_metal2(Coord y0) {
+    const baud::Slice s = baud::Slice::make(kit());
+    Cell cell = baud::start_cell("probe", 3, kit(), s);
+    cell.add("Metal2", {620, y0, 820, y0 + 720}, "A");
+    return cell;
+}
+
+TEST_CASE("row cell Metal2 keeps 0.36 um from both rail centre lines", "[check]") {
+    SECTION("0.36 um above the VSS rail centre is drawn") { passes(row_with_metal2(360)); }
+    SECTION("0.355 um above the VSS rail centre is refused") {
+        fails_only(row_with_metal2(355), "keep-out");
+        CHECK(baud::describe(run(row_with_metal2(355))) ==
+              "Metal2 of A keep-out below 0.360 um from the VSS rail centre at (0.620, 0.355)-(0.820, 1.075)\n");
+    }
+    SECTION("0.36 um below the VDD rail centre is drawn") { passes(row_with_metal2(3780 - 360 - 720)); }
+    SECTION("0.355 um below the VDD rail centre is refused") {
+        fails_only(row_with_metal2(3780 - 355 - 720), "keep-out");
+        CHECK(baud::describe(run(row_with_metal2(3780 - 355 - 720))) ==
+              "Metal2 of A keep-out below 0.360 um from the VDD rail centre at (0.620, 2.705)-(0.820, 3.425)\n");
+    }
+    SECTION("a shape across the VSS rail centre is refused") { fails_only(row_with_metal2(-360), "keep-out"); }
+    SECTION("a shape beyond the VDD rail centre, inside the keep-out, is refused") { fails_only(row_with_metal2(3780 + 355), "keep-out"); }
+}
+
+TEST_CASE("Metal2 near y = 0 of a cell without the template's boundary is not judged by the keep-out", "[check]") {
+    passes(with({{"Metal2", {620, 0, 820, 720}}}));
 }
 
 TEST_CASE("every edge lies on the 5 nm grid", "[check]") {

@@ -81,7 +81,7 @@ baudgen list
 
 Each device has a base count, the fewest fingers that fit its row, and keeps its total W at every count. Devices that share gate columns or diffusion take one count as a group, the largest from their base count up to K times it that gives every one of them a finger on the 5 nm grid, no narrower than the smallest contactable width and no taller than its row. Every device of INV_X1 shares its gates with the other, and so does every device of XOR2_X1, so each cell takes one count. baudgen prints the count that each device took, and the first line of the LEF names the `--nf` that draws the same form again.
 
-Every cell passes the engine's own spacing check before it is written. The outputs are written under unique names beside their targets and moved into place together once all are complete, so a run that fails leaves every earlier file as it was, and two runs that write the same cell into one folder at the same time both succeed.
+Every cell passes the engine's own spacing check before it is written. In a cell drawn on the slice template it also refuses every Metal2 shape inside the Metal2 keep-out that the Slice template document gives beside both rails, naming its net, the rail and its place. A pin whose Via1 lies near a rail slides away from it to keep clear, as DFFR_X1's RESET_B does. The outputs are written under unique names beside their targets and moved into place together once all are complete, so a run that fails leaves every earlier file as it was, and two runs that write the same cell into one folder at the same time both succeed.
 
 | input | refused when | exit |
 |---|---|---|
