@@ -143,6 +143,11 @@ FingerChoice choose_group_fingers(const Tech& t, const std::vector<FingerDevice>
     for (long long n = top; n >= base; --n)
         if (legal(n)) return {static_cast<int>(n), n != wanted};
 
+    for (const auto& d : group)
+        if (d.w > d.row * std::max<long long>(top, base))
+            throw ParameterError("nf: " + d.name + " of w = " + um(d.w) + " um is taller than its row, " + um(d.row) +
+                                 " um, in the most fingers it may take, " + std::to_string(std::max<long long>(top, base)));
+
     std::string names;
     for (const auto& d : group) names += (names.empty() ? "" : ", ") + d.name + " w = " + std::to_string(d.w) + " nm";
     throw ParameterError("nf: no finger count from " + std::to_string(base) + " to " + std::to_string(wanted) + " is legal for every device of " + names);

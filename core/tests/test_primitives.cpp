@@ -19,6 +19,7 @@ using baud::ParameterError;
 using baud::StackMode;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::MessageMatches;
+using Catch::Matchers::Equals;
 
 namespace {
 
@@ -255,6 +256,11 @@ TEST_CASE("choose_fingers takes the request or the largest legal count below it"
     SECTION("a width with no legal count is refused naming nf") {
         REQUIRE_THROWS_MATCHES(baud::choose_fingers(kit(), 742, 1, 2, row), ParameterError, MessageMatches(ContainsSubstring("nf")));
         REQUIRE_THROWS_MATCHES(baud::choose_fingers(kit(), row + kit().grid(), 1, 1, row), ParameterError, MessageMatches(ContainsSubstring("nf")));
+    }
+    SECTION("a width too tall for the row names the row height, and one at the row is drawn") {
+        REQUIRE_THROWS_MATCHES(baud::choose_group_fingers(kit(), {{"MN", 2 * row + kit().grid(), 1, row}}, 2), ParameterError,
+                               MessageMatches(Equals("nf: MN of w = 1.925 um is taller than its row, 0.960 um, in the most fingers it may take, 2")));
+        CHECK(baud::choose_group_fingers(kit(), {{"MN", 2 * row, 1, row}}, 2).count == 2);
     }
 }
 
