@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table records each finding of the Design review of the baud-slice plan (R1 to R30, from three rounds) and each case of the issue "Cases from a second review of the plan" (I1 to I4), with the fix now in the plan and the test or run that covers it. The severities of I1 to I4 are the project's own, because the second review gave none. A part that is not built yet keeps its planned fix and says so in the last column.
+This table records each finding of the Design review of the baud-slice plan (R1 to R36, from four rounds) and each case of the issue "Cases from a second review of the plan" (I1 to I4), with the fix now in the plan and the test or run that covers it. The severities of R31 to R36 and of I1 to I4 are the project's own, because the fourth round and the second review gave none. A part that is not built yet keeps its planned fix and says so in the last column.
 
-The layout engine, the row builder, INV_X1, XOR2_X1, DFFR_X1, the PCells, the fingered LVS and its probe are built. R1, R2, R3, R19, R20, R21 and I3 are covered by tests of that work, and R5 and R9 by the fault entries of signoff/baud_slice.toml. The characteriser with its constraint search is built, and R7, R11, R14, R18 and R22 are covered by its tests. R24 is covered by the test of the fingered configuration.
+The layout engine, the row builder, INV_X1, XOR2_X1, DFFR_X1, the PCells, the fingered LVS and its probe are built. R1, R2, R3, R19, R20, R21 and I3 are covered by tests of that work, and R5 and R9 by the fault entries of signoff/baud_slice.toml. The characteriser with its constraint search is built, and R7, R11, R14, R18 and R22 are covered by its tests. R24 is covered by the test of the fingered configuration. R31 to R34 are covered by the tests of the fourth repairs, and R35 by those of the clock pulse rule, while its part in SER2_X1 and all of R36 wait for their cells.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +163,36 @@ The layout engine, the row builder, INV_X1, XOR2_X1, DFFR_X1, the PCells, the fi
      - The datasheets compare the library's cells, extracted by ``signoff extract``, with the kit's Liberty, which comes from another extraction, so INV_X1 reads 1.06 to 1.08 times slower than sg13g2_inv_1 with the kit's device sizes.
      - medium
      - The datasheet shows the kit's Liberty and the kit cell on the library's own basis side by side, and the size rows are judged on the common basis.
+     - Not built yet.
+   * - R31
+     - A PRBS7 generator and checker of DFFR_X1, INV_X1 and XOR2_X1 routed by OpenROAD-flow-scripts with the platform's power grid had one M2.b error at 0.175 um in the kit's DRC, between the Metal2 pad of the grid's Via1 on a rail and DFFR_X1's RESET_B pin, which started 0.32 um above the cell edge. Neither the router nor any router report judges the two shapes.
+     - high
+     - The slice template keeps every Metal2 shape of a row cell 0.36 um from both rail centre lines, the own check refuses a shape inside it, naming its net, the rail and its place, and a pin whose Via1 lies near a rail slides clear of it. RESET_B now runs from 0.36 to 1.08 um on the same track.
+     - The ctest cases "row cell Metal2 keeps 0.36 um from both rail centre lines", which refuses a shape at 0.355 um and draws one at 0.36 um from each rail, "Metal2 near y = 0 of a cell without the template's boundary is not judged by the keep-out" and "a pin whose Via1 sits near a rail slides clear of the keep-out with its Via1 enclosed", and tests/python/test_lef_keepout.py, which reads the LEF of every listed cell. The routed block that would show the grid's vias beside the pins is not built yet.
+   * - R32
+     - The RESET_B pulse width searches of an extracted DFFR_X1 whose Q is tied to VSS returned 84.33 and 667.67 ps with no error, because a Q that never rose is low at any width. Every pulse entry at 0.4 ns slew was the ramp plus 1 ps, the narrowest pulse that the search tries, and nothing said so.
+     - high
+     - The first step of every pulse search is a wide pulse that must change the state, and the search fails with its name when it does not. A reset pulse counts only when Q is high before it and low after it. A width that passes at the narrowest pulse is printed as the stimulus floor, carries a comment in the Liberty and is marked in the datasheet.
+     - tests/python/test_constraint.py, test_a_reset_pulse_on_a_q_tied_low_fails_naming_the_search on a copy of the extracted DFFR_X1 with Q tied low, test_a_pulse_width_at_50_ps_slew_is_measured_above_the_floor, test_a_pulse_width_at_400_ps_slew_is_the_floor and test_a_reset_pulse_works_only_from_high_to_low. tests/python/test_sequential.py for the Liberty comment and tests/python/test_datasheet_floor.py for the mark.
+   * - R33
+     - Edits of DFFR_X1 with a pin on the inner net m, without RESET_B's pin, with Q declared as an input, with RESET_B left out of the CDL's .SUBCKT line or renamed RN in the description were drawn with a GDS and LEF, and the wrong direction passed the fingered LVS and signoff's lef check. A description W of 0.962 um against 0.96 um in the CDL was drawn too, and a NUL byte in the CDL was read as the end of the file.
+     - high
+     - The row builder's pins are exactly the CDL's ports less the supplies, with the description's directions, and every difference is refused naming the pin or port. A description W is compared exactly with the CDL's total, and a control byte in a CDL or description is refused with its line. The cells' texts are built into the core byte for byte, so a NUL reaches that check.
+     - The ctest cases of core/tests/test_rows.cpp tagged [pins], among them "a pin on an inner net of DFFR_X1 is refused naming the net" and "a pin of DFFR_X1 declared with the other direction is refused, in both orders", with "a NUL byte in DFFR_X1's CDL is refused naming its line" and the W case, and tests/python/test_declared_cell.py, which builds baudgen on each edited DFFR_X1 of tests/cases/rows and needs one line and exit 1 with nothing written.
+   * - R34
+     - The characteriser with two corners and a slow target that is a folder replaced the earlier typ Liberty, then stopped on a traceback and left a .part file. An output folder that cannot be written was found only after all simulation.
+     - medium
+     - Every output path is checked before any deck runs and refused on one line that names it. Each corner is written under a name of its own beside its target, and all are renamed into place only when every corner is written.
+     - tests/python/test_char.py, test_an_unwritable_output_is_refused_before_any_run on the layouts of tests/cases/char/unwritable_outputs.toml, test_a_corner_that_cannot_be_written_leaves_every_earlier_file and test_both_corners_are_written_with_no_part_left.
+   * - R35
+     - In SER2_X1 a high pulse on CLK moves Q through the select path alone, so a pulse search that asks only that Q moves passes at the narrowest pulse with nothing stored, and a recovery or removal search read at Q after a rising edge judges the latch and never the flip-flop.
+     - high
+     - A clock pulse counts only when Q after the pulse, read at the same CLK level as before it, differs from Q before it and takes the new bit. Recovery and removal of RESET_B are taken at the flip-flop's node by name as well as at Q, and the larger is kept.
+     - The clock pulse rule is built into the constraint search. tests/python/test_constraint.py, test_a_clock_pulse_on_a_q_that_follows_the_clock_fails_naming_the_search on a copy of the extracted DFFR_X1 whose Q follows CLK through an inverter pair, test_a_clock_pulse_works_only_when_q_takes_d_against_the_stored_bit and test_a_clock_pulse_is_read_at_the_clock_level_before_it. Recovery and removal at the flip-flop's node are not built yet, because SER2_X1 is not.
+   * - R36
+     - In DES2_X1 the bit sampled at the falling edge reaches Q0 only at the next rising edge, so a pulse too short for the falling-edge stage still passes and that stage's setup and hold push out no output.
+     - medium
+     - The falling-edge stage's setup, hold and pulse width are taken at its own node by name, the larger pulse width is kept, and the des2 bench checks at Q0 every constraint that signoff does not simulate.
      - Not built yet.
    * - I1
      - The PRBS7 rate bench stops at 20 clocks, before the XOR's second falling case first produces bit 27, so a rate can pass at which every run fails there.
