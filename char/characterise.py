@@ -8,11 +8,12 @@ from pathlib import Path
 
 sys.path[0] = str(Path(__file__).resolve().parents[1])
 
-from char.constraint import ConstraintError, constraint_jobs, results as constraint_results  # noqa: E402
+from char.constraint import (CONSTRAINT_SLEWS_NS, PULSE_WORDS, ConstraintError, constraint_jobs,  # noqa: E402
+                             results as constraint_results)
 from char.constraint import run_job as run_constraint  # noqa: E402
 from char.corners import CornerError, find_corner  # noqa: E402
 from char.decks import DeckError, arcs, drive, grid_lines, leakage_deck, timing_deck  # noqa: E402
-from char.description import DescriptionError, read_cell  # noqa: E402
+from char.description import DescriptionError, MissingDescription, read_cell  # noqa: E402
 from char.library import LibertyError, library_text  # noqa: E402
 from char.measure import MeasureError, check_lines  # noqa: E402
 from char.measure_cell import measure_arc  # noqa: E402
@@ -140,14 +141,52 @@ def extracted_netlist(cell_name, corner_name):
     return netlist
 
 
-def characterise(cell_names, corner_names, runs, lef_folder, workers):
+def library_path(out, corner_name):
+    return Path(out) / f"baud_slice_{corner_name}.lib"
+
+
+def check_folder(path, option):
+    """Refuse a folder that is a file, lies under a file, or whose nearest existing folder cannot be written."""
+    path = Path(path).resolve()
+    for folder in (path, *path.parents):
+        if not folder.exists():
+            continue
+        if not folder.is_dir():
+            if folder == path:
+                raise CharacterisationError(f"{option} {path} is not a folder")
+            raise CharacterisationError(f"{option} {path} lies under {folder}, which is not a folder")
+        if not os.access(folder, os.W_OK | os.X_OK):
+            raise CharacterisationError(f"{option} {path}: {folder} cannot be written")
+        return
+
+
+def check_outputs(out, corner_names, runs):
+    check_folder(out, "-o")
+    for corner_name in corner_names:
+        target = library_path(out, corner_name)
+        if target.exists() and not target.is_file():
+            raise CharacterisationError(f"-o {out}: {target} is not a file")
+    check_folder(runs, "--runs")
+
+
+def characterise(cell_names, corner_names, runs, lef_folder, workers, out=None):
+    """The Liberty text of each corner and the characteriser's notes.
+
+    Every name, input and output is checked before any deck runs; out, when given, is the folder that
+    write_libraries will write."""
     # Two runs of one name would share a run folder, so a repeated name is refused before any deck is written.
     for kind, names in (("cell", cell_names), ("corner", corner_names)):
         twice = named_twice(names)
         if twice:
             raise CharacterisationError(f"{kind} {twice} is named {names.count(twice)} times")
     for cell_name in cell_names:
+        try:
+            read_cell(cell_name)
+        except MissingDescription as error:
+            raise CharacterisationError(f"{cell_name} is not a cell of the library ({error})") from None
         drive(cell_name)
+    if out is not None:
+        check_outputs(out, corner_names, runs)
 
     plan = []
     for corner_name in corner_names:
@@ -156,12 +195,26 @@ def characterise(cell_names, corner_names, runs, lef_folder, workers):
             cell = read_cell(cell_name)
             netlist = extracted_netlist(cell_name, corner_name)
             for job in jobs_for(cell, corner, netlist, runs):
+                check_folder(job[3], "--runs")
                 plan.append((corner, cell, job))
-    return run_plan(plan, cell_names, corner_names, lef_folder, workers)
+    areas = {cell_name: lef_area(Path(lef_folder) / f"{cell_name}.lef", cell_name) for cell_name in cell_names}
+    return run_plan(plan, cell_names, corner_names, areas, workers)
 
 
-def run_plan(plan, cell_names, corner_names, lef_folder, workers):
-    """Run (corner, cell, job) entries in a pool and write the Liberty of each corner from their results."""
+def floor_notes(corner_name, cell_name, constraints):
+    """One line for each pulse width that is the stimulus floor of its slew."""
+    notes = []
+    for result in constraints:
+        for slew, value, floor in zip(CONSTRAINT_SLEWS_NS, result.values, result.floors):
+            if floor:
+                notes.append(f"{cell_name} at {corner_name}: the {result.pin} {PULSE_WORDS[result.edge]} pulse width "
+                             f"at {slew:g} ns slew is the stimulus floor, {value:.6g} ns")
+    return notes
+
+
+def run_plan(plan, cell_names, corner_names, areas, workers):
+    """Run (corner, cell, job) entries in a pool and return the Liberty text of each corner from their results
+    and the notes on them."""
     # On the first failure the decks not yet started are cancelled and those running are let finish.
     results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -186,21 +239,45 @@ def run_plan(plan, cell_names, corner_names, lef_folder, workers):
         jobs[(corner.name, cell.name)].append(job)
 
     libraries = {}
+    notes = []
     for corner_name in corner_names:
         corner = find_corner(corner_name)
         entries = []
         for cell_name in cell_names:
             cell = read_cell(cell_name)
-            area = lef_area(Path(lef_folder) / f"{cell_name}.lef", cell_name)
+            area = areas[cell_name]
             if cell.sequential:
                 result = flop_entry(cell, [(job, results[(corner_name, job[0])])
                                            for job in jobs[(corner_name, cell_name)]])
                 entries.append((cell, area, result, result.leakage))
+                notes += floor_notes(corner_name, cell_name, result.constraints)
                 continue
             arc_results = [results[(corner_name, f"{cell_name}/{arc.name}")] for arc in arcs(cell)]
             entries.append((cell, area, arc_results, results[(corner_name, f"{cell_name}/leakage")]))
         libraries[corner_name] = library_text(corner, entries)
-    return libraries
+    return libraries, notes
+
+
+def write_libraries(out, libraries):
+    """Write every corner to a file of its own name beside its target, then rename all into place, so that a
+    failure while writing leaves every earlier file as it was."""
+    out = Path(out)
+    parts = {}
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        for corner_name, text in libraries.items():
+            target = library_path(out, corner_name)
+            part = out / f".{target.name}.{os.getpid()}.part"
+            with open(part, "x") as stream:
+                parts[target] = part
+                stream.write(text)
+        for target, part in parts.items():
+            part.replace(target)
+    except OSError as error:
+        for part in parts.values():
+            part.unlink(missing_ok=True)
+        raise CharacterisationError(f"{error.filename}: {error.strerror}") from None
+    return list(parts)
 
 
 def main(argv=None):
@@ -217,18 +294,16 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
 
     try:
-        libraries = characterise(args.cells, args.corners, Path(args.runs).resolve(), args.lef, args.jobs)
+        libraries, notes = characterise(args.cells, args.corners, Path(args.runs).resolve(), args.lef, args.jobs,
+                                        args.out)
+        written = write_libraries(args.out, libraries)
     except (CharacterisationError, *FAILURES) as error:
         print(f"characterise: {error}; no Liberty written", file=sys.stderr)
         return 1
 
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for corner_name, text in libraries.items():
-        target = out / f"baud_slice_{corner_name}.lib"
-        part = target.with_suffix(".lib.part")
-        part.write_text(text)
-        part.replace(target)
+    for note in notes:
+        print(note)
+    for target in written:
         print(f"wrote {target}")
     return 0
 

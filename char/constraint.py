@@ -53,6 +53,8 @@ DONE_FIELDS = 5
 # a failed meas is expected at a failing step, so only those error lines are let through
 MEASURE_FAILED = re.compile(r"^\s*Error: measure\s+(tclk|tq|qend|qpeak|tpin)\s")
 
+PULSE_WORDS = {"rise": "high", "fall": "low"}
+
 
 class ConstraintError(Exception):
     pass
@@ -60,11 +62,13 @@ class ConstraintError(Exception):
 
 @dataclass(frozen=True)
 class ConstraintResult:
+    """floors holds, for a pulse width, whether each entry is the stimulus floor of its slew."""
     kind: str
     pin: str
     related: str
     edge: str
     values: tuple
+    floors: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -72,7 +76,8 @@ class Kind:
     """One constraint search: which pin moves at x ps from the tested clock edge and what counts as working.
 
     Every kind passes at large x and fails at small x. capture kinds must take the new level with no more than
-    PUSH_OUT of clock-to-Q push-out; the others must keep Q low through the window."""
+    PUSH_OUT of clock-to-Q push-out; the others must keep Q low through the window. A pulse must also change the
+    state, as pulse_change judges."""
     kind: str
     pin: str
     related: str
@@ -91,6 +96,10 @@ class Kind:
     @property
     def pulse(self):
         return self.kind == "pulse"
+
+    @property
+    def pulse_vector(self):
+        return "v(clk)" if self.pin == "CLK" else "v(reset_b)"
 
     @property
     def q_direction(self):
@@ -128,6 +137,11 @@ def grid(kind):
 
 def ramp_ps(slew_ns):
     return slew_ns / SLEW_SHARE * 1e3
+
+
+def floor_ps(slew_ns):
+    """The narrowest pulse that the search tries at a slew, its full-swing ramp and a flat top of PULSE_TOP_PS."""
+    return ramp_ps(slew_ns) + PULSE_TOP_PS
 
 
 def tolerance(passing):
@@ -243,7 +257,7 @@ def grid_search(decides, kind, pin_slews):
     decides holds a pass/fail function of x in ps for each point, pin_slews the constrained pin's slew in ns."""
     results = []
     for index, (decide, pin_slew) in enumerate(zip(decides, pin_slews)):
-        lowest = ramp_ps(pin_slew) + PULSE_TOP_PS if kind.pulse else LOWEST_PS
+        lowest = floor_ps(pin_slew) if kind.pulse else LOWEST_PS
         if index == 0:
             passing, failing = first_bracket(kind, pin_slew)
         else:
@@ -408,6 +422,8 @@ def point_lines(kind, vdd, index, pin_ramp, clock_ramp, passing, failing, lowest
             "  let tcq = 0",
             f"  let ok = (qend lt {GLITCH_SHARE * vdd:g}) and (qpeak lt {GLITCH_SHARE * vdd:g})",
         ]
+    if kind.pulse:
+        lines += change_lines(kind, vdd)
     lines += [
         f"  echo {TAG} step {index} $&step $&stage $&x $&tcq $&qend $&qpeak $&ok",
         "",
@@ -489,12 +505,42 @@ def point_lines(kind, vdd, index, pin_ramp, clock_ramp, passing, failing, lowest
     return lines
 
 
+def change_lines(kind, vdd):
+    """The .control lines that add pulse_change's rule to a pulse step's verdict."""
+    low, high = f"{GLITCH_SHARE * vdd:g}", f"{(1 - GLITCH_SHARE) * vdd:g}"
+    start = f"$&delay_{kind.pulse_vector[2:-1]}"
+    read = f"{READ_NS * 1e-9:g}"
+    lines = [
+        "",
+        "  * the pulse must change the state, read where its first ramp begins and at the read time",
+        f"  let qstart = {vdd / 2:g}",
+        f"  let pinstart = {vdd / 2:g}",
+        f"  let pinend = {vdd / 2:g}",
+        f"  let dend = {vdd / 2:g}",
+        f"  meas tran qstart find v(q) at={start}",
+        f"  meas tran pinstart find {kind.pulse_vector} at={start}",
+        f"  meas tran pinend find {kind.pulse_vector} at={read}",
+        f"  let same_level = ((pinstart lt {low}) and (pinend lt {low})) or "
+        f"((pinstart gt {high}) and (pinend gt {high}))",
+    ]
+    if kind.pin == "CLK":
+        lines += [
+            f"  meas tran dend find v(d) at={read}",
+            f"  let changed = ((qstart lt {low}) and (qend gt {high}) and (dend gt {high})) or "
+            f"((qstart gt {high}) and (qend lt {low}) and (dend lt {low}))",
+        ]
+    else:
+        lines.append(f"  let changed = (qstart gt {high}) and (qend lt {low})")
+    lines.append("  let ok = ok and same_level and changed")
+    return lines
+
+
 def step_file(index, step):
     return f"point_{index}_step_{step}"
 
 
 def first_bracket(kind, pin_slew):
-    lowest = ramp_ps(pin_slew) + PULSE_TOP_PS if kind.pulse else LOWEST_PS
+    lowest = floor_ps(pin_slew) if kind.pulse else LOWEST_PS
     if kind.pulse:
         return ramp_ps(pin_slew) + kind.passing, lowest
     return kind.passing, kind.failing
@@ -536,10 +582,54 @@ def numbers(line, count, what, name):
         raise ConstraintError(f"{name}: unparsed line {' '.join(line)!r}") from None
 
 
-def judge(waveform, kind, vdd, reference):
-    """Whether one step worked, from its waveform alone, and its clock-to-Q in ps (nan where there is none)."""
+def pulse_start_ps(kind, x, pin_ramp):
+    """Where a pulse's first ramp begins, in ps, as sources places it."""
+    start = EDGE_NS * 1e3 - pin_ramp / 2
+    return start - x if kind.pin == "CLK" and kind.edge == "fall" else start
+
+
+def logic_level(value, vdd):
+    if value < GLITCH_SHARE * vdd:
+        return 0
+    if value > (1 - GLITCH_SHARE) * vdd:
+        return 1
+    return None
+
+
+def pulse_change(waveform, kind, vdd, start):
+    """Whether a pulse changed the state, and the levels that say so; start is where its first ramp begins, in s.
+
+    Q and the pulsed pin are read at start and at the read time. The pin must be at one level at both reads. A
+    RESET_B pulse works when Q is high before it and low after it. A clock pulse works when Q after it differs
+    from Q before it and equals D, the new bit, so that an output that only follows the clock does not pass."""
+    read = READ_NS * 1e-9
+
+    def level(vector, at):
+        return logic_level(level_at(waveform, vector, at), vdd)
+
+    q_before, q_after = level("v(q)", start), level("v(q)", read)
+    pin_before, pin_after = level(kind.pulse_vector, start), level(kind.pulse_vector, read)
+    same_level = pin_before is not None and pin_before == pin_after
+    words = {0: "low", 1: "high", None: "between the rails"}
+    text = f"Q is {words[q_before]} before the pulse and {words[q_after]} after it, {kind.pin} is " \
+           f"{words[pin_before]} before and {words[pin_after]} after"
+    if kind.pin == "CLK":
+        new = level("v(d)", read)
+        changed = q_before is not None and q_after is not None and q_before != q_after and q_after == new
+        text += f", D is {words[new]}"
+    else:
+        changed = q_before == 1 and q_after == 0
+    return same_level and changed, text
+
+
+def judge(waveform, kind, vdd, reference, start=None):
+    """Whether one step worked, from its waveform alone, and its clock-to-Q in ps (nan where there is none).
+
+    start is where a pulse's first ramp begins, in s."""
     read = level_at(waveform, "v(q)", READ_NS * 1e-9)
     window = (EDGE_NS - WINDOW_NS) * 1e-9
+    if kind.pulse and not pulse_change(waveform, kind, vdd, start)[0]:
+        return False, math.nan
     if not kind.capture and kind.pulse:
         return read < GLITCH_SHARE * vdd, math.nan
     if not kind.capture:
@@ -593,19 +683,20 @@ def placed(waveform, kind, vdd, x):
 def replay(lines, kind, points, folder, vdd, where, bracket=None):
     """Check every printed step against the same search in Python and against its own waveform.
 
-    Returns the passing side of each grid point in ps, the number of steps run and each point's reference
-    clock-to-Q in ps (nan for a search that keeps Q low)."""
+    Returns the passing side of each grid point in ps, the number of steps run, each point's reference
+    clock-to-Q in ps (nan for a search that keeps Q low) and whether each point passed at the stimulus floor."""
     name = f"{where} {kind.name}"
     if not lines or lines[0] != ["threads", "1"]:
         raise ConstraintError(f"{name}: the run does not report one thread")
     rows = lines[1:]
     results = []
     references = []
+    floors = []
     total = 0
     position = 0
     for index, (pin_slew, _) in enumerate(points):
         label = f"{name} point {index}"
-        lowest = ramp_ps(pin_slew) + PULSE_TOP_PS if kind.pulse else LOWEST_PS
+        lowest = floor_ps(pin_slew) if kind.pulse else LOWEST_PS
         if index == 0:
             passing, failing = bracket or first_bracket(kind, pin_slew)
         else:
@@ -629,8 +720,15 @@ def replay(lines, kind, points, folder, vdd, where, bracket=None):
                 raise ConstraintError(f"{label}: step {count} ran after the search had ended")
             if abs(x - expected) > 1e-3 + 1e-5 * abs(expected):
                 raise ConstraintError(f"{label}: step {count} ran at {x:g} ps, the search's point is {expected:g} ps")
-            passed = check_step(folder, kind, vdd, index, count, x, delay, bool(ok), reference, label)
+            passed = check_step(folder, kind, vdd, index, count, x, delay, bool(ok), reference, label,
+                                ramp_ps(pin_slew))
             if count == 0:
+                if not passed and kind.pulse:
+                    changed, levels = pulse_change(step_waveform(folder, index, count, label), kind, vdd,
+                                                   pulse_start_ps(kind, x, ramp_ps(pin_slew)) * 1e-12)
+                    if not changed:
+                        raise ConstraintError(f"{label}: the wide pulse of {x:g} ps does not change the state, "
+                                              f"{levels}")
                 if not passed:
                     raise ConstraintError(f"{label}: the reference step at {x:g} ps fails")
                 reference = delay if kind.capture else None
@@ -651,23 +749,31 @@ def replay(lines, kind, points, folder, vdd, where, bracket=None):
                                       f"the search on {state.passing:g} and {state.failing:g} ps")
         results.append(state.passing)
         references.append(reference if reference is not None else math.nan)
+        floors.append(state.floored)
         total += count
     if position != len(rows):
         raise ConstraintError(f"{name}: {len(rows) - position} lines after the last point")
-    return results, total, references
+    return results, total, references, floors
 
 
-def check_step(folder, kind, vdd, index, count, x, delay, ok, reference, label):
-    """ngspice's verdict of one step, which must agree with the waveform's; returns the verdict."""
-    path = Path(folder) / step_file(index, count)
+def step_waveform(folder, index, count, label):
     try:
-        waveform = read_wrdata(path, ["v(clk)", "v(d)", "v(reset_b)", "v(q)"])
+        return read_wrdata(Path(folder) / step_file(index, count), ["v(clk)", "v(d)", "v(reset_b)", "v(q)"])
+    except MeasureError as error:
+        raise ConstraintError(f"{label}: step {count}: {error}") from None
+
+
+def check_step(folder, kind, vdd, index, count, x, delay, ok, reference, label, pin_ramp):
+    """ngspice's verdict of one step, which must agree with the waveform's; returns the verdict."""
+    waveform = step_waveform(folder, index, count, label)
+    try:
         landed = placed(waveform, kind, vdd, x)
     except MeasureError as error:
         raise ConstraintError(f"{label}: step {count}: {error}") from None
     if abs(landed - x) > PLACED_PS:
         raise ConstraintError(f"{label}: step {count}: the edge is at {landed:.3f} ps, not {x:g} ps")
-    passed, measured = judge(waveform, kind, vdd, reference)
+    start = pulse_start_ps(kind, x, pin_ramp) * 1e-12 if kind.pulse else None
+    passed, measured = judge(waveform, kind, vdd, reference, start)
     if passed != ok and kind.capture and reference is not None and math.isfinite(measured):
         # on the push-out limit ngspice's interpolation and the waveform's may differ by a hair
         if abs(measured - (1 + PUSH_OUT) * reference) <= AGREE_PS:
@@ -683,11 +789,13 @@ def check_step(folder, kind, vdd, index, count, x, delay, ok, reference, label):
 
 @dataclass(frozen=True)
 class Outcome:
+    """floors holds whether each point passed at the stimulus floor, the narrowest pulse tried."""
     kind: Kind
     values: list
     steps: int
     points: list
     clock_to_q: list
+    floors: tuple = ()
 
 
 def run_kind(folder, cell_name, kind, corner, netlist, ports_instance, files=None, load_pf=LOAD_PF, points=None,
@@ -695,11 +803,11 @@ def run_kind(folder, cell_name, kind, corner, netlist, ports_instance, files=Non
     deck, chosen = constraint_deck(cell_name, kind, corner, netlist, ports_instance, load_pf, points, header_file,
                                    bracket)
     lines = run_deck(folder, deck, kind.name, files=files, allowed=MEASURE_FAILED)
-    values, steps, references = replay(lines, kind, chosen, folder, corner.vdd, f"{cell_name} at {corner.name}",
-                                       bracket)
+    values, steps, references, floors = replay(lines, kind, chosen, folder, corner.vdd,
+                                               f"{cell_name} at {corner.name}", bracket)
     if not keep:
         shutil.rmtree(folder)
-    return Outcome(kind, values, steps, chosen, references)
+    return Outcome(kind, values, steps, chosen, references, tuple(floors))
 
 
 def kinds_for(cell):
@@ -712,7 +820,9 @@ def kinds_for(cell):
 
 
 def results(outcomes):
-    """ConstraintResult in ns for the Liberty in the order of KINDS, each the worst over its side states."""
+    """ConstraintResult in ns for the Liberty in the order of KINDS, each the worst over its side states.
+
+    A pulse width is the stimulus floor where a side state that gives the worst passed at the floor."""
     found = []
     for kind in KINDS:
         key = (kind.kind, kind.pin, kind.edge)
@@ -721,8 +831,16 @@ def results(outcomes):
         same = [outcome for outcome in outcomes if (outcome.kind.kind, outcome.kind.pin, outcome.kind.edge) == key]
         if not same:
             raise ConstraintError(f"no search of {kind.kind} {kind.pin} {kind.edge}")
-        values = [worst([outcome.values[index] for outcome in same]) / 1e3 for index in range(len(same[0].values))]
-        shaped = tuple(values) if kind.pulse else ((values[0], values[1]), (values[3], values[2]))
+        values, floors = [], []
+        for index in range(len(same[0].values)):
+            greatest = worst([outcome.values[index] for outcome in same])
+            values.append(greatest / 1e3)
+            floors.append(any(outcome.values[index] == greatest and index < len(outcome.floors)
+                              and outcome.floors[index] for outcome in same))
+        if kind.pulse:
+            found.append(ConstraintResult(kind.kind, kind.pin, kind.related, kind.edge, tuple(values), tuple(floors)))
+            continue
+        shaped = ((values[0], values[1]), (values[3], values[2]))
         found.append(ConstraintResult(kind.kind, kind.pin, kind.related, kind.edge, shaped))
     return found
 

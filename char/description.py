@@ -12,6 +12,10 @@ class DescriptionError(Exception):
     pass
 
 
+class MissingDescription(DescriptionError):
+    pass
+
+
 @dataclass(frozen=True)
 class Pin:
     name: str
@@ -82,7 +86,7 @@ def read_cell(name, root=REPO):
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise DescriptionError(f"{path}: cell description not found") from None
+        raise MissingDescription(f"{path}: cell description not found") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DescriptionError(f"{path}: {error}") from None
 

@@ -206,8 +206,20 @@ def checked_values(cell, name, kind, values):
     return rows
 
 
+def checked_floors(cell, name, result):
+    """The slews at which a pulse width is the stimulus floor; a result without floors has none."""
+    floors = tuple(result.floors)
+    if not floors:
+        return ()
+    flags = len(floors) == len(CONSTRAINT_SLEWS_NS) and all(isinstance(floor, bool) for floor in floors)
+    if result.kind != "pulse" or not flags:
+        raise LibertyError(f"{cell.name}: {name} has floors {result.floors!r}, not one flag a slew of a pulse width")
+    return tuple(slew for slew, floor in zip(CONSTRAINT_SLEWS_NS, floors) if floor)
+
+
 def constraint_tables(cell, constraints):
-    """Each required constraint's rows, keyed as required_constraints names them; a missing one is an error."""
+    """Each required constraint's rows and floor slews, keyed as required_constraints names them; a missing one
+    is an error."""
     required = required_constraints(cell)
     given = {}
     for result in constraints:
@@ -217,14 +229,20 @@ def constraint_tables(cell, constraints):
             raise LibertyError(f"{cell.name}: {name} is not a constraint of this flop")
         if entry in given:
             raise LibertyError(f"{cell.name}: {name} is given twice")
-        given[entry] = checked_values(cell, name, result.kind, result.values)
+        given[entry] = (checked_values(cell, name, result.kind, result.values), checked_floors(cell, name, result))
     missing = [constraint_name(*entry) for entry in required if entry not in given]
     if missing:
         raise LibertyError(f"{cell.name}: no {', no '.join(missing)}")
     return {entry: given[entry] for entry in required}
 
 
-def constraint_table(lines, name, kind, rows):
+def floor_comment(slews):
+    """A comment that OpenSTA and liberty-parser skip, since an attribute of our own would make OpenSTA warn."""
+    at = " and ".join(f"{number(slew)} ns" for slew in slews)
+    return f"/* stimulus floor at {at} slew, the narrowest full-swing pulse, which already works */"
+
+
+def constraint_table(lines, name, kind, rows, floors=()):
     template_name = WIDTH_TEMPLATE if kind == "pulse" else CONSTRAINT_TEMPLATE
     lines.append(f"        {name} ({template_name}) {{")
     lines.append(f'          index_1 ("{row(CONSTRAINT_SLEWS_NS)}");')
@@ -232,6 +250,8 @@ def constraint_table(lines, name, kind, rows):
         lines.append(f'          index_2 ("{row(CONSTRAINT_SLEWS_NS)}");')
     quoted = ", ".join(f'"{row(values)}"' for values in rows)
     lines.append(f"          values ({quoted});")
+    if floors:
+        lines.append(f"          {floor_comment(floors)}")
     lines.append("        }")
 
 
@@ -260,15 +280,15 @@ def flop_group(lines, cell, area, result):
             lines.append("      clock : true;")
         capacitances(lines, *result.capacitance[pin])
         groups = {}
-        for (kind, constrained, related, edge), rows in tables.items():
+        for (kind, constrained, related, edge), (rows, floors) in tables.items():
             if constrained == pin:
-                groups.setdefault((kind, related), []).append((edge, rows))
+                groups.setdefault((kind, related), []).append((edge, rows, floors))
         for (kind, related), edges in groups.items():
             lines.append("      timing () {")
             lines.append(f'        related_pin : "{related}";')
             lines.append(f"        timing_type : {TIMING_TYPES[kind]};")
-            for edge, rows in sorted(edges, key=lambda item: item[0] != "rise"):
-                constraint_table(lines, f"{edge}_constraint", kind, rows)
+            for edge, rows, floors in sorted(edges, key=lambda item: item[0] != "rise"):
+                constraint_table(lines, f"{edge}_constraint", kind, rows, floors)
             lines.append("      }")
         lines.append("    }")
 

@@ -1,8 +1,10 @@
 import functools
+import os
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -12,7 +14,7 @@ REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 
 from char import decks  # noqa: E402
-from char.characterise import CharacterisationError, characterise, main, read_leakage  # noqa: E402
+from char.characterise import CharacterisationError, characterise, main, read_leakage, write_libraries  # noqa: E402
 from char.corners import find_corner, header, kit_root, spiceinit  # noqa: E402
 from char.description import read_cell  # noqa: E402
 from char.decks import Arc  # noqa: E402
@@ -369,3 +371,73 @@ def test_the_drive_is_read_from_the_name(name, expected):
 def test_a_drive_below_one_or_with_a_leading_zero_is_refused(name):
     with pytest.raises(decks.DeckError, match=name):
         decks.drive(name)
+
+
+@pytest.mark.parametrize("name", ["inv_x1", "INV"])
+def test_a_name_that_is_not_a_cell_is_refused_naming_it(tmp_path, monkeypatch, capsys, name):
+    status, output = characterise_in(monkeypatch, capsys, tmp_path, REPO, "--cells", name, "--corners", "typ_1p20V_27C")
+    refused_before_any_run(tmp_path, status, output, f"characterise: {name} is not a cell of the library")
+
+
+# outputs are checked before any run and renamed into place together
+
+OUTPUT_LAYOUTS = tomllib.loads((CASES / "unwritable_outputs.toml").read_text())["layout"]
+
+
+@pytest.mark.parametrize("layout", OUTPUT_LAYOUTS, ids=[layout["name"] for layout in OUTPUT_LAYOUTS])
+def test_an_unwritable_output_is_refused_before_any_run(tmp_path, monkeypatch, capsys, layout):
+    import char.characterise as characterise_module
+    place = tmp_path / "place"
+    for name in layout["folders"]:
+        (place / name).mkdir(parents=True)
+    earlier = {}
+    for index, name in enumerate(layout["files"]):
+        (place / name).parent.mkdir(parents=True, exist_ok=True)
+        (place / name).write_text(f"earlier file {index}\n")
+        earlier[place / name] = (place / name).read_bytes()
+    decks = []
+
+    def no_run(*args, **kwargs):
+        decks.append(args[0])
+        raise RunError("a deck ran")
+    monkeypatch.setattr(characterise_module, "run_deck", no_run)
+
+    status = main(["--cells", "INV_X1", "--corners", "typ_1p20V_27C", "slow_1p08V_125C",
+                   "-o", str(place / layout["out"]), "--runs", str(place / layout["runs"]), "--jobs", "1"])
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert status == 1
+    assert len(lines) == 1 and lines[0].endswith("no Liberty written"), lines
+    assert str(place / layout["refused"]) in lines[0]
+    assert decks == []
+    for path, content in earlier.items():
+        assert path.read_bytes() == content
+    assert not list(place.rglob("*.part"))
+    if layout["runs"] not in layout["files"]:
+        assert not (place / layout["runs"]).exists()
+
+
+def test_a_corner_that_cannot_be_written_leaves_every_earlier_file(tmp_path):
+    typical = tmp_path / "baud_slice_typ_1p20V_27C.lib"
+    typical.write_text("earlier typical\n")
+    blocked = tmp_path / f".baud_slice_slow_1p08V_125C.lib.{os.getpid()}.part"
+    blocked.mkdir()
+    with pytest.raises(CharacterisationError, match=re.escape(str(blocked))):
+        write_libraries(tmp_path, {"typ_1p20V_27C": "new typical\n", "slow_1p08V_125C": "new slow\n"})
+    assert typical.read_text() == "earlier typical\n"
+    assert not (tmp_path / "baud_slice_slow_1p08V_125C.lib").exists()
+    assert [path.name for path in tmp_path.iterdir() if path.name.endswith(".part")] == [blocked.name]
+
+
+def test_both_corners_are_written_with_no_part_left(tmp_path):
+    written = write_libraries(tmp_path / "lib", {"typ_1p20V_27C": "typical\n", "slow_1p08V_125C": "slow\n"})
+    assert [path.name for path in written] == ["baud_slice_typ_1p20V_27C.lib", "baud_slice_slow_1p08V_125C.lib"]
+    assert sorted(path.name for path in (tmp_path / "lib").iterdir()) == sorted(path.name for path in written)
+    assert (tmp_path / "lib" / "baud_slice_slow_1p08V_125C.lib").read_text() == "slow\n"
+
+
+def test_an_output_folder_that_cannot_be_written_is_refused(tmp_path, monkeypatch, capsys):
+    import char.characterise as characterise_module
+    monkeypatch.setattr(characterise_module.os, "access", lambda path, mode: Path(path) != tmp_path)
+    status, output = characterise_in(monkeypatch, capsys, tmp_path, REPO, "--cells", "INV_X1",
+                                     "--corners", "typ_1p20V_27C")
+    refused_before_any_run(tmp_path, status, output, f"-o {tmp_path / 'lib'}: {tmp_path} cannot be written")

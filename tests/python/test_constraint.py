@@ -1,16 +1,20 @@
 import math
 import os
 import shutil
+import tomllib
 from pathlib import Path
 
+import numpy
 import pytest
 
 from benches.dffr import signoff_bench
 from char.constraint import (FLOOR_PS, KINDS, MAX_STEPS, STOP_PS, ConstraintError, Outcome, Search, constraint_jobs,
-                             grid, grid_search, next_bracket, replay, results, run_kind, search, tolerance, worst)
+                             floor_ps, grid, grid_search, next_bracket, pulse_change, replay, results, run_kind, search,
+                             tolerance, worst)
 from char.corners import find_corner, header, kit_root
 from char.decks import instance
 from char.description import read_cell
+from char.measure import Waveform
 from views.library import Library
 
 REPO = Path(__file__).resolve().parents[2]
@@ -19,6 +23,8 @@ KIT_NETLIST = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.sp
 SLOW = "slow_1p08V_125C"
 TYPICAL = "typ_1p20V_27C"
 KIND = {kind.name: kind for kind in KINDS}
+CASES = REPO / "tests" / "cases" / "char"
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # the rising-D setup of sg13g2_dfrbpq_1 that the DFFR_X1 study bench measured at slow_1p08V_125C
 STUDY_KIT_SETUP_PS = 206.2
@@ -133,6 +139,33 @@ def test_the_worst_side_state_is_the_greater_in_either_order(first, second):
     assert pulse[0].values[0] == pytest.approx(0.12)
 
 
+def floored(name, values, floors):
+    return Outcome(KIND[name], values, 10, grid(KIND[name]), [math.nan] * len(values), floors)
+
+
+def reset_pulse(first, second):
+    found = results(every_kind({})[:-2] + [first, second])
+    return next(result for result in found if result.kind == "pulse" and result.pin == "RESET_B")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_worst_pulse_width_is_the_floor_only_where_the_greater_side_state_is(order):
+    floor = floor_ps(0.05)
+    sides = [floored("pulse_RESET_B_fall_CLK0", [floor, 700.0], (True, False)),
+             floored("pulse_RESET_B_fall_CLK1", [floor + 0.1, 667.0], (False, True))][::order]
+    pulse = reset_pulse(*sides)
+    assert pulse.values == pytest.approx(((floor + 0.1) / 1e3, 0.7))
+    assert pulse.floors == (False, False)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_worst_pulse_width_at_the_floor_on_both_side_states_is_the_floor(order):
+    floor = floor_ps(0.4)
+    sides = [floored("pulse_RESET_B_fall_CLK0", [120.0, floor], (False, True)),
+             floored("pulse_RESET_B_fall_CLK1", [110.0, floor], (False, True))][::order]
+    assert reset_pulse(*sides).floors == (False, True)
+
+
 @pytest.mark.parametrize("first, second", [(-40.0, -12.0), (-12.0, -40.0)])
 def test_the_worse_d_edge_is_the_greater_in_either_order(first, second):
     assert worst([first, second]) == -12.0
@@ -179,9 +212,10 @@ def kept(tmp_path_factory):
 
 def test_a_kept_run_replays(kept):
     folder, lines = kept
-    values, steps, references = replay_lines(folder, lines)
+    values, steps, references, floors = replay_lines(folder, lines)
     assert steps == len(lines) - 2
     assert references[0] > 0
+    assert floors == [False]
 
 
 def test_a_step_whose_measure_failed_is_read_as_a_failure(kept):
@@ -257,6 +291,120 @@ def test_many_points_in_one_run_give_the_figures_of_one_point_a_run(tmp_path):
                       bracket=next_bracket(together.values[0], -1400.0))
     assert together.values == first.values + second.values
     assert together.steps == first.steps + second.steps
+
+
+# a pulse must change the state
+
+def pulse_waveform(q_before, q_after, pin, pin_after=None, d=1.2):
+    """Q, the pulsed pin and D as steps between the read before the pulse at 1 ns and the read at 5 ns, in V."""
+    time = numpy.array([0.0, 1.5e-9, 2.0e-9, 5.1e-9])
+    resting = 1.2 if pin == "RESET_B" else 0.0
+    after = resting if pin_after is None else pin_after
+    pulsed = numpy.array([resting, resting, after, after])
+    values = {"v(q)": numpy.array([q_before, q_before, q_after, q_after]), "v(d)": numpy.full(4, d),
+              "v(clk)": pulsed if pin == "CLK" else numpy.zeros(4), "v(reset_b)": pulsed if pin == "RESET_B"
+              else numpy.full(4, 1.2)}
+    return Waveform(time, values)
+
+
+@pytest.mark.parametrize("q_before, q_after, works", [
+    (1.09, 0.11, True), (1.07, 0.11, False), (1.09, 0.13, False), (0.0, 0.0, False)],
+    ids=["just inside", "before just below 90 %", "after just above 10 %", "tied low"])
+def test_a_reset_pulse_works_only_from_high_to_low(q_before, q_after, works):
+    changed, levels = pulse_change(pulse_waveform(q_before, q_after, "RESET_B"), KIND["pulse_RESET_B_fall_CLK0"],
+                                   1.2, 1e-9)
+    assert changed == works, levels
+
+
+@pytest.mark.parametrize("q_before, q_after, d, works", [
+    (0.11, 1.09, 1.2, True), (0.13, 1.09, 1.2, False), (0.11, 1.07, 1.2, False), (1.2, 1.2, 1.2, False),
+    (1.2, 0.0, 1.2, False), (1.2, 0.0, 0.0, True)],
+    ids=["just inside", "before just above 10 %", "after just below 90 %", "unchanged", "against d", "stores d low"])
+def test_a_clock_pulse_works_only_when_q_takes_d_against_the_stored_bit(q_before, q_after, d, works):
+    changed, levels = pulse_change(pulse_waveform(q_before, q_after, "CLK", d=d), KIND["pulse_CLK_rise"], 1.2, 1e-9)
+    assert changed == works, levels
+
+
+@pytest.mark.parametrize("clock_after, works", [(0.11, True), (0.13, False), (1.2, False)])
+def test_a_clock_pulse_is_read_at_the_clock_level_before_it(clock_after, works):
+    waveform = pulse_waveform(0.0, 1.2, "CLK", pin_after=clock_after)
+    assert pulse_change(waveform, KIND["pulse_CLK_rise"], 1.2, 1e-9)[0] == works
+
+
+# pulse searches on the extracted DFFR_X1 and on planted copies
+
+def extracted():
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} not found; run make extract", pytrace=False)
+    return EXTRACTED
+
+
+def edited_netlist(tmp_path, case):
+    """A copy of the extracted DFFR_X1 with the edit of one case, which names nets and never a device.
+
+    The devices whose drain or source is the case's output take its gate net, and its lines go before .ends."""
+    edit = tomllib.loads((CASES / case).read_text())
+    lines = []
+    for line in extracted().read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ends = next((index for index, line in enumerate(lines) if line.lower().startswith(".ends")), None)
+    if ends is None:
+        pytest.fail(f"{EXTRACTED} has no .ends", pytrace=False)
+    names = {line.split()[0].lower() for line in lines if line.split()}
+    taken = [line.split()[0] for line in edit["add"] if line.split()[0].lower() in names]
+    if taken:
+        pytest.fail(f"{case}: {' '.join(taken)} already in {EXTRACTED}", pytrace=False)
+    if "output" in edit:
+        moved = set()
+        for index, line in enumerate(lines[:ends]):
+            fields = line.split()
+            if len(fields) > 5 and fields[5] in MODELS and edit["output"] in (fields[1], fields[3]):
+                fields[2] = edit["gate"]
+                lines[index] = " ".join(fields)
+                moved.add(fields[5])
+        if moved != set(MODELS):
+            pytest.fail(f"{case}: no inverter of both kinds drives {edit['output']} in {EXTRACTED}", pytrace=False)
+    lines[ends:ends] = edit["add"]
+    path = tmp_path / f"{edit['cell']}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_pulse(tmp_path, netlist, name, slew):
+    return run_kind(tmp_path / name, "DFFR_X1", KIND[name], find_corner(TYPICAL), netlist,
+                    instance(netlist, read_cell("DFFR_X1")), points=[(slew, slew)])
+
+
+@pytest.mark.parametrize("name", ["pulse_RESET_B_fall_CLK0", "pulse_RESET_B_fall_CLK1"])
+def test_a_reset_pulse_on_a_q_tied_low_fails_naming_the_search(tmp_path, name):
+    netlist = edited_netlist(tmp_path, "dffr_q_tied_low.toml")
+    with pytest.raises(ConstraintError, match=f"{name} point 0: the wide pulse of 1000 ps does not change the state, "
+                                              "Q is low before the pulse and low after it"):
+        run_pulse(tmp_path, netlist, name, 0.05)
+
+
+@pytest.mark.parametrize("name", ["pulse_CLK_rise", "pulse_CLK_fall"])
+def test_a_clock_pulse_on_a_q_that_follows_the_clock_fails_naming_the_search(tmp_path, name):
+    netlist = edited_netlist(tmp_path, "dffr_q_from_clk.toml")
+    with pytest.raises(ConstraintError, match=f"{name} point 0: the wide pulse of 1200 ps does not change the state"):
+        run_pulse(tmp_path, netlist, name, 0.05)
+
+
+@pytest.mark.parametrize("name", ["pulse_CLK_rise", "pulse_RESET_B_fall_CLK1"])
+def test_a_pulse_width_at_50_ps_slew_is_measured_above_the_floor(tmp_path, name):
+    found = run_pulse(tmp_path, extracted(), name, 0.05)
+    assert found.floors == (False,)
+    assert found.values[0] > floor_ps(0.05) + tolerance(found.values[0])
+
+
+@pytest.mark.parametrize("name", [kind.name for kind in KINDS if kind.pulse])
+def test_a_pulse_width_at_400_ps_slew_is_the_floor(tmp_path, name):
+    found = run_pulse(tmp_path, extracted(), name, 0.4)
+    assert found.floors == (True,)
+    assert found.values[0] == floor_ps(0.4)
 
 
 # kit calibration

@@ -9,7 +9,7 @@ REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 
 from char import sequential  # noqa: E402
-from char.characterise import flop_entry  # noqa: E402
+from char.characterise import floor_notes, flop_entry  # noqa: E402
 from char.constraint import CONSTRAINT_SLEWS_NS, KINDS, ConstraintResult, Outcome  # noqa: E402
 from char.corners import find_corner  # noqa: E402
 from char.decks import LOADS_PF, SLEWS_NS, DeckError, point_file  # noqa: E402
@@ -386,3 +386,52 @@ def test_flop_entry_takes_clear_and_reset_pulse_from_the_slowest_side_state(firs
     assert result.constraints[-1].values == (0.2, 0.3)
     assert result.constraints[0].values == ((0.01, 0.02), (0.04, 0.03))
     assert result.clear["cell_fall"][0][0] == 0.5 and result.clear["fall_transition"][0][0] == 3.1
+
+
+# a pulse width at the stimulus floor
+
+FLOOR_COMMENT = "/* stimulus floor at 0.4 ns slew, the narrowest full-swing pulse, which already works */"
+
+
+def floored_clock(floors, values=(0.15, 0.667667)):
+    given = constraints()
+    given[6] = ConstraintResult("pulse", "CLK", "CLK", "rise", values, floors)
+    return given
+
+
+def test_a_pulse_width_at_the_floor_carries_a_comment_that_the_reader_skips():
+    text = flop_library(floored_clock((False, True)))
+    assert text.count(FLOOR_COMMENT) == 1
+    assert text.count("/* stimulus floor") == 1
+    comment = text.index(FLOOR_COMMENT)
+    assert text.rindex("rise_constraint", 0, comment) > text.rindex("min_pulse_width", 0, comment)
+    pins = {group.args[0]: group for group in parse_liberty(text).get_groups("cell")[0].get_groups("pin")}
+    width = pins["CLK"].get_groups("timing")[0].get_groups("rise_constraint")[0]
+    assert width.get_array("values").tolist() == [[0.15, 0.667667]]
+
+
+def test_a_pulse_width_above_the_floor_has_no_comment():
+    assert "stimulus floor" not in flop_library(floored_clock((False, False)))
+    assert "stimulus floor" not in flop_library(constraints())
+
+
+@pytest.mark.parametrize("floors", [(True,), (False, True, False), (0, 1)], ids=["short", "long", "not flags"])
+def test_garbled_floors_are_refused(floors):
+    with pytest.raises(LibertyError, match="pulse of CLK rise has floors"):
+        flop_library(floored_clock(floors))
+
+
+def test_floors_on_a_setup_are_refused():
+    given = constraints()
+    given[0] = ConstraintResult("setup", "D", "CLK", "rise", ((0.1, 0.12), (0.14, 0.16)), (False, True))
+    with pytest.raises(LibertyError, match="setup of D rise against CLK has floors"):
+        flop_library(given)
+
+
+def test_the_characteriser_names_each_floor_entry():
+    notes = floor_notes("typ_1p20V_27C", "DFFR_X1", floored_clock((False, True)))
+    assert notes == ["DFFR_X1 at typ_1p20V_27C: the CLK high pulse width at 0.4 ns slew is the stimulus floor, "
+                     "0.667667 ns"]
+    reset = [ConstraintResult("pulse", "RESET_B", "RESET_B", "fall", (0.0843333, 0.667667), (True, True))]
+    assert [note.split(": ")[1].split(" at ")[0] for note in floor_notes("typ_1p20V_27C", "DFFR_X1", reset)] == [
+        "the RESET_B low pulse width"] * 2

@@ -301,10 +301,14 @@ A cell whose description has an [ff] table gets setup and hold of D for each D e
 | setup, recovery | D or RESET_B, x ps before the tested CLK edge | Q takes the new level, with a clock-to-Q no more than 10 % over a reference step in which the pin moved 1.5 ns earlier |
 | hold | D returns to its old level x ps after the tested edge | as for setup, with the reference 1 ns after the edge |
 | removal | RESET_B rises x ps after the tested edge, D high | Q stays below 10 % of VDD from 0.2 ns before the edge until the read time |
-| pulse width of CLK | a high or a low pulse of x ps, D high | Q rises at the edge that ends the low pulse or starts the high pulse, within the push-out limit |
-| pulse width of RESET_B | a low pulse of x ps, Q high before, CLK held low and held high in two searches | Q is below 10 % of VDD at the read time |
+| pulse width of CLK | a high or a low pulse of x ps, D high | Q rises at the edge that ends the low pulse or starts the high pulse, within the push-out limit, and the pulse changes the state |
+| pulse width of RESET_B | a low pulse of x ps after CLK has loaded a one, CLK held low and held high in two searches | the pulse changes the state |
 
-Each search is one ngspice run. Its .control block moves the sources with alter and runs the bisection itself, one transient of 5.1 ns a step, and the capture is read from Q at 5 ns. ngspice keeps the old value of a vector whose measure failed and still exits 0, so every step first sets its measure vectors to a failing value, then measures, and prints one line. The characteriser replays each run: it checks that the run reports one thread, that every printed step stands where the same search in Python puts it, that the count of steps matches the closing line of each point, and that ngspice's verdict of each step agrees with the one read from its waveform. A pulse cannot be narrower than its own ramp and still reach the rail, so at 0.4 ns slew a pulse width search that passes at the ramp reports the ramp plus 1 ps. Where a search has two side states, as the RESET_B pulse has, the Liberty takes the greater.
+Q and the pulsed pin are read where the pulse's first ramp begins and again at the read time, where the pin must be back at the level that it had before the pulse. A level is below 10 % or above 90 % of VDD, and a value between the two is neither. A RESET_B pulse changes the state when Q is high before it and low after it. A CLK pulse changes the state when Q after it differs from Q before it and equals D, so the new bit is the opposite of the stored one, and an output that only follows the clock, as a mux on CLK does, cannot pass (the Design review of the baud-slice plan, R35). The first step of every grid point is a wide pulse, of 1200 ps on CLK and 1000 ps on RESET_B, and a search whose wide pulse does not change the state fails with the search named, as one on a DFFR_X1 whose Q is tied low does (R32).
+
+Each search is one ngspice run. Its .control block moves the sources with alter and runs the bisection itself, one transient of 5.1 ns a step, and the capture is read from Q at 5 ns. ngspice keeps the old value of a vector whose measure failed and still exits 0, so every step first sets its measure vectors to a failing value, then measures, and prints one line. The characteriser replays each run: it checks that the run reports one thread, that every printed step stands where the same search in Python puts it, that the count of steps matches the closing line of each point, and that ngspice's verdict of each step agrees with the one read from its waveform. Where a search has two side states, as the RESET_B pulse has, the Liberty takes the greater.
+
+A pulse is a full-swing trapezoid, and it cannot be narrower than its own ramp and still reach the rail. The narrowest pulse that a search tries is therefore the ramp and 1 ps of flat top, the stimulus floor, and at a large slew a search that passes there reports the floor, as the kit's own tables follow their ramp (sg13g2_dfrbpq_1's CLK high pulse is 0.852 ns at 0.516 ns slew). A floor is a passing figure, and the cell's own limit is no greater. The characteriser prints one line for each entry at the floor, such as `DFFR_X1 at typ_1p20V_27C: the CLK high pulse width at 0.4 ns slew is the stimulus floor, 0.667667 ns`. The Liberty table of that entry carries a comment that names the slew, because OpenSTA warns on an attribute that it does not know and skips a comment, and the datasheet marks a pulse width at the floor of its slew with (floor). A RESET_B width is at the floor only when the greater of its side states is.
 
 `make char` characterises every cell that `baudgen list` names and writes build/lib/. `make lib` copies both files into lib/, where they are committed, and their first line names the command. signoff's rebuilt check compares them with the files just built, and its liberty and arcs checks read them through the [[corner]] entries of signoff/baud_slice.toml.
 
@@ -312,7 +316,9 @@ Each search is one ngspice run. Its .control block moves the sources with alter 
 characterise.py --cells NAME ... --corners CORNER ... -o DIR [--lef DIR] [--runs DIR] [--jobs J]
 ```
 
-Each cell and corner is named once, because two runs of one name would share a run folder. A repeated name is refused, and so is a cell whose name gives a drive below 1 or with a leading zero, because the load grid is scaled by the drive. An extracted netlist that is not text is refused with the cell and corner named. Every refusal comes before any deck runs, is one line ending "no Liberty written", and leaves no run folder and no Liberty.
+Each cell and corner is named once, because two runs of one name would share a run folder. A repeated name is refused, and so is a name that has no description in cells/, as one that is not a cell of the library, and a cell whose name gives a drive below 1 or with a leading zero, because the load grid is scaled by the drive. An extracted netlist that is not text is refused with the cell and corner named, and so is a LEF that is missing or lacks the cell's size.
+
+The outputs are checked before any deck runs as well. An `-o` or `--runs` folder, or a run folder under it, that is a file, lies under a file or cannot be written is refused, and so is a corner's Liberty in `-o` that is a folder, each naming the path. Every refusal comes before any deck runs, is one line ending "no Liberty written", and leaves no run folder and no Liberty. Once every corner is characterised, each corner's Liberty is written under a name of its own beside its target, and all are renamed into place only when every one is written. A run that fails therefore leaves every earlier Liberty as it was and no part file beside it (R34).
 
 ## Hand check of the characteriser
 
