@@ -67,7 +67,7 @@ DFFR_X1 figures are from lib/baud_slice_typ_1p20V_27C.lib, written by `make char
 | CLK to Q fall delay | 172.7 | 274.6 * |
 | RESET_B to Q fall delay | 229.7 | 380.5 * |
 | setup of D rising | 129.7 | 197.3 * |
-| hold of D rising | -47.6 | -104.5 * |
+| hold of D rising | -47.9 | -104.5 * |
 | setup of D falling | 104.2 | 182.0 * |
 | hold of D falling | -7.9 | -52.5 * |
 | recovery of RESET_B rising | 90.4 | 209.1 * |
