@@ -68,13 +68,28 @@ def arcs(cell):
     return found
 
 
+def statements(text):
+    """Lines of a SPICE file with their continuations joined, each as its line number and fields."""
+    joined = []
+    for index, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("+") and joined:
+            joined[-1][1].extend(stripped[1:].split())
+        elif stripped:
+            joined.append((index, stripped.split()))
+    return joined
+
+
 def subcircuit_ports(netlist, cell_name):
     try:
         text = Path(netlist).read_text()
     except FileNotFoundError:
         raise DeckError(f"{netlist}: extracted netlist not found; run make extract") from None
-    for line in text.splitlines():
-        fields = line.split()
+    except IsADirectoryError:
+        raise DeckError(f"{netlist}: extracted netlist is a folder") from None
+    except UnicodeDecodeError:
+        raise DeckError(f"{netlist}: extracted netlist is not text") from None
+    for _, fields in statements(text):
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell_name:
             return fields[2:]
     raise DeckError(f"{netlist}: no .subckt {cell_name}")

@@ -8,6 +8,7 @@ sys.path[0] = str(Path(__file__).resolve().parents[2])
 
 from char.constraint import KINDS, ConstraintError, run_kind, worst  # noqa: E402
 from char.corners import LIMITS, CornerError, read_corners, spiceinit  # noqa: E402
+from char.decks import statements  # noqa: E402
 from char.description import DescriptionError, read_cell  # noqa: E402
 from char.measure import MeasureError  # noqa: E402
 from char.run import RunError  # noqa: E402
@@ -67,18 +68,6 @@ def known_corner(name):
         if corner.name == name:
             return corner
     raise BenchError(f"SIGNOFF_CORNER {name}: no [[corner]] of that name in {LIMITS.relative_to(LIMITS.parents[1])}")
-
-
-def statements(text):
-    """Lines of a SPICE file with their continuations joined, each as its line number and fields."""
-    joined = []
-    for index, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if stripped.startswith("+") and joined:
-            joined[-1][1].extend(stripped[1:].split())
-        elif stripped:
-            joined.append((index, stripped.split()))
-    return joined
 
 
 def subcircuit_ports(text, where):

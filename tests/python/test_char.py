@@ -441,3 +441,20 @@ def test_an_output_folder_that_cannot_be_written_is_refused(tmp_path, monkeypatc
     status, output = characterise_in(monkeypatch, capsys, tmp_path, REPO, "--cells", "INV_X1",
                                      "--corners", "typ_1p20V_27C")
     refused_before_any_run(tmp_path, status, output, f"-o {tmp_path / 'lib'}: {tmp_path} cannot be written")
+
+
+def test_the_ports_of_a_continued_subckt_line_are_read(tmp_path):
+    netlist = tmp_path / "INV_X1.spice"
+    netlist.write_text("* extracted\n.subckt INV_X1 A\n+ Y VDD\n+ VSS\nX0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n")
+    assert decks.subcircuit_ports(netlist, "INV_X1") == ["A", "Y", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("kind, words", [("folder", "is a folder"), ("binary", "is not text")])
+def test_a_netlist_that_is_a_folder_or_binary_is_refused_naming_it(tmp_path, kind, words):
+    netlist = tmp_path / "INV_X1.spice"
+    if kind == "folder":
+        netlist.mkdir()
+    else:
+        netlist.write_bytes(b".subckt INV_X1 A Y VDD VSS\n\xff\xfe\x00\n.ends\n")
+    with pytest.raises(decks.DeckError, match=f"{netlist}: extracted netlist {words}"):
+        decks.subcircuit_ports(netlist, "INV_X1")
