@@ -65,6 +65,8 @@ Rows::Rows(std::string name, const Tech& t, int nf, const std::string& cdl, cons
 
 const Reference& Rows::reference() const { return own_reference_ ? *own_reference_ : baud::reference(name_); }
 
+int Rows::request(int base) const { return finger_limit_ > 0 ? std::min(nf_, std::max(1, finger_limit_ / base)) : nf_; }
+
 // The rail-side channels and the poly lines beside the rows are placed for gates
 // of Gat.a, the length of every device in the library, so the rows draw no other.
 void Rows::check_reference() const {
@@ -75,7 +77,7 @@ void Rows::check_reference() const {
             throw ParameterError(name_ + ": " + d.name + " has L = " + um(d.l) + " um, and the rows draw every gate at Gat.a, " + um(gate) + " um");
 
         // the thinnest finger that any count may give
-        const int request = finger_limit_ > 0 ? std::min(nf_, std::max(1, finger_limit_ / d.base)) : nf_;
+        const int request = this->request(d.base);
         const long long most = static_cast<long long>(d.base) * request;
         const bool nmos = d.kind == "sg13_lv_nmos";
         const Coord row = nmos ? s.nmos_row() : s.pmos_row();
@@ -362,8 +364,7 @@ struct RowsLayout {
                 if (std::any_of(group.begin(), group.end(), [&](const FingerDevice& f) { return f.name == d.name; })) continue;
                 group.push_back({d.name, r->w, r->base, d.row == 0 ? s.nmos_row() : s.pmos_row()});
             }
-            int request = rows.nf_;
-            if (rows.finger_limit_ > 0) request = std::min(request, std::max(1, rows.finger_limit_ / group.front().base));
+            const int request = rows.request(group.front().base);
             group_fingers.push_back(choose_group_fingers(t, group, request).count);
             group_held.push_back(request < rows.nf_);
             group_base.push_back(group.front().base);
@@ -1332,7 +1333,16 @@ Cell Rows::draw() const {
     for (int n = 1; n < nf_; ++n) {
         Rows smaller = *this;
         smaller.nf_ = n;
-        if (counts(smaller.groups()) == counts(taken)) {
+
+        // An nf at which some device has no legal count is not the one drawn. Refusals that do
+        // not depend on nf have already stopped the draw above.
+        std::vector<Group> fewer;
+        try {
+            fewer = smaller.groups();
+        } catch (const ParameterError&) {
+            continue;
+        }
+        if (counts(fewer) == counts(taken)) {
             cell.drawn_nf = n;
             break;
         }

@@ -63,6 +63,8 @@ private:
     };
 
     const Reference& reference() const;
+    // the count a group of this base count is asked for, after the finger limit
+    int request(int base) const;
     void check_reference() const;
     void check_pins() const;
 

@@ -399,3 +399,11 @@ TEST_CASE("a device whose L is not Gat.a is refused before placement, whether lo
     }
     check_clean(draw_inverter(inverter_rows(1)));
 }
+
+TEST_CASE("an inverter whose NMOS needs two fingers draws at nf = 2, and at nf = 1 is refused", "[rows]") {
+    const std::vector<Device> devices{{"MN0", "sg13_lv_nmos", "Y", "A", "VSS", 1.92}, {"MP0", "sg13_lv_pmos", "Y", "A", "VDD", 1.24}};
+    const Cell drawn = draw_inverter(inverter_rows(2, devices));
+    check_clean(drawn);
+    CHECK(drawn.drawn_nf == 2);
+    CHECK_THROWS_WITH(draw_inverter(inverter_rows(1, devices)), ContainsSubstring("MN0 of w = 1.920 um is taller than the NMOS row"));
+}
