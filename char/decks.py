@@ -80,6 +80,14 @@ def statements(text):
     return joined
 
 
+def ports_in(text, cell_name):
+    """The ports of the .subckt line of cell_name in a netlist's text, or None where it has none."""
+    for _, fields in statements(text):
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell_name:
+            return fields[2:]
+    return None
+
+
 def subcircuit_ports(netlist, cell_name):
     try:
         text = Path(netlist).read_text()
@@ -89,10 +97,10 @@ def subcircuit_ports(netlist, cell_name):
         raise DeckError(f"{netlist}: extracted netlist is a folder") from None
     except UnicodeDecodeError:
         raise DeckError(f"{netlist}: extracted netlist is not text") from None
-    for _, fields in statements(text):
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell_name:
-            return fields[2:]
-    raise DeckError(f"{netlist}: no .subckt {cell_name}")
+    ports = ports_in(text, cell_name)
+    if ports is None:
+        raise DeckError(f"{netlist}: no .subckt {cell_name}")
+    return ports
 
 
 def instance(netlist, cell):

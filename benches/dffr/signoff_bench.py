@@ -8,7 +8,7 @@ sys.path[0] = str(Path(__file__).resolve().parents[2])
 
 from char.constraint import KINDS, ConstraintError, run_kind, worst  # noqa: E402
 from char.corners import LIMITS, CornerError, read_corners, spiceinit  # noqa: E402
-from char.decks import statements  # noqa: E402
+from char.decks import ports_in, statements  # noqa: E402
 from char.description import DescriptionError, read_cell  # noqa: E402
 from char.measure import MeasureError  # noqa: E402
 from char.run import RunError  # noqa: E402
@@ -70,16 +70,11 @@ def known_corner(name):
     raise BenchError(f"SIGNOFF_CORNER {name}: no [[corner]] of that name in {LIMITS.relative_to(LIMITS.parents[1])}")
 
 
-def subcircuit_ports(text, where):
-    for _, fields in statements(text):
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == CELL:
-            return fields[2:]
-    raise BenchError(f"{where}: no .subckt {CELL}")
-
-
 def instance(text, where):
     """The instance line of the cell, once the ports of its .subckt line are those of its description."""
-    ports = subcircuit_ports(text, where)
+    ports = ports_in(text, CELL)
+    if ports is None:
+        raise BenchError(f"{where}: no .subckt {CELL}")
     try:
         pins = [pin.name for pin in read_cell(CELL).pins] + list(SUPPLIES)
     except DescriptionError as error:
