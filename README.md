@@ -434,7 +434,7 @@ datasheet.py --cell NAME --liberty FILE [--liberty FILE ...] --lef FILE -o DIR [
 
 The model keeps the port order of the description and gives each output its function as a continuous assignment. Its specify block holds one path for each input that an output's function reads, with the rise and fall delays of cell_rise and cell_fall at the nominal point of 0.05 ns input slew and 0.005 pF load, in ns with four decimals. A path takes the timing group without a `when` condition, or the worst of the input's groups when it has none. A point that is not on a table's grid is interpolated bilinearly.
 
-A flip-flop's model follows the [ff] table of its description, which must agree with the ff group of the Liberty. A register IQ takes next_state at the clocked_on edge and is cleared while clear is true, and every output is assigned from it. The specify block holds an edge-sensitive path from the clock edge, with cell_rise and cell_fall of the rising_edge group, and one from the edge that asserts the clear, with cell_fall of the clear group. Its limits are the Liberty's at 0.05 ns on every pin: a $setuphold for each edge of each data pin, a $recrem for the release of the clear, and a $width for the clock high, the clock low and the asserted clear. Negative holds and removals keep their sign.
+A flip-flop's model follows the [ff] table of its description, which must agree with the ff group of the Liberty. A register IQ takes next_state at the clocked_on edge and is cleared when clear becomes true and at every clocked_on edge while it is true, and every output is assigned from it. A clear that is true from time zero without an edge, such as a RESET_B tied or declared low, fails to clear IQ, which stays x until the first clocked_on edge. The specify block holds an edge-sensitive path from the clock edge, with cell_rise and cell_fall of the rising_edge group, and one from the edge that asserts the clear, with cell_fall of the clear group. Its limits are the Liberty's at 0.05 ns on every pin: a $setuphold for each edge of each data pin, a $recrem for the release of the clear, and a $width for the clock high, the clock low and the asserted clear. Negative holds and removals keep their sign.
 
 Every timing check passes the register notifier, which a simulator that runs timing checks toggles on a violation. A change of notifier sets IQ to x, as the notifier of the kit's sg13g2_dfrbpq_1 does, and IQ keeps x until the next clock edge or clear. The notifier is read in the process that stores IQ, so a violation found at a clock edge leaves x whichever of the two events the simulator takes first. No simulator on this machine runs timing checks. Icarus Verilog prints "Timing checks are not supported" for each one and ignores it, and Verilator ignores them with or without --timing. tests/python/test_views.py therefore reads the model for a notifier in every timing check and a process that sets IQ to x on it, and toggles the notifier from an Icarus testbench at a clock edge, before and after the clock in the same time step, and alone.
 
